@@ -1,0 +1,75 @@
+"""Solve, draw and abstract cells: python -m detrak.build [--max-sites N] CELL ..."""
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from . import cells, layout, lef, netlist, rules as rule_table
+from .solve import SolveError, solve
+from .solve.geometry import Template
+
+GENERATOR = "python -m detrak.build"
+INPUT_ACCESS = 2
+OUTPUT_ACCESS = 1
+
+
+def pin_needs(cell):
+    needs = {pin: INPUT_ACCESS for pin in cell.inputs}
+    needs.update({pin: OUTPUT_ACCESS for pin in cell.outputs})
+    return needs
+
+
+def build_cell(name, out, rules, template, schematics="cells", max_sites=None, **limits):
+    cell = cells.get(name)
+    out = Path(out)
+    if cell.kind == "tap":
+        netlist.read(Path(schematics) / f"{name}.spice", cell.ports, rules)
+        drawn = layout.tap(template, cell)
+        report = {"cell": name, "status": "template", "about": "no transistors; drawn from the row template"}
+    else:
+        schematic = netlist.read(Path(schematics) / f"{name}.spice", cell.ports, rules)
+        report = solve(schematic, template, pin_needs(cell), max_sites=max_sites, **limits)
+        drawn = layout.solved(report, template, cell)
+    for folder in ("solve", "gds", "lef"):
+        (out / folder).mkdir(parents=True, exist_ok=True)
+    (out / "solve" / f"{name}.json").write_text(json.dumps(report, indent=1, sort_keys=True) + "\n")
+    layout.write_gds(drawn, rules, out / "gds" / f"{name}.gds")
+    (out / "lef" / f"{name}.lef").write_text(lef.macro(drawn, rules, GENERATOR, cell.ports))
+    return report, drawn
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=GENERATOR)
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--out", default="build")
+    parser.add_argument("--rules", default=None)
+    parser.add_argument("--schematics", default="cells")
+    parser.add_argument("--max-sites", type=int, default=None)
+    args = parser.parse_args(argv)
+    try:
+        rules = rule_table.load(args.rules)
+    except rule_table.RuleError as err:
+        print(f"error: {err}", file=sys.stderr)
+        return 2
+    template = Template(rules)
+    out = Path(args.out)
+    (out / "lef").mkdir(parents=True, exist_ok=True)
+    (out / "lef" / f"{rules.site}.lef").write_text(lef.site(rules))
+    for name in args.cells:
+        try:
+            report, drawn = build_cell(name, out, rules, template, args.schematics, args.max_sites)
+        except (SolveError, netlist.NetlistError, KeyError, ValueError) as err:
+            print(f"error: {err}", file=sys.stderr)
+            return 1
+        status = report.get("routing_solve", {}).get("status", report.get("status"))
+        print(f"{name}: {drawn.width / rules_site(rules):.0f} sites, {status}")
+    return 0
+
+
+def rules_site(rules):
+    return round(rules.site_width * 1000)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,177 @@
+"""Function table of the library: the one source for logic, Verilog and Liberty functions."""
+
+import itertools
+import re
+from dataclasses import dataclass, field
+
+SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    kind: str                      # logic, tap or fill
+    inputs: tuple = ()
+    outputs: dict = field(default_factory=dict)   # pin -> Liberty expression
+    supplies: tuple = SUPPLIES
+    about: str = ""
+
+    @property
+    def ports(self):
+        return tuple(self.inputs) + tuple(self.outputs) + tuple(self.supplies)
+
+    def evaluate(self, vector):
+        """Outputs for one input vector, given as a dict of 0/1."""
+        return {pin: evaluate(expr, vector) for pin, expr in self.outputs.items()}
+
+    def truth_table(self):
+        rows = []
+        for bits in itertools.product((0, 1), repeat=len(self.inputs)):
+            vector = dict(zip(self.inputs, bits))
+            rows.append((vector, self.evaluate(vector)))
+        return rows
+
+
+LIBRARY = {
+    cell.name: cell for cell in (
+        Cell("detrak__inv_1", "logic", ("A",), {"Y": "!A"}, about="inverter"),
+        Cell("detrak__tap_1", "tap", (), {}, ("VGND", "VPWR"), about="well taps"),
+    )
+}
+
+
+def get(name):
+    if name not in LIBRARY:
+        raise KeyError(f"{name}: not in the function table")
+    return LIBRARY[name]
+
+
+# expressions: ! & | ^ and parentheses, Liberty spelling
+
+_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([!&|^()01]))")
+
+
+def _tokens(text):
+    position, out = 0, []
+    text = text.strip()
+    while position < len(text):
+        match = _TOKEN.match(text, position)
+        if not match:
+            raise ValueError(f"bad expression {text!r} at {position}")
+        out.append(match.group(1) or match.group(2))
+        position = match.end()
+    return out
+
+
+def parse(text):
+    tokens = _tokens(text)
+    position = 0
+
+    def peek():
+        return tokens[position] if position < len(tokens) else None
+
+    def take():
+        nonlocal position
+        position += 1
+        return tokens[position - 1]
+
+    def binary(operators, below):
+        def parse_level():
+            left = below()
+            while peek() in operators:
+                op = take()
+                left = (op, left, below())
+            return left
+        return parse_level
+
+    def unary():
+        token = peek()
+        if token == "!":
+            take()
+            return ("!", unary())
+        if token == "(":
+            take()
+            node = parse_or()
+            if take() != ")":
+                raise ValueError(f"unbalanced parentheses in {text!r}")
+            return node
+        if token in ("0", "1"):
+            take()
+            return ("const", int(token))
+        if token is None or not re.match(r"[A-Za-z_]", token):
+            raise ValueError(f"bad expression {text!r}")
+        take()
+        return ("pin", token)
+
+    parse_and = binary(("&",), unary)
+    parse_xor = binary(("^",), parse_and)
+    parse_or = binary(("|",), parse_xor)
+    node = parse_or()
+    if position != len(tokens):
+        raise ValueError(f"trailing tokens in {text!r}")
+    return node
+
+
+def evaluate(text, vector):
+    def walk(node):
+        kind = node[0]
+        if kind == "pin":
+            if node[1] not in vector:
+                raise KeyError(f"pin {node[1]} has no value")
+            return int(vector[node[1]])
+        if kind == "const":
+            return node[1]
+        if kind == "!":
+            return 1 - walk(node[1])
+        left, right = walk(node[1]), walk(node[2])
+        return {"&": left & right, "|": left | right, "^": left ^ right}[kind]
+    return walk(parse(text))
+
+
+def pins_of(text):
+    found = []
+
+    def walk(node):
+        if node[0] == "pin":
+            if node[1] not in found:
+                found.append(node[1])
+        elif node[0] != "const":
+            for child in node[1:]:
+                walk(child)
+    walk(parse(text))
+    return found
+
+
+def render(text, style):
+    """Liberty ('!', '&') or Verilog ('~', '&') spelling with full parentheses."""
+    negate = "!" if style == "liberty" else "~"
+
+    def walk(node):
+        kind = node[0]
+        if kind == "pin":
+            return node[1]
+        if kind == "const":
+            return str(node[1]) if style == "liberty" else f"1'b{node[1]}"
+        if kind == "!":
+            return f"{negate}{walk(node[1])}"
+        return f"({walk(node[1])}{kind}{walk(node[2])})"
+    return walk(parse(text))
+
+
+def unate(cell, output, pin):
+    """positive_unate, negative_unate or non_unate for one arc."""
+    rises = falls = False
+    others = [p for p in cell.inputs if p != pin]
+    for bits in itertools.product((0, 1), repeat=len(others)):
+        vector = dict(zip(others, bits))
+        low = evaluate(cell.outputs[output], vector | {pin: 0})
+        high = evaluate(cell.outputs[output], vector | {pin: 1})
+        rises |= high > low
+        falls |= high < low
+    if rises and falls:
+        return "non_unate"
+    if rises:
+        return "positive_unate"
+    if falls:
+        return "negative_unate"
+    return None

@@ -1,0 +1,143 @@
+"""Reader for the hand-written cell schematics cells/CELL.spice."""
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import rules as rule_table
+
+
+class NetlistError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    kind: str          # n or p
+    drain: str
+    gate: str
+    source: str
+    body: str
+    width: float
+    length: float
+
+
+@dataclass(frozen=True)
+class Netlist:
+    name: str
+    ports: tuple
+    devices: tuple
+    path: str
+
+    @property
+    def nets(self):
+        found = set(self.ports)
+        for device in self.devices:
+            found |= {device.drain, device.gate, device.source, device.body}
+        return sorted(found)
+
+
+_NUMBER = re.compile(r"^([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(u|n)?$", re.I)
+
+
+def _length(text, where):
+    match = _NUMBER.match(text)
+    if not match:
+        raise NetlistError(f"{where}: cannot read the size {text!r}")
+    value = float(match.group(1))
+    unit = (match.group(2) or "").lower()
+    if unit == "n":
+        value *= 1e-3
+    return round(value, 6)
+
+
+def _lines(text):
+    merged = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and merged:
+            merged[-1] += " " + line.lstrip()[1:]
+        else:
+            merged.append(line.strip())
+    return merged
+
+
+def read(path, ports=None, rules=None):
+    """Read one subcircuit; ports, if given, is the port list the cell must have."""
+    rules = rules or rule_table.load()
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"{path}: no such schematic")
+    lines = _lines(path.read_text())
+    subckts = [line for line in lines if line.lower().startswith(".subckt")]
+    if len(subckts) != 1:
+        raise NetlistError(f"{path}: expected one .subckt, found {len(subckts)}")
+    head = subckts[0].split()
+    if len(head) < 2:
+        raise NetlistError(f"{path}: .subckt without a name")
+    name, found_ports = head[1], tuple(head[2:])
+    if path.stem != name:
+        raise NetlistError(f"{path}: subcircuit {name} does not match the file name")
+    if len(set(found_ports)) != len(found_ports):
+        raise NetlistError(f"{path}: {name} repeats a port")
+    if ports is not None:
+        missing = [p for p in ports if p not in found_ports]
+        extra = [p for p in found_ports if p not in ports]
+        if missing:
+            raise NetlistError(f"{path}: {name} is missing port {' '.join(missing)}")
+        if extra:
+            raise NetlistError(f"{path}: {name} has unexpected port {' '.join(extra)}")
+    if not any(line.lower().startswith(".ends") for line in lines):
+        raise NetlistError(f"{path}: {name} has no .ends")
+
+    models = {rules.devices["nfet"]: "n", rules.devices["pfet"]: "p"}
+    devices = []
+    inside = False
+    for line in lines:
+        lower = line.lower()
+        if lower.startswith(".subckt"):
+            inside = True
+            continue
+        if lower.startswith(".ends"):
+            inside = False
+            continue
+        if not inside:
+            continue
+        if line[0] in "xXmM":
+            words = line.split()
+            positional = [w for w in words[1:] if "=" not in w]
+            params = dict(w.lower().split("=", 1) for w in words[1:] if "=" in w)
+            where = f"{path}: {words[0]}"
+            if len(positional) != 5:
+                raise NetlistError(f"{where}: expected drain gate source body model")
+            drain, gate, source, body, model = positional
+            if model not in models:
+                raise NetlistError(f"{where}: unknown device {model}")
+            for key in params:
+                if key not in ("w", "l"):
+                    raise NetlistError(f"{where}: unsupported parameter {key}")
+            if "w" not in params or "l" not in params:
+                raise NetlistError(f"{where}: W and L are both needed")
+            width = _length(params["w"], where)
+            length = _length(params["l"], where)
+            if width < rules.devices["min_width"] - 1e-9:
+                raise NetlistError(
+                    f"{where}: width {width} um is under {rules.devices['min_width']} um")
+            if abs(length - rules.devices["length"]) > 1e-9:
+                raise NetlistError(f"{where}: length {length} um, the template has {rules.devices['length']} um")
+            devices.append(Device(words[0], models[model], drain, gate, source, body, width, length))
+        elif line.startswith("."):
+            raise NetlistError(f"{path}: unexpected {line.split()[0]} inside {name}")
+        else:
+            raise NetlistError(f"{path}: unknown element {line.split()[0]}")
+    names = [d.name for d in devices]
+    if len(set(names)) != len(names):
+        raise NetlistError(f"{path}: repeated device name")
+    for device in devices:
+        expected = "VNB" if device.kind == "n" else "VPB"
+        if device.body != expected:
+            raise NetlistError(f"{path}: {device.name} body is {device.body}, expected {expected}")
+    return Netlist(name, found_ports, tuple(devices), str(path))

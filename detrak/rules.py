@@ -1,0 +1,201 @@
+"""Rule table reader and the row template derived from it."""
+
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+DEFAULT = Path(__file__).parent / "rules" / "sky130_12t.toml"
+
+LAYERS = ("nwell", "nwell_label", "nwell_pin", "pwell_label", "pwell_pin", "diff", "tap",
+          "poly", "licon1", "npc", "li1", "li1_label", "li1_pin", "mcon", "met1",
+          "met1_label", "met1_pin", "nsdm", "psdm", "lvtn", "areaid_sc", "prboundary")
+
+RULES = ("difftap.1", "difftap.3", "difftap.8", "difftap.9", "difftap.10", "difftap.11",
+         "poly.1a", "poly.2", "poly.4", "poly.7", "poly.8", "licon.1", "licon.2",
+         "licon.5a", "licon.5c", "licon.7", "licon.8", "licon.8a", "licon.9", "licon.11",
+         "licon.14", "npc.1", "npc.2", "npc.enclosure", "nsdm.1", "nsdm.2", "nsdm.5a",
+         "psdm.5a", "psd.10b", "lvtn.1a", "lvtn.3a", "lvtn.4b", "li.1", "li.3", "li.5",
+         "li.6", "ct.1", "ct.2", "ct.4", "m1.1", "m1.2", "m1.4", "m1.5", "m1.6", "nwell.1",
+         "lu.tap_distance")
+
+TEMPLATE = ("site", "site_width", "height", "tracks", "track_pitch", "track_offset",
+            "line_pitch", "met1_rail", "li1_rail", "rail_mcon_pitch", "n_strip", "p_strip",
+            "nwell_edge", "nwell_overhang", "max_solve_sites")
+
+
+class RuleError(Exception):
+    pass
+
+
+def _number(table, key, where):
+    if key not in table:
+        raise RuleError(f"rule table: missing key {where}.{key}")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise RuleError(f"rule table: {where}.{key} is not a number: {value!r}")
+    return float(value)
+
+
+def _pair(table, key, where):
+    if key not in table:
+        raise RuleError(f"rule table: missing key {where}.{key}")
+    value = table[key]
+    if (not isinstance(value, list) or len(value) != 2
+            or not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in value)):
+        raise RuleError(f"rule table: {where}.{key} is not a pair of numbers: {value!r}")
+    return tuple(value)
+
+
+def snap(value, grid=0.005):
+    return round(round(value / grid) * grid, 6)
+
+
+@dataclass(frozen=True)
+class Rules:
+    path: str
+    kit: dict
+    layers: dict
+    devices: dict
+    rule: dict
+    site: str
+    site_width: float
+    height: float
+    tracks: int
+    track_pitch: float
+    track_offset: float
+    line_pitch: float
+    met1_rail: float
+    li1_rail: float
+    rail_mcon_pitch: float
+    n_strip: tuple
+    p_strip: tuple
+    nwell_edge: float
+    nwell_overhang: float
+    max_solve_sites: int
+
+    # derived gate channel
+    @property
+    def lower_contact(self):
+        bottom = snap(self.n_strip[1] + self.rule["licon.14"])
+        return (bottom, snap(bottom + self.rule["licon.1"]))
+
+    @property
+    def psdm_edge(self):
+        return snap(self.p_strip[0] - self.rule["psdm.5a"])
+
+    @property
+    def upper_contact(self):
+        top = snap(self.psdm_edge - self.rule["licon.9"])
+        return (snap(top - self.rule["licon.1"]), top)
+
+    @property
+    def nsdm_edge(self):
+        return self.nwell_edge
+
+    @property
+    def lvtn_band(self):
+        return (0.0, self.nwell_edge)
+
+    # tap cell implants keep the implant spacing to the logic cells' edges
+    @property
+    def tap_psdm_top(self):
+        return snap(self.psdm_edge - self.rule["nsdm.1"])
+
+    @property
+    def tap_nsdm_bottom(self):
+        return snap(self.nsdm_edge + self.rule["nsdm.1"])
+
+    @property
+    def track_ys(self):
+        return [snap(self.track_offset + k * self.track_pitch) for k in range(self.tracks)]
+
+    @property
+    def usable_tracks(self):
+        """Track indices whose met1 clears both rails."""
+        half = self.met1_rail / 2
+        out = []
+        for k, y in enumerate(self.track_ys):
+            low = y - self.rule["m1.1"] / 2
+            high = y + self.rule["m1.1"] / 2
+            if low >= half - 1e-9 and high <= self.height - half + 1e-9:
+                out.append(k)
+        return out
+
+    def gds(self, name):
+        return tuple(self.layers[name])
+
+
+def load(path=None):
+    path = Path(path or DEFAULT)
+    if not path.is_file():
+        raise RuleError(f"rule table: no file {path}")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as err:
+        raise RuleError(f"rule table: {path} cannot be parsed: {err}") from None
+    for section in ("kit", "layers", "devices", "rules", "template"):
+        if not isinstance(data.get(section), dict):
+            raise RuleError(f"rule table: missing section [{section}]")
+
+    layers = {}
+    for name in LAYERS:
+        layer = _pair(data["layers"], name, "layers")
+        if not all(isinstance(v, int) and v >= 0 for v in layer):
+            raise RuleError(f"rule table: layers.{name} must be two whole numbers: {layer!r}")
+        layers[name] = layer
+    rule = {name: _number(data["rules"], name, "rules") for name in RULES}
+
+    template = data["template"]
+    values = {}
+    for key in TEMPLATE:
+        if key in ("n_strip", "p_strip"):
+            values[key] = _pair(template, key, "template")
+        elif key == "site":
+            if not isinstance(template.get(key), str):
+                raise RuleError("rule table: missing key template.site")
+            values[key] = template[key]
+        elif key in ("tracks", "max_solve_sites"):
+            values[key] = int(_number(template, key, "template"))
+        else:
+            values[key] = _number(template, key, "template")
+    for key in ("name", "models", "tech_lef", "grid"):
+        if key not in data["kit"]:
+            raise RuleError(f"rule table: missing key kit.{key}")
+    for key in ("nfet", "pfet", "min_width", "length"):
+        if key not in data["devices"]:
+            raise RuleError(f"rule table: missing key devices.{key}")
+
+    rules = Rules(path=str(path), kit=dict(data["kit"]), layers=layers,
+                  devices=dict(data["devices"]), rule=rule, **values)
+    check(rules)
+    return rules
+
+
+def check(r):
+    """Template facts that every generated cell relies on."""
+    rule = r.rule
+
+    def need(ok, what):
+        if not ok:
+            raise RuleError(f"rule table: template breaks {what}")
+
+    need(math.isclose(r.tracks * r.track_pitch, r.height), "tracks x pitch = height")
+    need(math.isclose(2 * r.line_pitch, r.site_width), "two li1 lines per site")
+    low, high = r.lower_contact, r.upper_contact
+    pad_top = low[1] + rule["licon.8"]
+    pad_bottom = high[0] - rule["licon.8"]
+    need(pad_bottom - pad_top >= rule["poly.2"] - 1e-9, "poly.2 in a cut column")
+    need(r.p_strip[0] - high[1] >= rule["licon.9"] + rule["psdm.5a"] - 1e-9, "licon.9 with psdm.5a")
+    need(r.psdm_edge - high[1] >= rule["licon.9"] - 1e-9, "licon.9 to drawn psdm")
+    need(r.nwell_edge - r.n_strip[1] >= rule["difftap.9"] - 1e-9, "difftap.9")
+    need(r.p_strip[0] - r.nwell_edge >= rule["difftap.8"] - 1e-9, "difftap.8")
+    need(r.nsdm_edge - r.n_strip[1] >= rule["nsdm.5a"] - 1e-9, "nsdm.5a")
+    need(r.lvtn_band[1] - r.n_strip[1] >= rule["lvtn.4b"] - 1e-9, "lvtn.4b")
+    need(r.n_strip[0] - r.lvtn_band[0] >= rule["lvtn.4b"] - 1e-9, "lvtn.4b at the rail")
+    need(r.p_strip[0] - r.lvtn_band[1] >= rule["lvtn.3a"] - 1e-9, "lvtn.3a")
+    pad_half = rule["licon.1"] / 2 + rule["licon.8a"]
+    need(r.site_width - 2 * pad_half - rule["poly.2"] < 0, "gate pads must stagger")
+    need(r.site_width - pad_half - rule["poly.1a"] / 2 >= rule["poly.2"] - 1e-9,
+         "poly.2 from a gate pad to the next gate")
+    need(len(r.usable_tracks) == r.tracks - 2, "two rail tracks")

@@ -1,0 +1,214 @@
+"""CP-SAT placement: a column and an orientation for every finger."""
+
+import math
+from dataclasses import dataclass
+
+from ortools.sat.python import cp_model
+
+from . import rules as conflicts
+
+SUPPLY_NETS = ("VGND", "VPWR")
+BODY_NETS = ("VNB", "VPB")
+
+
+class PlacementError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Finger:
+    index: int
+    device: str
+    kind: str
+    gate: str
+    source: str
+    drain: str
+    width: int          # nm
+
+    def sides(self, flip):
+        return (self.drain, self.source) if flip else (self.source, self.drain)
+
+
+def fingers(netlist, template):
+    """Fold every device into fingers of equal width that fit its strip."""
+    out = []
+    for device in sorted(netlist.devices, key=lambda d: (d.kind, d.name)):
+        strip = template.n_strip if device.kind == "n" else template.p_strip
+        room = strip[1] - strip[0]
+        width = int(round(device.width * 1000))
+        count = math.ceil(width / room)
+        if width % count or (width // count) % 5:
+            raise PlacementError(
+                f"{netlist.name}: {device.name} of {device.width} um does not fold into "
+                f"{count} equal fingers on the 5 nm grid")
+        for _ in range(count):
+            out.append(Finger(len(out), device.name, device.kind, device.gate, device.source,
+                              device.drain, width // count))
+    return out
+
+
+class PlacementModel:
+    def __init__(self, name, finger_list, template, max_sites=None):
+        self.name = name
+        self.template = template
+        self.fingers = finger_list
+        self.model = cp_model.CpModel()
+        sites = max_sites if max_sites is not None else template.max_sites
+        by_strip = {s: [f for f in finger_list if f.kind == s] for s in ("n", "p")}
+        longest = max(len(v) for v in by_strip.values()) if finger_list else 0
+        self.columns = min(sites - 2, 3 * longest + 2)
+        self.max_sites = sites
+        if self.columns < 1:
+            # no room for one column: an empty clause makes the model infeasible
+            self.columns = 1
+            self.model.AddBoolOr([])
+        self._build(by_strip)
+
+    def _build(self, by_strip):
+        m, columns = self.model, self.columns
+        self.at = {}
+        for f in self.fingers:
+            for c in range(columns):
+                for flip in (0, 1):
+                    self.at[f.index, c, flip] = m.NewBoolVar(f"at_{f.index}_{c}_{flip}")
+            m.AddExactlyOne([self.at[f.index, c, x] for c in range(columns) for x in (0, 1)])
+
+        nets = sorted({n for f in self.fingers for n in (f.gate, f.source, f.drain)})
+        widths = sorted({f.width for f in self.fingers})
+        self.occupied = {}
+        left, right, gate, size = {}, {}, {}, {}
+        for strip in ("n", "p"):
+            group = by_strip[strip]
+            for c in range(columns):
+                here = [self.at[f.index, c, x] for f in group for x in (0, 1)]
+                occ = m.NewBoolVar(f"occ_{strip}_{c}")
+                m.Add(sum(here) == occ)
+                self.occupied[strip, c] = occ
+                for net in nets:
+                    left[strip, c, net] = sum(self.at[f.index, c, x] for f in group for x in (0, 1)
+                                              if f.sides(x)[0] == net)
+                    right[strip, c, net] = sum(self.at[f.index, c, x] for f in group for x in (0, 1)
+                                               if f.sides(x)[1] == net)
+                    gate[strip, c, net] = sum(self.at[f.index, c, x] for f in group for x in (0, 1)
+                                              if f.gate == net)
+                for w in widths:
+                    size[strip, c, w] = sum(self.at[f.index, c, x] for f in group for x in (0, 1)
+                                            if f.width == w)
+
+            # neighbours in a strip share their contact: same net, same width
+            for c in range(columns - 1):
+                a, b = self.occupied[strip, c], self.occupied[strip, c + 1]
+                for net in nets:
+                    m.Add(right[strip, c, net] - left[strip, c + 1, net] <= 1 - b)
+                    m.Add(left[strip, c + 1, net] - right[strip, c, net] <= 1 - a)
+                for w in widths:
+                    m.Add(size[strip, c, w] - size[strip, c + 1, w] <= 1 - b)
+                    m.Add(size[strip, c + 1, w] - size[strip, c, w] <= 1 - a)
+
+        # gate contacts: one pad on a shared gate or a lone finger, both on a cut column
+        self.pad = {}
+        self.same = {}
+        for c in range(columns):
+            lower = self.pad[c, "lower"] = m.NewBoolVar(f"pad_{c}_lower")
+            upper = self.pad[c, "upper"] = m.NewBoolVar(f"pad_{c}_upper")
+            on, op = self.occupied["n", c], self.occupied["p", c]
+            both = []
+            for net in nets:
+                b = m.NewBoolVar(f"both_{c}_{net}")
+                m.Add(b <= gate["n", c, net])
+                m.Add(b <= gate["p", c, net])
+                m.Add(b >= gate["n", c, net] + gate["p", c, net] - 1)
+                both.append(b)
+            same = self.same[c] = m.NewBoolVar(f"same_{c}")
+            m.Add(same == sum(both))
+            cut = m.NewBoolVar(f"cut_{c}")
+            m.Add(cut >= on + op - 1 - same)
+            m.Add(cut <= on)
+            m.Add(cut <= op)
+            m.Add(cut + same <= 1)
+            m.Add(lower + upper == on + op - same)
+            m.AddImplication(cut, lower)
+            m.AddImplication(cut, upper)
+
+        self.rule_counts = {rule.__name__: rule(self) for rule in conflicts.PLACEMENT}
+
+        # the first column is used, so that equal layouts are not shifted copies
+        m.AddBoolOr([self.occupied["n", 0], self.occupied["p", 0]])
+
+        used = []
+        for c in range(columns):
+            u = m.NewBoolVar(f"used_{c}")
+            m.AddMaxEquality(u, [self.occupied["n", c], self.occupied["p", c]])
+            used.append(u)
+        self.width = m.NewIntVar(1, columns, "columns")
+        for c in range(columns):
+            m.Add(self.width >= c + 1).OnlyEnforceIf(used[c])
+
+        breaks = []
+        for strip in ("n", "p"):
+            for c in range(columns):
+                start = m.NewBoolVar(f"start_{strip}_{c}")
+                if c == 0:
+                    m.Add(start == self.occupied[strip, 0])
+                else:
+                    m.Add(start >= self.occupied[strip, c] - self.occupied[strip, c - 1])
+                    m.Add(start <= self.occupied[strip, c])
+                    m.Add(start <= 1 - self.occupied[strip, c - 1])
+                breaks.append(start)
+
+        # routing estimate: span of every signal net over the li1 lines
+        spans = []
+        lines = 2 * columns + 5
+        for net in nets:
+            if net in SUPPLY_NETS or net in BODY_NETS:
+                continue
+            low = m.NewIntVar(0, lines, f"low_{net}")
+            high = m.NewIntVar(0, lines, f"high_{net}")
+            m.Add(high >= low)
+            for f in self.fingers:
+                for c in range(columns):
+                    for x in (0, 1):
+                        places = []
+                        if f.gate == net:
+                            places.append(2 * c + 3)
+                        if f.sides(x)[0] == net:
+                            places.append(2 * c + 2)
+                        if f.sides(x)[1] == net:
+                            places.append(2 * c + 4)
+                        for line in places:
+                            m.Add(low <= line).OnlyEnforceIf(self.at[f.index, c, x])
+                            m.Add(high >= line).OnlyEnforceIf(self.at[f.index, c, x])
+            spans.append(high - low)
+
+        tie = sum((f.index + 1) * c * self.at[f.index, c, x]
+                  for f in self.fingers for c in range(columns) for x in (0, 1))
+        tie_max = sum((f.index + 1) for f in self.fingers) * columns + 1
+        span_max = (len(spans) + 1) * lines + 1
+        break_max = 2 * columns + 1
+        w_span = tie_max
+        w_break = w_span * span_max
+        w_width = w_break * break_max
+        self.objective_weights = {"width": w_width, "breaks": w_break, "span": w_span, "tie": 1}
+        self.breaks = sum(breaks)
+        self.span = sum(spans)
+        m.Minimize(w_width * self.width + w_break * self.breaks + w_span * self.span + tie)
+
+    def exclude(self, placement):
+        """Forbid one placement after its routing failed."""
+        literals = [self.at[f["index"], f["column"], f["flip"]] for f in placement["fingers"]]
+        self.model.AddBoolOr([lit.Not() for lit in literals])
+
+    def result(self, solver):
+        used = solver.Value(self.width)
+        out = []
+        for f in self.fingers:
+            for c in range(self.columns):
+                for x in (0, 1):
+                    if solver.BooleanValue(self.at[f.index, c, x]):
+                        left, right = f.sides(x)
+                        out.append({"index": f.index, "device": f.device, "kind": f.kind,
+                                    "gate": f.gate, "left": left, "right": right,
+                                    "width": f.width, "column": c, "flip": x})
+        return {"columns": used, "width": self.template.cell_width(used),
+                "breaks": int(solver.Value(self.breaks)), "span": int(solver.Value(self.span)),
+                "fingers": out}

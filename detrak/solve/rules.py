@@ -1,0 +1,137 @@
+"""Spacing conflicts of the solver model, one named function each.
+
+Every conflict is derived from the shapes of the row template, so a changed rule value
+in the rule table changes the constraints without a change here.
+"""
+
+from .geometry import relation
+
+
+def gate_pad_spacing(ctx):
+    """poly.2: gate pads of neighbouring columns may not share a row."""
+    t = ctx.template
+    added = 0
+    for column in range(ctx.columns - 1):
+        for row in ("lower", "upper"):
+            a = t.pad_poly(t.gate_line(column), row)
+            b = t.pad_poly(t.gate_line(column + 1), row)
+            if relation(a, b, t.rule["poly.2"], t.rule["poly.1a"]) != "apart":
+                ctx.model.AddBoolOr([ctx.pad[column, row].Not(), ctx.pad[column + 1, row].Not()])
+                added += 1
+    return added
+
+
+def diffusion_spacing(ctx):
+    """difftap.3: one empty column between two diffusions of a strip leaves them too close."""
+    t = ctx.template
+    edge = t.contact // 2 + t.rule["licon.5a"]
+    gap = 2 * t.site - 2 * edge
+    added = 0
+    if gap < t.rule["difftap.3"]:
+        for strip in ("n", "p"):
+            for column in range(ctx.columns - 2):
+                ctx.model.AddBoolOr([ctx.occupied[strip, column].Not(),
+                                     ctx.occupied[strip, column + 1],
+                                     ctx.occupied[strip, column + 2].Not()])
+                added += 1
+    return added
+
+
+def li1_neighbour_nodes(ctx):
+    """li.3: grid nodes on neighbouring lines of one track carry the same net."""
+    t = ctx.template
+    added = 0
+    for node in ctx.nodes:
+        other = (node[0] + 1, node[1])
+        if other not in ctx.node_set:
+            continue
+        if relation(t.node(*node), t.node(*other), t.li_s, t.li_w) == "apart":
+            continue
+        for net in ctx.nets:
+            ctx.model.AddBoolOr([ctx.use[node, net].Not(), ctx.busy[other].Not(), ctx.use[other, net]])
+            added += 1
+    return added
+
+
+def li1_fixed_shapes(ctx):
+    """li.3: a grid node next to a drawn li1 shape carries its net, and only where they merge."""
+    t = ctx.template
+    added = 0
+    for shape in ctx.fixed:
+        for node in ctx.nodes:
+            kind = relation(shape.rect, t.node(*node), t.li_s, t.li_w)
+            if kind == "apart":
+                continue
+            guard = [] if shape.present is None else [shape.present.Not()]
+            if kind == "clash" or shape.net not in ctx.nets:
+                ctx.model.AddBoolOr(guard + [ctx.busy[node].Not()])
+            else:
+                ctx.model.AddBoolOr(guard + [ctx.busy[node].Not(), ctx.use[node, shape.net]])
+            added += 1
+    return added
+
+
+def met1_neighbour_nodes(ctx):
+    """m1.2: met1 on neighbouring lines of one track belongs to one net."""
+    added = 0
+    for node in ctx.nodes:
+        other = (node[0] + 1, node[1])
+        if other not in ctx.node_set:
+            continue
+        for net in ctx.nets:
+            ctx.model.AddBoolOr([ctx.m1[node, net].Not(), ctx.m1_busy[other].Not(), ctx.m1[other, net]])
+            added += 1
+    return added
+
+
+def mcon_spacing(ctx):
+    """ct.2, and m1.2 between landings on neighbouring tracks."""
+    t = ctx.template
+    added = 0
+    for a in ctx.nodes:
+        for b in ctx.nodes:
+            if b <= a or abs(a[0] - b[0]) > 2 or abs(a[1] - b[1]) > 2:
+                continue
+            close = relation(t.mcon_rect(*a), t.mcon_rect(*b), t.rule["ct.2"], t.mcon) != "apart"
+            if a[1] != b[1] and relation(t.met1_landing(*a), t.met1_landing(*b), t.m1_s, t.m1_w) != "apart":
+                close = True
+            if close:
+                ctx.model.AddBoolOr([ctx.via_busy[a].Not(), ctx.via_busy[b].Not()])
+                added += 1
+    return added
+
+
+def met1_landing_spacing(ctx):
+    """m1.2: an mcon landing next to met1 of another net on its own track."""
+    t = ctx.template
+    added = 0
+    for node in ctx.nodes:
+        line, track = node
+        for other_line in (line - 1, line + 1):
+            other = (other_line, track)
+            if other not in ctx.node_set:
+                continue
+            wire = t.met1_wire(other_line, other_line, track)
+            if relation(t.met1_landing(*node), wire, t.m1_s, t.m1_w) == "apart":
+                continue
+            for net in ctx.nets:
+                ctx.model.AddBoolOr([ctx.via[node, net].Not(), ctx.m1_busy[other].Not(), ctx.m1[other, net]])
+                added += 1
+    return added
+
+
+def met1_area(ctx):
+    """m1.6: met1 at an mcon runs on along its track to the next line at least."""
+    added = 0
+    for node in ctx.nodes:
+        for net in ctx.nets:
+            edges = [ctx.m1_edge[edge, net] for edge in ctx.m1_edges_at[node]]
+            ctx.model.AddBoolOr([ctx.via[node, net].Not()] + edges)
+            added += 1
+    return added
+
+
+PLACEMENT = (gate_pad_spacing, diffusion_spacing)
+
+ROUTING = (gate_pad_spacing, li1_neighbour_nodes, li1_fixed_shapes, met1_neighbour_nodes,
+           mcon_spacing, met1_landing_spacing, met1_area)

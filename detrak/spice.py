@@ -1,0 +1,105 @@
+"""ngspice set-up shared by the characteriser and the benches."""
+
+import math
+import os
+import re
+import subprocess
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "detrak.limits.toml"
+SPICEINIT = ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1", "set numdgt=10")
+
+
+class SpiceError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+def corners(path=LIMITS):
+    """The corners of the specification, from the locked limits file."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"no limits file {path}")
+    data = tomllib.loads(path.read_text())
+    found = []
+    for entry in data.get("corner", []):
+        try:
+            found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"])))
+        except (KeyError, TypeError, ValueError) as err:
+            raise SpiceError(f"{path}: corner entry {entry!r} is incomplete: {err}") from None
+    if not found:
+        raise SpiceError(f"{path}: no corners")
+    return found
+
+
+def corner(name, path=LIMITS):
+    for one in corners(path):
+        if one.name == name:
+            return one
+    raise SpiceError(f"unknown corner {name}")
+
+
+def model_library():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set")
+    path = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.is_file():
+        raise SpiceError(f"no model library {path}")
+    return path
+
+
+def header(one):
+    return (f'.lib "{model_library()}" {one.process}\n'
+            f".temp {one.temp:g}\n.param vdd={one.vdd:g}\n")
+
+
+def spiceinit(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+
+
+_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                    r"Timestep too small|no such command|Unable to open|^Undefined parameter|"
+                    r"Too (few|many) parameters", re.M)
+
+
+def run(deck, folder, name, timeout_runs=None):
+    """Run one deck in its folder with one thread; returns the printed text."""
+    folder = Path(folder)
+    spiceinit(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"})
+    text = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(text)
+    problems = [m.group(0).strip() for m in _ERROR.finditer(text)]
+    if done.returncode != 0 or problems:
+        raise SpiceError(f"ngspice failed on {path}: {problems[:3] or ['exit code ' + str(done.returncode)]}")
+    return text
+
+
+_VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|failed)\s*$", re.M)
+
+
+def values(text):
+    """Lines 'name = number' as a dict; a measure that failed reads nan."""
+    out = {}
+    for name, value in _VALUE.findall(text):
+        try:
+            out[name.lower()] = float(value)
+        except ValueError:
+            out[name.lower()] = math.nan
+    return out
