@@ -5,7 +5,7 @@ import json
 import sys
 from pathlib import Path
 
-from . import cells, layout, lef, netlist, rules as rule_table
+from . import cells, checks, layout, lef, netlist, rules as rule_table
 from .solve import SolveError, solve
 from .solve.geometry import Template
 
@@ -31,6 +31,8 @@ def build_cell(name, out, rules, template, schematics="cells", max_sites=None, *
         schematic = netlist.read(Path(schematics) / f"{name}.spice", cell.ports, rules)
         report = solve(schematic, template, pin_needs(cell), max_sites=max_sites, **limits)
         drawn = layout.solved(report, template, cell)
+        count, least = checks.psdm_clearance(drawn, rules)
+        report["psdm_clearance"] = {"poly_contacts": count, "least_nm": least}
     for folder in ("solve", "gds", "lef"):
         (out / folder).mkdir(parents=True, exist_ok=True)
     (out / "solve" / f"{name}.json").write_text(json.dumps(report, indent=1, sort_keys=True) + "\n")
@@ -59,7 +61,7 @@ def main(argv=None):
     for name in args.cells:
         try:
             report, drawn = build_cell(name, out, rules, template, args.schematics, args.max_sites)
-        except (SolveError, netlist.NetlistError, KeyError, ValueError) as err:
+        except (SolveError, netlist.NetlistError, checks.LayoutCheckError, KeyError, ValueError) as err:
             print(f"error: {err}", file=sys.stderr)
             return 1
         status = report.get("routing_solve", {}).get("status", report.get("status"))

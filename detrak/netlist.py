@@ -65,7 +65,7 @@ def _lines(text):
     return merged
 
 
-def read(path, ports=None, rules=None):
+def read(path, ports=None, rules=None, bodies=("VNB", "VPB")):
     """Read one subcircuit; ports, if given, is the port list the cell must have."""
     rules = rules or rule_table.load()
     path = Path(path)
@@ -137,7 +137,7 @@ def read(path, ports=None, rules=None):
     if len(set(names)) != len(names):
         raise NetlistError(f"{path}: repeated device name")
     for device in devices:
-        expected = "VNB" if device.kind == "n" else "VPB"
+        expected = bodies[0] if device.kind == "n" else bodies[1]
         if device.body != expected:
             raise NetlistError(f"{path}: {device.name} body is {device.body}, expected {expected}")
     return Netlist(name, found_ports, tuple(devices), str(path))

@@ -64,6 +64,41 @@ def header(one):
             f".temp {one.temp:g}\n.param vdd={one.vdd:g}\n")
 
 
+def _cards(path, name):
+    text = path.read_text()
+    match = re.search(rf"^\.lib {re.escape(name)}[ \t]*$(.*?)^\.endl", text, re.M | re.S)
+    if not match:
+        raise SpiceError(f"{path} has no section {name}")
+    lines = []
+    for line in match.group(1).splitlines():
+        words = [word.strip("\"'") for word in line.split()]
+        if not words or line.startswith("*"):
+            continue
+        if words[0].lower() == ".include" and len(words) == 2:
+            lines.append(f'.include "{path.parent / words[1]}"')
+        elif words[0].lower() == ".lib" and len(words) == 3:
+            lines += _cards(path.parent / words[1], words[2])
+        elif words[0].lower() == ".param":
+            lines.append(line.strip())
+        else:
+            raise SpiceError(f"{path}: cannot write out {line.strip()!r} of section {name}")
+    return lines
+
+
+def section(one):
+    """The corner's section of the model library written out card by card, each include with its whole path.
+
+    ngspice reads these cards in well under a second, where a .lib of the combined library
+    takes several seconds because it reads the files of every section.
+    """
+    return "\n".join(_cards(model_library(), one.process)) + "\n"
+
+
+def expanded_header(one):
+    """As header, with the model section written out."""
+    return section(one) + f".temp {one.temp:g}\n.param vdd={one.vdd:g}\n"
+
+
 def spiceinit(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -103,3 +138,28 @@ def values(text):
         except ValueError:
             out[name.lower()] = math.nan
     return out
+
+
+def columns(path, count):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, time first."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"ngspice wrote no {path.name}")
+    lines = path.read_text().splitlines()
+    if not lines or len(lines[0].split()) != count:
+        raise SpiceError(f"{path.name}: the header does not name {count} columns")
+    found = [[] for _ in range(count)]
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        try:
+            numbers = [float(word) for word in words]
+        except ValueError:
+            numbers = []
+        if len(numbers) != count or not all(math.isfinite(value) for value in numbers):
+            raise SpiceError(f"{path.name}:{number}: cannot read {line.strip()[:60]!r}")
+        for column, value in zip(found, numbers):
+            column.append(value)
+    times = found[0]
+    if len(times) < 2 or any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise SpiceError(f"{path.name}: time does not run forward over two or more points")
+    return found

@@ -23,6 +23,7 @@ def solver(limit):
     engine.parameters.num_workers = 1
     engine.parameters.random_seed = SEED
     engine.parameters.max_deterministic_time = limit
+    engine.parameters.linearization_level = 2
     return engine
 
 

@@ -86,7 +86,6 @@ class RouteModel:
         self.rule_counts = {rule.__name__: rule(self) for rule in conflicts.ROUTING}
         self._links()
         self._flows()
-        self._access()
         self._objective()
 
     # drawn li1 that the routing must respect
@@ -157,8 +156,9 @@ class RouteModel:
                 self.via[node, net] = m.NewBoolVar(f"via_{node[0]}_{node[1]}_{net}")
                 m.AddImplication(self.via[node, net], self.use[node, net])
                 m.AddImplication(self.via[node, net], self.m1[node, net])
-            for table, busy in ((self.use, self.busy), (self.m1, self.m1_busy), (self.via, self.via_busy)):
-                busy[node] = m.NewBoolVar(f"busy_{id(busy)}_{node[0]}_{node[1]}")
+            for label, table, busy in (("li", self.use, self.busy), ("m1", self.m1, self.m1_busy),
+                                       ("via", self.via, self.via_busy)):
+                busy[node] = m.NewBoolVar(f"busy_{label}_{node[0]}_{node[1]}")
                 m.Add(sum(table[node, net] for net in self.nets) == busy[node])
         tracks = self.template.tracks
         self.m1_edges_at = {node: [] for node in self.nodes}
@@ -216,21 +216,31 @@ class RouteModel:
                     self.links[net].append((("t", index), ("li", node), literal))
 
     def _flows(self):
-        """Single-commodity flow from each net's first terminal to everything it uses."""
+        """Single-commodity flow from each net's first terminal to its other terminals.
+
+        Only terminals and chosen access points ask for flow, which keeps the capacities
+        small; a used node that carries no flow costs wire and is never chosen.
+        """
         m = self.model
         self.flow_vars = 0
+        self.demand = {net: {} for net in self.nets}
         for net in self.nets:
             owned = [i for i, (n, _) in enumerate(self.terminals) if n == net]
             if not owned:
                 raise RoutingError(f"{self.name}: net {net} has no terminal")
-            demand = {("t", i): 1 for i in owned[1:]}
-            for node in self.nodes:
-                demand[("li", node)] = self.use[node, net]
-                demand[("m1", node)] = self.m1[node, net]
-            capacity = len(owned) + 2 * len(self.nodes)
-            inflow = {key: [] for key in demand}
-            inflow[("t", owned[0])] = []
-            outflow = {key: [] for key in inflow}
+            demand = self.demand[net]
+            for i in owned[1:]:
+                demand[("t", i)] = 1
+        self._access_vars()
+        for net in self.nets:
+            owned = [i for i, (n, _) in enumerate(self.terminals) if n == net]
+            demand = self.demand[net]
+            capacity = len(owned) - 1 + self.pins.get(net, 0) * 0 + sum(
+                1 for key in demand if key[0] == "li")
+            capacity = max(capacity, 1)
+            keys = {("t", i) for i in owned} | {("li", n) for n in self.nodes} | {("m1", n) for n in self.nodes}
+            inflow = {key: [] for key in keys}
+            outflow = {key: [] for key in keys}
             for a, b, literal in self.links[net]:
                 for head, tail in ((a, b), (b, a)):
                     f = m.NewIntVar(0, capacity, f"f_{net}_{len(outflow[head])}_{head[0]}{head[1]}")
@@ -240,10 +250,14 @@ class RouteModel:
                     self.flow_vars += 1
             root = ("t", owned[0])
             m.Add(sum(outflow[root]) - sum(inflow[root]) == sum(demand.values()))
-            for key, need in demand.items():
-                m.Add(sum(inflow[key]) - sum(outflow[key]) == need)
+            for key in sorted(keys - {root}):
+                m.Add(sum(inflow[key]) - sum(outflow[key]) == demand.get(key, 0))
+            # a used node joins the tree: it takes flow or sits beside a terminal it merges with
+            for node in self.nodes:
+                touching = [f for f in inflow[("li", node)]]
+                m.Add(sum(touching) >= 1).OnlyEnforceIf(self.use[node, net])
 
-    def _access(self):
+    def _access_vars(self):
         """Pin access: mcon landings on distinct met1 tracks, clear of every cell met1."""
         m, t = self.model, self.template
         rails = list(t.rails(self.width).values())
@@ -272,6 +286,12 @@ class RouteModel:
                 m.AddBoolOr([r.Not()] + points)
                 reached.append(r)
             m.Add(sum(reached) >= need)
+            # one access point a track at most, and each asks the flow for a unit
+            for track, points in sorted(per_track.items()):
+                m.AddAtMostOne(points)
+            for node in self.nodes:
+                if (node, net) in self.access:
+                    self.demand[net][("li", node)] = self.access[node, net]
 
     def _objective(self):
         cost = []

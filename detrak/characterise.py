@@ -1,0 +1,498 @@
+"""NLDM characterisation: python -m detrak.characterise [--out build/lib] [--corner NAME] CELL ..."""
+
+import argparse
+import itertools
+import math
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import cells, lef, liberty, spice
+
+GENERATOR = "python -m detrak.characterise"
+COPIES = 7
+DELAY = 0.5
+SLEW = (0.2, 0.8)
+SETTLED = 0.02
+STEPS = 50
+OPTIONS = "noinit klu method=gear reltol=1e-3 abstol=1e-13 chgtol=1e-16 trtol=0.15"
+POWER = ("VPWR", "VPB")
+GROUND = ("VGND", "VNB")
+NS, FF = 1e-9, 1e-15
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Index:
+    slews: tuple      # seconds, 20-80% time of the input ramp
+    loads: tuple      # farads, one copy of the cell each
+    settle: float     # seconds after the ramp given to the slowest output
+
+    def ramp(self, row):
+        return self.slews[row] / (SLEW[1] - SLEW[0])
+
+
+# ss at -40 C is about 85 times slower than tt at 25 C, so the slews scale by that much
+LOADS = tuple(value * FF for value in (1, 2, 4, 8, 16, 32, 64))
+INDEX = {
+    "tt_025C_0v60": Index(tuple(value * NS for value in (1, 2.5, 6, 15, 35, 80, 180)), LOADS, 1500 * NS),
+    "ss_n40C_0v60": Index(tuple(value * NS for value in (80, 200, 500, 1200, 3000, 7000, 15000)), LOADS, 120000 * NS),
+}
+
+
+def index_of(corner):
+    if corner.name not in INDEX:
+        raise CharacteriseError(f"no index ranges for corner {corner.name}")
+    return INDEX[corner.name]
+
+
+# cases
+
+@dataclass(frozen=True)
+class Case:
+    pin: str
+    edge: int            # level of the pin after its ramp
+    before: tuple        # ((input, level), ...) in input order
+    switching: tuple     # ((output, edge), ...)
+
+    def __str__(self):
+        side = " ".join(f"{pin}={level}" for pin, level in self.before if pin != self.pin)
+        return f"{self.pin} {'rise' if self.edge else 'fall'}" + (f" with {side}" if side else "")
+
+
+def cases(cell):
+    """Every change of one input that switches an output."""
+    found = []
+    for pin in cell.inputs:
+        others = [other for other in cell.inputs if other != pin]
+        for bits in itertools.product((0, 1), repeat=len(others)):
+            side = dict(zip(others, bits))
+            for edge in (1, 0):
+                before = side | {pin: 1 - edge}
+                old, new = cell.evaluate(before), cell.evaluate(side | {pin: edge})
+                switching = tuple((output, new[output]) for output in cell.outputs if old[output] != new[output])
+                if switching:
+                    found.append(Case(pin, edge, tuple((name, before[name]) for name in cell.inputs), switching))
+    silent = [pin for pin in cell.inputs if not any(case.pin == pin for case in found)]
+    if silent:
+        raise CharacteriseError(f"{cell.name}: input {', '.join(silent)} switches no output")
+    return found
+
+
+def states(cell):
+    return [dict(zip(cell.inputs, bits)) for bits in itertools.product((0, 1), repeat=len(cell.inputs))]
+
+
+def when(vector):
+    return "&".join(pin if level else f"!{pin}" for pin, level in vector.items())
+
+
+# waveforms
+
+def crossings(times, volts, level, rising):
+    found = []
+    for k in range(len(times) - 1):
+        low, high = volts[k] - level, volts[k + 1] - level
+        if (rising and low < 0 <= high) or (not rising and low > 0 >= high):
+            found.append(times[k] + (times[k + 1] - times[k]) * low / (low - high))
+    return found
+
+
+def output_edge(times, volts, vdd, edge):
+    """(time at the delay threshold, 20-80% slew) of the last output edge in its direction."""
+    final = volts[-1]
+    if (edge and final < (1 - SETTLED) * vdd) or (not edge and final > SETTLED * vdd):
+        raise CharacteriseError(f"output ends at {final:.4g} V, short of its rail")
+    marks = {}
+    for share in (DELAY, *SLEW):
+        found = crossings(times, volts, share * vdd, edge)
+        if not found:
+            raise CharacteriseError(f"output never crosses {share:.0%} of the supply")
+        marks[share] = found[-1]
+    return marks[DELAY], abs(marks[SLEW[1]] - marks[SLEW[0]])
+
+
+def charge(times, amperes, start=0.0):
+    """Charge through a source from start to the end, less the current it still carries at the end."""
+    if len(times) < 2 or len(amperes) != len(times):
+        raise CharacteriseError("a waveform needs two or more points and one value each")
+    standing, total = amperes[-1], 0.0
+    for k in range(len(times) - 1):
+        t0, t1, a0, a1 = times[k], times[k + 1], amperes[k], amperes[k + 1]
+        if t1 <= start:
+            continue
+        if t0 < start:
+            a0 += (a1 - a0) * (start - t0) / (t1 - t0)
+            t0 = start
+        total += ((a0 + a1) / 2 - standing) * (t1 - t0)
+    return total
+
+
+# table reduction
+
+def _shape(tables):
+    if not tables:
+        raise CharacteriseError("no side state to reduce")
+    shape = [len(values) for values in tables[0]]
+    if any([len(values) for values in table] != shape for table in tables):
+        raise CharacteriseError("side-state tables differ in shape")
+    return shape
+
+
+def slowest(tables):
+    """Entry by entry the largest of several tables of the same shape."""
+    shape = _shape(tables)
+    return [[max(table[r][k] for table in tables) for k in range(count)] for r, count in enumerate(shape)]
+
+
+def mean(tables):
+    shape = _shape(tables)
+    return [[sum(table[r][k] for table in tables) / len(tables) for k in range(count)] for r, count in enumerate(shape)]
+
+
+# bench
+
+@dataclass
+class Bench:
+    cell: cells.Cell
+    tag: str
+    netlist: Path
+    ports: tuple
+    cases: list
+
+    def node(self, copy, port):
+        if port in GROUND:
+            return "0"
+        if port in POWER:
+            return f"{self.tag}k{copy}_vdd"
+        return f"{self.tag}k{copy}_{port.lower()}"
+
+    def driver(self, pin):
+        return f"{self.tag}_{pin.lower()}"
+
+    def source(self, pin):
+        return f"v{self.tag}_{pin.lower()}"
+
+    def ammeter(self, copy, pin):
+        return f"vq_{self.tag}k{copy}_{pin.lower()}"
+
+    def supply(self, copy):
+        return f"vs_{self.tag}k{copy}"
+
+    def load(self, copy, pin):
+        return f"cl_{self.tag}k{copy}_{pin.lower()}"
+
+    def probe(self, what, copy, pin):
+        if what == "output":
+            return f"v({self.node(copy, pin)})"
+        if what == "supply":
+            return f"i({self.supply(copy)})"
+        return f"i({self.ammeter(copy, pin)})"
+
+
+def subckt_ports(path, name):
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+            return tuple(words[2:])
+    raise CharacteriseError(f"{path}: no .subckt {name}")
+
+
+def prepare(cell_list, extracted, only=None):
+    """Benches of the logic cells; only keeps the cases whose (pin, edge) it lists."""
+    found = []
+    for cell in cell_list:
+        if cell.kind != "logic":
+            continue
+        path = Path(extracted) / f"{cell.name}.spice"
+        if not path.is_file():
+            raise CharacteriseError(f"no extracted netlist {path}; run signoff extract first")
+        ports = subckt_ports(path, cell.name)
+        if sorted(ports) != sorted(cell.ports):
+            raise CharacteriseError(f"{path}: ports {' '.join(ports)} differ from the function table's {' '.join(cell.ports)}")
+        unknown = [port for port in cell.supplies if port not in POWER + GROUND]
+        if unknown:
+            raise CharacteriseError(f"{cell.name}: supply {', '.join(unknown)} has no rail in the bench")
+        kept = [case for case in cases(cell) if only is None or (case.pin, case.edge) in only]
+        found.append(Bench(cell, f"c{len(found)}", path, ports, kept))
+    return found
+
+
+@dataclass
+class Transient:
+    bench: Bench
+    case: Case
+    row: int
+    start: float       # the input ramp leaves its rail
+    window: float
+    probes: list       # (what, copy, output or pin), in wrdata column order
+
+
+def schedule(bench, index, rows):
+    start = index.settle / 100
+    found = []
+    for row in rows:
+        for case in bench.cases:
+            probes = []
+            for copy in range(COPIES):
+                probes += [("output", copy, output) for output, _ in case.switching]
+                probes.append(("supply", copy, None))
+            probes.append(("input", 0, case.pin))
+            found.append(Transient(bench, case, row, start, start + index.ramp(row) + index.settle, probes))
+    return found
+
+
+def pwl(points):
+    return "[ " + " ".join(f"{t:.9g} {v:.9g}" for t, v in points) + " ]"
+
+
+def bench_deck(corner, bench):
+    """The circuit of one cell: seven copies, one a load, fed by one source an input."""
+    lines = [f"* {bench.cell.name} at {corner.name}", spice.expanded_header(corner).rstrip("\n"),
+             f'.include "{bench.netlist.resolve()}"']
+    lines += [f"{bench.source(pin)} {bench.driver(pin)} 0 pwl(0 0 1 0)" for pin in bench.cell.inputs]
+    for copy in range(COPIES):
+        lines.append(f"{bench.supply(copy)} {bench.node(copy, 'VPWR')} 0 {corner.vdd:g}")
+        lines += [f"{bench.ammeter(copy, pin)} {bench.driver(pin)} {bench.node(copy, pin)} 0" for pin in bench.cell.inputs]
+        lines.append(f"x{bench.tag}k{copy} {' '.join(bench.node(copy, port) for port in bench.ports)} {bench.cell.name}")
+        lines += [f"{bench.load(copy, output)} {bench.node(copy, output)} 0 1f" for output in bench.cell.outputs]
+    lines += [f".option {OPTIONS}", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def session_deck(corner, benches, index, runs, leakage):
+    """The control script that sources each cell's circuit in turn; runs are numbered in this order."""
+    vdd = corner.vdd
+    lines = [f"* characterisation at {corner.name}", ".control", "set wr_singlescale", "set wr_vecnames"]
+    number = 0
+    for bench in benches:
+        lines.append(f"source {bench.tag}.sp")
+        for copy in range(COPIES):
+            lines += [f"alter {bench.load(copy, output)} = {index.loads[copy]:.9g}" for output in bench.cell.outputs]
+
+        # transients
+        for run in (run for run in runs if run.bench is bench):
+            for pin, level in run.case.before:
+                before = level * vdd
+                points = [(0, before), (1, before)]
+                if pin == run.case.pin:
+                    after = run.case.edge * vdd
+                    points = [(0, before), (run.start, before), (run.start + index.ramp(run.row), after), (1, after)]
+                lines.append(f"alter @{bench.source(pin)}[pwl] = {pwl(points)}")
+            longest = run.window / STEPS
+            probes = " ".join(bench.probe(what, copy, pin) for what, copy, pin in run.probes)
+            lines += [f"tran {longest / 10:.6g} {run.window:.9g} 0 {longest:.6g}",
+                      f"wrdata tran{number}.txt {probes}", "destroy all"]
+            number += 1
+
+        # leakage
+        if leakage:
+            # the default gmin of 1e-12 S carries more than an off device does at ss and -40 C
+            lines.append("option gmin=1e-15")
+            for state, vector in enumerate(states(bench.cell)):
+                lines += [f"alter @{bench.source(pin)}[pwl] = {pwl([(0, level * vdd), (1, level * vdd)])}"
+                          for pin, level in vector.items()]
+                terms = [f"{vdd:g}*(-i({bench.supply(0)}))"]
+                terms += [f"v({bench.driver(pin)})*i({bench.ammeter(0, pin)})" for pin in bench.cell.inputs]
+                name = f"leak_{bench.tag}_s{state}"
+                lines += ["op", f"let {name} = {' + '.join(terms)}", f"print {name}", "destroy all"]
+        lines.append("remcirc")
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# measurement
+
+@dataclass
+class Measure:
+    delays: dict       # output -> seconds per copy
+    slews: dict        # output -> seconds per copy
+    energy: list       # joules per copy from the supply, less CV2/2 of the load of every switching output
+    charge: float      # coulombs into the ramped pin of copy 0
+
+
+def measure(run, columns, vdd, index):
+    """Measure of one transient from its columns, time first."""
+    if len(columns) != len(run.probes) + 1:
+        raise CharacteriseError(f"{len(columns) - 1} columns for {len(run.probes)} probes")
+    times = columns[0]
+    if times[-1] < run.window * 0.9999:
+        raise CharacteriseError(f"the transient stops at {times[-1]:.4g} s of {run.window:.4g} s")
+    middle = run.start + index.ramp(run.row) * DELAY
+    found = Measure({}, {}, [math.nan] * COPIES, math.nan)
+    for (what, copy, pin), values in zip(run.probes, columns[1:]):
+        if what == "output":
+            try:
+                crossing, slew = output_edge(times, values, vdd, dict(run.case.switching)[pin])
+            except CharacteriseError as error:
+                where = f"slew {index.slews[run.row]:.4g} s, load {index.loads[copy]:.4g} F"
+                raise CharacteriseError(f"{run.bench.cell.name} {run.case} at {where}, {pin}: {error}") from None
+            found.delays.setdefault(pin, [math.nan] * COPIES)[copy] = crossing - middle
+            found.slews.setdefault(pin, [math.nan] * COPIES)[copy] = slew
+        elif what == "supply":
+            loads = len(run.case.switching) * index.loads[copy] * vdd ** 2 / 2
+            found.energy[copy] = -vdd * charge(times, values, run.start) - loads
+        else:
+            found.charge = charge(times, values)
+    numbers = [found.charge, *found.energy] + [value for table in (found.delays, found.slews)
+                                              for values in table.values() for value in values]
+    if not all(math.isfinite(value) for value in numbers):
+        raise CharacteriseError(f"{run.bench.cell.name} {run.case}: a measure is missing")
+    return found
+
+
+def leakage_of(text, benches):
+    """{cell name: [(when, watts)]} from the printed operating points."""
+    values = spice.values(text)
+    found = {}
+    for bench in benches:
+        found[bench.cell.name] = []
+        for number, vector in enumerate(states(bench.cell)):
+            key = f"leak_{bench.tag}_s{number}"
+            if key not in values or not math.isfinite(values[key]):
+                raise CharacteriseError(f"{bench.cell.name}: no leakage printed for {when(vector)}")
+            found[bench.cell.name].append((when(vector), values[key]))
+    return found
+
+
+@dataclass
+class Session:
+    measures: dict     # (cell name, case, row) -> Measure
+    leakage: dict      # cell name -> [(when, watts)]
+    transients: int
+    seconds: float
+
+
+def simulate(benches, corner, folder, rows=None, leakage=True, index=None):
+    """One ngspice session for the benches at one corner, a circuit each."""
+    index = index or index_of(corner)
+    rows = list(range(len(index.slews))) if rows is None else list(rows)
+    started = time.monotonic()
+    if not benches:
+        return Session({}, {}, 0, 0.0)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in folder.glob("tran*.txt"):
+        stale.unlink()
+    runs = [run for bench in benches for run in schedule(bench, index, rows)]
+    for bench in benches:
+        (folder / f"{bench.tag}.sp").write_text(bench_deck(corner, bench))
+    text = spice.run(session_deck(corner, benches, index, runs, leakage), folder, "session")
+    measures = {}
+    for number, run in enumerate(runs):
+        path = folder / f"tran{number}.txt"
+        try:
+            columns = spice.columns(path, len(run.probes) + 1)
+        except spice.SpiceError as error:
+            raise CharacteriseError(str(error)) from None
+        measures[run.bench.cell.name, run.case, run.row] = measure(run, columns, corner.vdd, index)
+        path.unlink()
+    found = leakage_of(text, benches) if leakage else {}
+    return Session(measures, found, len(runs), time.monotonic() - started)
+
+
+# tables
+
+def arc_tables(cell, cases_run, session, output, pin, rows):
+    """Delay, slew and energy tables of one arc over the rows; delays and slews of the slowest side state."""
+    name = cell.name
+    tables, energy = {}, {}
+    for edge, word in ((1, "rise"), (0, "fall")):
+        chosen = [case for case in cases_run if case.pin == pin and (output, edge) in case.switching]
+        if not chosen:
+            raise CharacteriseError(f"{name}: no change of {pin} makes {output} {word}")
+        missing = [(case, row) for case in chosen for row in rows if (name, case, row) not in session.measures]
+        if missing:
+            raise CharacteriseError(f"{name}: {missing[0][0]} was not simulated at row {missing[0][1]}")
+        runs = [[session.measures[name, case, row] for row in rows] for case in chosen]
+        tables[f"cell_{word}"] = slowest([[entry.delays[output] for entry in run] for run in runs])
+        tables[f"{word}_transition"] = slowest([[entry.slews[output] for entry in run] for run in runs])
+        energy[f"{word}_power"] = mean([[[joules / len(case.switching) for joules in entry.energy] for entry in run]
+                                        for case, run in zip(chosen, runs)])
+    return tables, energy
+
+
+def pin_capacitance(cell, cases_run, session, pin, row, vdd):
+    """(rise, fall) farads, the mean charge over swing of every change of the pin at one row."""
+    found = []
+    for edge, word in ((1, "rise"), (0, "fall")):
+        charges = [abs(session.measures[cell.name, case, row].charge) for case in cases_run
+                   if case.pin == pin and case.edge == edge and (cell.name, case, row) in session.measures]
+        if not charges:
+            raise CharacteriseError(f"{cell.name}: no {word} of {pin} was simulated at row {row}")
+        found.append(sum(charges) / len(charges) / vdd)
+    return tuple(found)
+
+
+def area(name, folders=("build/lef", "lef")):
+    for folder in folders:
+        path = spice.ROOT / folder / f"{name}.lef"
+        if path.is_file():
+            macro = lef.parse(path.read_text(), str(path)).get(name)
+            if not macro or not macro["size"]:
+                raise CharacteriseError(f"{path}: no SIZE for {name}")
+            width, height = macro["size"]
+            return width * height
+    raise CharacteriseError(f"no LEF view of {name} in {' or '.join(folders)}")
+
+
+def view(cell, cases_run, session, corner, index, area_um2):
+    if cell.kind != "logic":
+        return liberty.View(cell.name, area_um2, cell.supplies)
+    rows = list(range(len(index.slews)))
+    result = liberty.View(cell.name, area_um2, cell.supplies, outputs={
+        pin: cells.render(expression, "liberty") for pin, expression in cell.outputs.items()})
+    for pin in cell.inputs:
+        result.inputs[pin] = pin_capacitance(cell, cases_run, session, pin, rows[0], corner.vdd)
+    for output in cell.outputs:
+        for pin in cell.inputs:
+            sense = cells.unate(cell, output, pin)
+            if sense is not None:
+                tables, energy = arc_tables(cell, cases_run, session, output, pin, rows)
+                result.timing.append(liberty.Timing(output, pin, sense, tables, energy))
+    result.leakage = list(session.leakage.get(cell.name, []))
+    if not result.leakage:
+        raise CharacteriseError(f"{cell.name}: no leakage was simulated")
+    return result
+
+
+def characterise(names, corner_name, out="build/lib", work="build/characterise", extracted="build/extracted"):
+    """Write out/detrak__CORNER.lib; returns (path, session)."""
+    corner = spice.corner(corner_name)
+    index = index_of(corner)
+    cell_list = [cells.get(name) for name in names]
+    benches = prepare(cell_list, spice.ROOT / extracted)
+    session = simulate(benches, corner, spice.ROOT / work / corner.name, index=index)
+    views = [view(cell, [case for bench in benches if bench.cell.name == cell.name for case in bench.cases],
+                  session, corner, index, area(cell.name)) for cell in cell_list]
+    path = spice.ROOT / out / f"detrak__{corner.name}.lib"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(liberty.write(corner, index.slews, index.loads, views))
+    return path, session
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=GENERATOR)
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--out", default="build/lib")
+    parser.add_argument("--corner", action="append", default=None)
+    parser.add_argument("--work", default="build/characterise")
+    parser.add_argument("--extracted", default="build/extracted")
+    args = parser.parse_args(argv)
+    try:
+        for name in args.corner or [corner.name for corner in spice.corners()]:
+            path, session = characterise(args.cells, name, args.out, args.work, args.extracted)
+            shown = path.relative_to(spice.ROOT) if path.is_relative_to(spice.ROOT) else path
+            print(f"{name}: {session.transients} transients in {session.seconds:.1f} s, wrote {shown}")
+    except (CharacteriseError, spice.SpiceError, liberty.LibertyError, KeyError, ValueError) as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

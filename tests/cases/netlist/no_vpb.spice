@@ -1,0 +1,5 @@
+* the n-well port is missing
+.subckt no_vpb A Y VGND VNB VPWR
+XN Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XP Y A VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+.ends

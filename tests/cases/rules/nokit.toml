@@ -1,0 +1,2 @@
+[kit]
+name = "nokit"

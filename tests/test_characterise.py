@@ -1,0 +1,212 @@
+import pytest
+
+from detrak import cells, characterise, spice
+from detrak.characterise import CharacteriseError
+
+ROOT = spice.ROOT
+CASES = ROOT / "tests" / "cases" / "characterise"
+EXTRACTED = ROOT / "build" / "extracted"
+TYPICAL = "tt_025C_0v60"
+SLOW = "ss_n40C_0v60"
+ROW = 3
+LOAD = 3
+AOI21 = cells.Cell("aoi21_case", "logic", ("A", "B", "C"), {"Y": "!((A&B)|C)"})
+DUAL = cells.Cell("dual_case", "logic", ("A",), {"X": "A", "Y": "!A"})
+INV = cells.get("detrak__inv_1")
+
+
+def find(bench, pin, edge, **side):
+    chosen = [case for case in bench.cases if case.pin == pin and case.edge == edge
+              and all(dict(case.before)[name] == level for name, level in side.items())]
+    assert len(chosen) == 1
+    return chosen[0]
+
+
+# one row at tt, shared by the comparisons
+
+@pytest.fixture(scope="module")
+def typical(tmp_path_factory):
+    benches = characterise.prepare([INV], EXTRACTED) + characterise.prepare([AOI21, DUAL], CASES)
+    for number, bench in enumerate(benches):
+        bench.tag = f"c{number}"
+    session = characterise.simulate(benches, spice.corner(TYPICAL), tmp_path_factory.mktemp("typical"), rows=[ROW])
+    return {bench.cell.name: bench for bench in benches}, session
+
+
+@pytest.fixture(scope="module")
+def hand(tmp_path_factory):
+    corner = spice.corner(TYPICAL)
+    deck = (CASES / "inv_grid_point.sp").read_text()
+    deck = deck.replace("{models}", spice.header(corner).rstrip("\n"))
+    deck = deck.replace("{netlist}", str(EXTRACTED / "detrak__inv_1.spice"))
+    return spice.values(spice.run(deck, tmp_path_factory.mktemp("hand"), "hand"))
+
+
+def test_index_point_is_the_hand_deck_point():
+    index = characterise.INDEX[TYPICAL]
+    assert index.slews[ROW] == pytest.approx(15e-9)
+    assert index.loads[LOAD] == pytest.approx(8e-15)
+
+
+def test_delay_and_slew_match_hand_deck(typical, hand):
+    benches, session = typical
+    bench = benches["detrak__inv_1"]
+    tables, _ = characterise.arc_tables(INV, bench.cases, session, "Y", "A", [ROW])
+    tolerance = 0.02
+    for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        assert tables[name][0][LOAD] == pytest.approx(hand[name], rel=tolerance), name
+    # rise and fall differ by far more than the tolerance, so a swapped edge fails
+    assert hand["cell_rise"] / hand["cell_fall"] > 1 + 4 * tolerance
+    assert hand["rise_transition"] / hand["fall_transition"] > 1 + 4 * tolerance
+
+
+def test_pin_capacitance_is_charge_over_swing(typical, hand):
+    benches, session = typical
+    bench = benches["detrak__inv_1"]
+    rise, fall = characterise.pin_capacitance(INV, bench.cases, session, "A", ROW, 0.6)
+    assert rise == pytest.approx(hand["rise_capacitance"], rel=0.03)
+    assert 1.5e-15 < fall < 3e-15
+
+
+def test_leakage_matches_operating_point(typical, hand):
+    _, session = typical
+    leakage = dict(session.leakage["detrak__inv_1"])
+    assert set(leakage) == {"!A", "A"}
+    assert leakage["!A"] == pytest.approx(hand["leakage_low"], rel=0.02)
+    assert leakage["A"] > 4 * leakage["!A"]
+
+
+def test_slowest_side_state_is_taken(typical):
+    benches, session = typical
+    bench = benches["aoi21_case"]
+    tables, _ = characterise.arc_tables(AOI21, bench.cases, session, "Y", "C", [ROW])
+    sides = [find(bench, "C", 0, A=0, B=0), find(bench, "C", 0, A=0, B=1), find(bench, "C", 0, A=1, B=0)]
+    delays = [session.measures["aoi21_case", case, ROW].delays["Y"][LOAD] for case in sides]
+    assert max(delays) > 1.05 * min(delays)
+    assert tables["cell_rise"][0][LOAD] == max(delays)
+
+
+def test_two_outputs_share_the_energy(typical):
+    benches, session = typical
+    bench = benches["dual_case"]
+    case = find(bench, "A", 1)
+    whole = session.measures["dual_case", case, ROW].energy[LOAD]
+    _, energy_x = characterise.arc_tables(DUAL, bench.cases, session, "X", "A", [ROW])
+    _, energy_y = characterise.arc_tables(DUAL, bench.cases, session, "Y", "A", [ROW])
+    assert energy_x["rise_power"][0][LOAD] == pytest.approx(whole / 2)
+    assert energy_y["fall_power"][0][LOAD] == pytest.approx(whole / 2)
+
+
+def test_slowest_takes_the_larger_entry_in_both_orders():
+    first = [[1.0, 5.0], [3.0, 2.0]]
+    second = [[2.0, 4.0], [3.5, 1.0]]
+    assert characterise.slowest([first, second]) == [[2.0, 5.0], [3.5, 2.0]]
+    assert characterise.slowest([second, first]) == [[2.0, 5.0], [3.5, 2.0]]
+
+
+def test_slowest_rejects_tables_of_other_shapes():
+    with pytest.raises(CharacteriseError):
+        characterise.slowest([[[1.0, 2.0]], [[1.0]]])
+    with pytest.raises(CharacteriseError):
+        characterise.slowest([])
+
+
+def test_cases_follow_the_function():
+    found = characterise.cases(AOI21)
+    assert len(found) == 10
+    assert sum(case.pin == "C" for case in found) == 6
+    xor = cells.Cell("xor_case", "logic", ("A", "B"), {"Y": "A^B"})
+    rises = [case for case in characterise.cases(xor) if case.pin == "A" and ("Y", 1) in case.switching]
+    assert {case.edge for case in rises} == {0, 1}
+    with pytest.raises(CharacteriseError):
+        characterise.cases(cells.Cell("idle_case", "logic", ("A", "B"), {"Y": "A"}))
+
+
+def test_output_edge_settle_limit():
+    times = [0.0, 1.0, 2.0, 3.0]
+    assert characterise.output_edge(times, [0.0, 0.3, 0.5, 0.981 * 0.6], 0.6, 1)[0] > 0
+    with pytest.raises(CharacteriseError):
+        characterise.output_edge(times, [0.0, 0.3, 0.5, 0.979 * 0.6], 0.6, 1)
+    with pytest.raises(CharacteriseError):
+        characterise.output_edge(times, [0.6, 0.3, 0.1, 0.019 * 0.6 + 0.001], 0.6, 0)
+
+
+def test_output_edge_thresholds():
+    times = [0.0, 10.0]
+    crossing, slew = characterise.output_edge(times, [0.6, 0.0], 0.6, 0)
+    assert crossing == pytest.approx(5.0)
+    assert slew == pytest.approx(6.0)
+
+
+def test_charge_less_standing_current():
+    times = [0.0, 1.0, 2.0, 3.0]
+    assert characterise.charge(times, [1.0, 3.0, 1.0, 1.0]) == pytest.approx(2.0)
+    assert characterise.charge(times, [1.0, 3.0, 1.0, 1.0], start=1.0) == pytest.approx(1.0)
+    with pytest.raises(CharacteriseError):
+        characterise.charge([0.0], [1.0])
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(CharacteriseError):
+        characterise.prepare([INV], tmp_path)
+
+
+def test_netlist_with_other_ports_fails(tmp_path):
+    (tmp_path / "detrak__inv_1.spice").write_text(".subckt detrak__inv_1 A Y VGND VPWR\n.ends\n")
+    with pytest.raises(CharacteriseError):
+        characterise.prepare([INV], tmp_path)
+
+
+def test_unknown_corner_fails(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        spice.corner("nokit")
+    with pytest.raises(spice.SpiceError):
+        characterise.characterise(["detrak__inv_1"], "nokit", out=tmp_path, work=tmp_path)
+    with pytest.raises(CharacteriseError):
+        characterise.index_of(spice.Corner("nokit", "tt", 0.6, 25))
+    assert characterise.main(["--corner", "nokit", "--out", str(tmp_path), "detrak__inv_1"]) == 1
+
+
+@pytest.mark.parametrize("name", ["garbled_row.txt", "short_header.txt", "time_backwards.txt", "nan_value.txt"])
+def test_garbled_waveform_fails(name):
+    with pytest.raises(spice.SpiceError):
+        spice.columns(CASES / name, 3)
+
+
+def test_missing_waveform_fails(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        spice.columns(tmp_path / "tran0.txt", 3)
+
+
+def test_garbled_leakage_print_fails():
+    bench = characterise.prepare([INV], EXTRACTED)[0]
+    with pytest.raises(CharacteriseError):
+        characterise.leakage_of((CASES / "garbled_leakage.log").read_text(), [bench])
+
+
+def test_short_transient_fails():
+    bench = characterise.prepare([INV], EXTRACTED, only={("A", 1)})[0]
+    index = characterise.INDEX[TYPICAL]
+    run = characterise.schedule(bench, index, [0])[0]
+    columns = [[0.0, run.window / 2]] + [[0.0, 0.0] for _ in run.probes]
+    with pytest.raises(CharacteriseError):
+        characterise.measure(run, columns, 0.6, index)
+    with pytest.raises(CharacteriseError):
+        characterise.measure(run, columns[:-1], 0.6, index)
+
+
+def test_one_arc_at_ss(tmp_path):
+    bench = characterise.prepare([INV], EXTRACTED, only={("A", 1)})
+    session = characterise.simulate(bench, spice.corner(SLOW), tmp_path, rows=[0], leakage=False)
+    print(f"one arc of detrak__inv_1 at {SLOW}: {session.transients} transient in {session.seconds:.2f} s")
+    assert session.transients == 1
+    delays = next(iter(session.measures.values())).delays["Y"]
+    assert all(later > earlier for earlier, later in zip(delays, delays[1:]))
+
+
+def test_model_section_is_written_out():
+    text = spice.section(spice.corner(SLOW))
+    assert ".lib" not in text
+    assert any(line.startswith(".include") and line.endswith('corners/ss.spice"') for line in text.splitlines())
+    with pytest.raises(spice.SpiceError):
+        spice.section(spice.Corner("nokit", "nokit", 0.6, 25))

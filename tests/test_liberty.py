@@ -1,0 +1,133 @@
+import pytest
+
+from detrak import liberty, spice
+from detrak.liberty import LibertyError
+
+CORNER = spice.Corner("tt_025C_0v60", "tt", 0.6, 25)
+SLEWS = (1e-9, 4e-9, 16e-9)
+LOADS = (1e-15, 4e-15, 16e-15)
+
+
+def grid(base, step):
+    return [[base + step * (3 * r + k) for k in range(3)] for r in range(3)]
+
+
+def sample_views():
+    tables = {"cell_rise": grid(10e-9, 1e-9), "rise_transition": grid(8e-9, 2e-9),
+              "cell_fall": grid(5e-9, 0.5e-9), "fall_transition": grid(3e-9, 1e-9)}
+    energy = {"rise_power": grid(1e-15, 0.1e-15), "fall_power": grid(-0.5e-15, -0.1e-15)}
+    inv = liberty.View("detrak__inv_1", 5.6304, ("VGND", "VNB", "VPB", "VPWR"), {"A": (2.2e-15, 2.1e-15)},
+                       {"Y": "!A"}, [liberty.Timing("Y", "A", "negative_unate", tables, energy)],
+                       [("!A", 0.15e-12), ("A", 6.9e-12)])
+    tap = liberty.View("detrak__tap_1", 1.8768, ("VGND", "VPWR"))
+    return [inv, tap]
+
+
+@pytest.fixture
+def library():
+    return liberty.parse(liberty.write(CORNER, SLEWS, LOADS, sample_views()))
+
+
+def test_tables_read_back(library):
+    inv = library.one("cell", "detrak__inv_1")
+    timing = inv.one("pin", "Y").one("timing")
+    assert timing.attributes["timing_sense"] == "negative_unate"
+    wanted = sample_views()[0].timing[0]
+    for kind in liberty.DELAY_TABLES:
+        slews, loads, rows = liberty.table(timing.one(kind), library)
+        assert slews == pytest.approx([value * 1e9 for value in SLEWS])
+        assert loads == pytest.approx([value * 1e12 for value in LOADS])
+        assert rows == [pytest.approx([value * 1e9 for value in values], rel=1e-5) for values in wanted.tables[kind]]
+    power = inv.one("pin", "Y").one("internal_power")
+    _, _, rows = liberty.table(power.one("fall_power"), library)
+    assert rows[2][2] == pytest.approx(wanted.energy["fall_power"][2][2] * 1e12, rel=1e-5)
+
+
+def test_pins_leakage_and_conditions_read_back(library):
+    inv = library.one("cell", "detrak__inv_1")
+    pin = inv.one("pin", "A")
+    assert float(pin.attributes["rise_capacitance"]) == pytest.approx(0.0022)
+    assert float(pin.attributes["fall_capacitance"]) == pytest.approx(0.0021)
+    assert float(inv.attributes["area"]) == pytest.approx(5.6304)
+    leakage = {group.attributes["when"]: float(group.attributes["value"]) for group in inv.all("leakage_power")}
+    assert leakage == {"!A": pytest.approx(0.15), "A": pytest.approx(6.9)}
+    assert float(inv.attributes["cell_leakage_power"]) == pytest.approx(3.525)
+    assert float(library.attributes["nom_voltage"]) == pytest.approx(0.6)
+    assert float(library.attributes["nom_temperature"]) == pytest.approx(25)
+    assert {args[0]: float(args[1]) for args in library.values("voltage_map")} == {
+        "VGND": 0, "VNB": 0, "VPB": 0.6, "VPWR": 0.6}
+
+
+def test_tap_has_only_supplies(library):
+    tap = library.one("cell", "detrak__tap_1")
+    assert tap.all("pin") == []
+    assert sorted(pin.name for pin in tap.all("pg_pin")) == ["VGND", "VPWR"]
+    assert float(tap.attributes["area"]) == pytest.approx(1.8768)
+
+
+def test_output_is_deterministic():
+    assert liberty.write(CORNER, SLEWS, LOADS, sample_views()) == liberty.write(CORNER, SLEWS, LOADS, sample_views())
+
+
+def test_number_format():
+    assert liberty.number(0.000123456789) == "0.000123457"
+    assert liberty.number(-2.5) == "-2.5"
+    assert liberty.number(180) == "180"
+    assert liberty.number(1234567) == "1234570"
+    assert "e" not in liberty.number(3.6e-7).lower()
+    with pytest.raises(LibertyError):
+        liberty.number(float("nan"))
+
+
+def test_index_must_rise():
+    with pytest.raises(LibertyError):
+        liberty.write(CORNER, (1e-9, 1e-9, 2e-9), LOADS, sample_views())
+    with pytest.raises(LibertyError):
+        liberty.write(CORNER, SLEWS, (0.0, 1e-15, 2e-15), sample_views())
+
+
+def test_table_of_wrong_shape_fails():
+    views = sample_views()
+    views[0].timing[0].tables["cell_fall"] = grid(1e-9, 1e-9)[:2]
+    with pytest.raises(LibertyError):
+        liberty.write(CORNER, SLEWS, LOADS, views)
+
+
+def test_unknown_supply_fails():
+    with pytest.raises(LibertyError):
+        liberty.write(CORNER, SLEWS, LOADS, [liberty.View("odd", 1.0, ("VDDX",))])
+
+
+@pytest.mark.parametrize("text", [
+    'library ("x") { time_unit : "1ns" ',
+    'library ("x") { time_unit : "1ns" }',
+    'library ("x") { cell ("a") { area : 1; } } }',
+    'library ("x") { area : @; }',
+    'cell ("a") { area : 1; }',
+])
+def test_garbled_liberty_fails(text):
+    with pytest.raises(LibertyError):
+        liberty.parse(text)
+
+
+def test_table_with_missing_values_fails(library):
+    timing = library.one("cell", "detrak__inv_1").one("pin", "Y").one("timing")
+    group = timing.one("cell_rise")
+    group.complex = [(name, args[:2] if name == "values" else args) for name, args in group.complex]
+    with pytest.raises(LibertyError):
+        liberty.table(group, library)
+
+
+def test_time_unit():
+    assert liberty.time_scale(liberty.Group("library", ["x"], {"time_unit": "1ns"})) == 1e-9
+    with pytest.raises(LibertyError):
+        liberty.time_scale(liberty.Group("library", ["x"], {"time_unit": "10ps"}))
+
+
+def test_cell_without_inputs_has_only_its_mean_leakage():
+    tie = liberty.View("tie_case", 1.0, ("VGND", "VNB", "VPB", "VPWR"), outputs={"HI": "1"}, leakage=[("", 2e-12)])
+    library = liberty.parse(liberty.write(CORNER, SLEWS, LOADS, [tie]))
+    cell = library.one("cell", "tie_case")
+    assert cell.all("leakage_power") == []
+    assert float(cell.attributes["cell_leakage_power"]) == pytest.approx(2)
+    assert cell.one("pin", "HI").attributes["function"] == "1"

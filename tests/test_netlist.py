@@ -1,0 +1,36 @@
+from pathlib import Path
+
+import pytest
+
+from detrak import cells, netlist
+
+CASES = Path(__file__).parent / "cases" / "netlist"
+PORTS = ("A", "Y", "VGND", "VNB", "VPB", "VPWR")
+
+
+def test_reads_the_inverter():
+    cell = cells.get("detrak__inv_1")
+    read = netlist.read(Path(__file__).parent.parent / "cells" / "detrak__inv_1.spice", cell.ports)
+    assert read.ports == cell.ports
+    assert sorted((d.kind, d.width) for d in read.devices) == [("n", 0.42), ("p", 1.55)]
+
+
+def test_least_width_is_accepted():
+    read = netlist.read(CASES / "least.spice", PORTS)
+    assert [d.width for d in read.devices] == [0.42, 0.42]
+
+
+@pytest.mark.parametrize("case, message", [
+    ("unknown_device", "unknown device sky130_fd_pr__nfet_01v8"),
+    ("narrow", "width 0.415 um is under 0.42 um"),
+    ("no_vpb", "missing port VPB"),
+    ("no_size", "W and L are both needed"),
+])
+def test_bad_schematic_fails(case, message):
+    with pytest.raises(netlist.NetlistError, match=message):
+        netlist.read(CASES / f"{case}.spice", PORTS)
+
+
+def test_missing_file_fails():
+    with pytest.raises(netlist.NetlistError, match="no such schematic"):
+        netlist.read(CASES / "absent.spice", PORTS)

@@ -1,0 +1,91 @@
+import hashlib
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from detrak import build, cells, netlist
+from detrak.solve import SolveError, solve
+from detrak.solve.geometry import Template
+
+ROOT = Path(__file__).resolve().parent.parent
+STRUCTURES = ROOT / "tests" / "cases" / "structures"
+
+
+@pytest.fixture(scope="module")
+def template():
+    return Template()
+
+
+def inverter():
+    return netlist.read(ROOT / "cells" / "detrak__inv_1.spice", cells.get("detrak__inv_1").ports)
+
+
+def stack():
+    return netlist.read(STRUCTURES / "detrak__stack3.spice", None, bodies=("VGND", "VPWR"))
+
+
+def test_inverter_fits_three_sites(template):
+    report = solve(inverter(), template, {"A": 2, "Y": 1}, max_sites=3)
+    assert report["placement"]["width"] == 3 * template.site
+    assert report["routing_solve"]["status"] in ("OPTIMAL", "FEASIBLE")
+    assert report["ortools"] and "bound" in report["routing_solve"]
+
+
+def test_width_cap_one_site_short_is_infeasible(template):
+    with pytest.raises(SolveError, match="detrak__inv_1: placement INFEASIBLE"):
+        solve(inverter(), template, {"A": 2, "Y": 1}, max_sites=2)
+
+
+def test_build_stops_with_cell_and_status(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "detrak.build", "--out", str(tmp_path), "--max-sites", "2",
+                           "detrak__inv_1"], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 1
+    assert "detrak__inv_1: placement INFEASIBLE" in done.stderr
+    assert not (tmp_path / "gds" / "detrak__inv_1.gds").exists()
+
+
+def test_tiny_limit_gives_unknown(template):
+    with pytest.raises(SolveError, match="detrak__stack3: routing UNKNOWN"):
+        solve(stack(), template, {"A": 1}, route_limit=1e-9)
+
+
+def test_unroutable_pins_exhaust_the_placements(template):
+    # eleven access tracks cannot exist in ten usable tracks
+    with pytest.raises(SolveError, match="routing INFEASIBLE"):
+        solve(inverter(), template, {"A": 11}, attempts=3)
+
+
+MODEL = """
+import hashlib, sys
+sys.path.insert(0, {root!r})
+from detrak import netlist
+from detrak.solve import place, route, run
+from detrak.solve.geometry import Template
+t = Template()
+schematic = netlist.read({path!r}, None, bodies=("VGND", "VPWR"))
+placer = place.PlacementModel("stack", place.fingers(schematic, t), t)
+engine, status = run(placer.model, 20)
+router = route.RouteModel("stack", placer.result(engine), t, {{"A": 1, "Y": 1}})
+for model in (placer.model, router.model):
+    print(hashlib.sha256(str(model.Proto()).encode()).hexdigest())
+"""
+
+
+def test_models_do_not_depend_on_string_hashing():
+    code = MODEL.format(root=str(ROOT), path=str(STRUCTURES / "detrak__stack3.spice"))
+    seen = []
+    for seed in ("1", "2"):
+        done = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True,
+                              env=os.environ | {"PYTHONHASHSEED": seed})
+        assert done.returncode == 0, done.stderr
+        seen.append(done.stdout.split())
+    assert len(seen[0]) == 2
+    assert seen[0] == seen[1]
+
+
+def test_pin_needs_follow_the_function_table():
+    assert build.pin_needs(cells.get("detrak__inv_1")) == {"A": 2, "Y": 1}
