@@ -183,7 +183,8 @@ def write(corner, slews, loads, views):
     for index in (slews, loads):
         if any(b <= a for a, b in zip(index, index[1:])) or index[0] <= 0:
             raise LibertyError(f"index {index} does not rise from above zero")
-    lines = _header(corner, slews, loads)
+    lines = ["/* written by python -m detrak.characterise from build/extracted */"]
+    lines += _header(corner, slews, loads)
     for view in views:
         lines += _cell(view, slews, loads)
     lines.append("}")

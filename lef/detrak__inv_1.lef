@@ -14,11 +14,9 @@ MACRO detrak__inv_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.375 1.785 0.545 1.955 ;
-        RECT 0.545 1.785 0.605 1.955 ;
-        RECT 0.605 1.775 0.775 2.105 ;
-        RECT 0.605 2.105 0.775 2.125 ;
-        RECT 0.605 2.125 0.775 2.295 ;
+        RECT 0.605 1.105 0.775 1.275 ;
+        RECT 0.605 1.250 0.775 1.580 ;
+        RECT 0.605 1.445 0.775 1.615 ;
     END
   END A
   PIN Y
@@ -26,16 +24,16 @@ MACRO detrak__inv_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.835 0.255 1.005 0.595 ;
-        RECT 0.835 2.465 1.005 3.825 ;
-        RECT 1.005 0.425 1.065 0.595 ;
-        RECT 1.005 2.465 1.065 2.635 ;
-        RECT 1.065 0.425 1.235 0.935 ;
-        RECT 1.065 0.765 1.235 1.275 ;
-        RECT 1.065 1.105 1.235 1.615 ;
-        RECT 1.065 1.445 1.235 1.955 ;
-        RECT 1.065 1.785 1.235 2.295 ;
-        RECT 1.065 2.125 1.235 2.635 ;
+        RECT 0.145 0.425 0.315 0.935 ;
+        RECT 0.145 0.765 0.315 1.275 ;
+        RECT 0.145 1.105 0.315 1.615 ;
+        RECT 0.145 1.445 0.315 1.955 ;
+        RECT 0.145 1.785 0.315 2.295 ;
+        RECT 0.145 2.125 0.315 2.635 ;
+        RECT 0.315 0.425 0.375 0.595 ;
+        RECT 0.315 2.465 0.375 2.635 ;
+        RECT 0.375 0.255 0.545 0.595 ;
+        RECT 0.375 2.465 0.545 3.825 ;
     END
   END Y
   PIN VGND
@@ -76,8 +74,8 @@ MACRO detrak__inv_1
     LAYER li1 ;
         RECT 0.000 -0.085 1.380 0.085 ;
         RECT 0.000 3.995 1.380 4.165 ;
-        RECT 0.375 -0.085 0.545 0.595 ;
-        RECT 0.375 2.465 0.545 4.165 ;
+        RECT 0.835 -0.085 1.005 0.595 ;
+        RECT 0.835 2.465 1.005 4.165 ;
   END
 END detrak__inv_1
 

@@ -1,3 +1,4 @@
+/* written by python -m detrak.characterise from build/extracted */
 library ("detrak__ss_n40C_0v60") {
   technology ("cmos");
   delay_model : "table_lookup";
@@ -55,11 +56,11 @@ library ("detrak__ss_n40C_0v60") {
     cell_leakage_power : 0.000476182;
     leakage_power () {
       when : "!A";
-      value : 0.000393435;
+      value : 0.000391354;
     }
     leakage_power () {
       when : "A";
-      value : 0.000558928;
+      value : 0.00056101;
     }
     pg_pin ("VGND") {
       pg_type : "primary_ground";
@@ -85,9 +86,9 @@ library ("detrak__ss_n40C_0v60") {
       direction : "input";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
-      capacitance : 0.00201467;
-      rise_capacitance : 0.00201495;
-      fall_capacitance : 0.00201438;
+      capacitance : 0.00199202;
+      rise_capacitance : 0.00199234;
+      fall_capacitance : 0.0019917;
       max_transition : 15000;
     }
     pin ("Y") {
@@ -103,46 +104,46 @@ library ("detrak__ss_n40C_0v60") {
         cell_rise ("delay_7x7") {
           index_1 ("80, 200, 500, 1200, 3000, 7000, 15000");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("432.541, 555.928, 801.272, 1290.72, 2268.6, 4223.28, 8132.24", \
-                  "512.584, 635.836, 881.605, 1371.53, 2349.7, 4304.51, 8213.57", \
-                  "714.27, 837.994, 1083.74, 1574.16, 2552.73, 4507.91, 8417.18", \
-                  "1189.31, 1312.68, 1557.92, 2047.97, 3026.81, 4982.44, 8892.07", \
-                  "2402.75, 2536.27, 2780.47, 3269.26, 4247.38, 6203, 10113", \
-                  "4696.06, 5000.73, 5433.53, 5988.99, 6965.06, 8919.47, 12829.1", \
-                  "8371.07, 9006.5, 9913.88, 11065.1, 12405.4, 14359.5, 18267.9");
+          values ("432.147, 555.377, 801.163, 1290.4, 2268.35, 4223.04, 8130.97", \
+                  "512.423, 635.67, 881.237, 1371.27, 2349.35, 4304.11, 8212.26", \
+                  "713.803, 837.988, 1083.77, 1573.78, 2552.48, 4507.4, 8416.44", \
+                  "1188.87, 1312.33, 1557.55, 2047.55, 3026.54, 4982.22, 8891.25", \
+                  "2402.39, 2536.04, 2780.58, 3268.93, 4247.15, 6202.77, 10111.9", \
+                  "4695.37, 5000.26, 5432.5, 5988.76, 6964.69, 8919.13, 12828.5", \
+                  "8369.57, 9005.59, 9911.52, 11064.5, 12405, 14359.2, 18267");
         }
         rise_transition ("delay_7x7") {
           index_1 ("80, 200, 500, 1200, 3000, 7000, 15000");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("527.002, 720.629, 1109.99, 1886.83, 3439.71, 6546.17, 12757.6", \
-                  "527.022, 720.691, 1109.92, 1886.63, 3439.58, 6546.11, 12757.5", \
-                  "526.855, 720.967, 1109.86, 1886.85, 3439.81, 6546.16, 12757.6", \
-                  "531.33, 721.192, 1109.8, 1887.06, 3439.91, 6546.2, 12757.6", \
-                  "743.925, 861.368, 1164.32, 1888.01, 3439.88, 6546.19, 12757.6", \
-                  "1638.98, 1686.44, 1776.84, 2213.05, 3494.51, 6546.15, 12757.4", \
-                  "3456.68, 3555.38, 3674.55, 3800.12, 4415.39, 6768.76, 12758.7");
+          values ("526.455, 720.477, 1109.54, 1886.59, 3440.08, 6545.97, 12757.9", \
+                  "526.767, 720.366, 1109.62, 1886.62, 3440.27, 6546.03, 12757.8", \
+                  "527.264, 720.49, 1109.47, 1886.84, 3439.86, 6546.54, 12758.4", \
+                  "531.852, 720.652, 1109.31, 1886.6, 3439.79, 6546.43, 12756.9", \
+                  "744.016, 861.396, 1164.12, 1887.97, 3440.11, 6546.24, 12757.8", \
+                  "1639.33, 1686.98, 1777.03, 2213.1, 3494.64, 6546.55, 12758.7", \
+                  "3457.18, 3556.56, 3674.7, 3800.94, 4415.28, 6767.94, 12759.1");
         }
         cell_fall ("delay_7x7") {
           index_1 ("80, 200, 500, 1200, 3000, 7000, 15000");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("139.014, 164.197, 214.08, 313.948, 513.449, 912.283, 1709.88", \
-                  "228.143, 253.306, 303.206, 403.16, 602.69, 1001.55, 1799.15", \
-                  "451.247, 476.201, 526.266, 626.264, 825.842, 1224.73, 2022.35", \
-                  "967.263, 997.091, 1047.22, 1147.06, 1346.59, 1745.48, 2543.1", \
-                  "2174.41, 2249.09, 2354.36, 2487.5, 2687.2, 3086.04, 3883.63", \
-                  "4553.71, 4729.21, 4974.15, 5283.07, 5640.77, 6066.31, 6863.7", \
-                  "8760.84, 9139.88, 9666, 10326.9, 11088.9, 11918, 12824.8");
+          values ("139.034, 163.994, 213.975, 313.881, 513.381, 912.226, 1709.79", \
+                  "227.987, 253.24, 303.19, 403.065, 602.595, 1001.45, 1799.06", \
+                  "451.142, 476.188, 526.175, 626.159, 825.736, 1224.63, 2022.24", \
+                  "967.034, 996.982, 1047.11, 1146.94, 1346.46, 1745.34, 2542.96", \
+                  "2174.49, 2248.34, 2354.1, 2487.34, 2687.04, 3085.87, 3883.5", \
+                  "4553.37, 4727.01, 4973.55, 5282.71, 5640.55, 6066.14, 6863.53", \
+                  "8759.45, 9136.78, 9664.82, 10326.2, 11088.4, 11917.7, 12824.6");
         }
         fall_transition ("delay_7x7") {
           index_1 ("80, 200, 500, 1200, 3000, 7000, 15000");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("103.383, 141.616, 218.04, 370.844, 676.277, 1286.99, 2508.4", \
-                  "103.697, 141.564, 218.079, 370.818, 676.256, 1286.96, 2508.39", \
-                  "105.541, 141.754, 218.051, 370.805, 676.262, 1286.98, 2508.43", \
-                  "155.385, 176.657, 232.811, 371.788, 676.265, 1286.95, 2508.43", \
-                  "384.231, 396.22, 410.117, 474.857, 702.579, 1287.03, 2508.4", \
-                  "909.274, 933.245, 959.368, 987.343, 1040.16, 1411.55, 2509.68", \
-                  "1981.71, 2023.55, 2068.31, 2117.46, 2151.27, 2206.51, 2851.5");
+          values ("103.671, 141.571, 218.022, 370.781, 676.217, 1286.98, 2508.4", \
+                  "103.541, 141.551, 218.018, 370.823, 676.25, 1286.94, 2508.43", \
+                  "105.648, 141.752, 218.026, 370.773, 676.246, 1286.95, 2508.39", \
+                  "155.754, 176.816, 232.985, 371.794, 676.251, 1286.94, 2508.42", \
+                  "383.977, 396.195, 410.408, 474.157, 702.646, 1286.95, 2508.44", \
+                  "909.696, 933.502, 959.719, 986.847, 1040.53, 1411.67, 2509.7", \
+                  "1982.94, 2026.94, 2070.58, 2119.15, 2152.23, 2207.01, 2851.7");
         }
       }
       internal_power () {
@@ -150,24 +151,24 @@ library ("detrak__ss_n40C_0v60") {
         rise_power ("energy_7x7") {
           index_1 ("80, 200, 500, 1200, 3000, 7000, 15000");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("0.000913247, 0.00109423, 0.00145538, 0.00217586, 0.00361416, 0.00649205, 0.0122502", \
-                  "0.000910493, 0.00109193, 0.00145394, 0.00217528, 0.00361401, 0.00649235, 0.0122505", \
-                  "0.00090537, 0.00108731, 0.00145004, 0.00217232, 0.00361216, 0.00649107, 0.0122498", \
-                  "0.000900196, 0.00108184, 0.0014444, 0.00216709, 0.00360789, 0.00648785, 0.0122474", \
-                  "0.000895204, 0.00107637, 0.00143815, 0.00215984, 0.00360035, 0.00648095, 0.0122413", \
-                  "0.000890377, 0.00107097, 0.00143186, 0.00215248, 0.00359183, 0.00647199, 0.0122323", \
-                  "0.00088439, 0.00106492, 0.00142613, 0.00214594, 0.00358476, 0.00646245, 0.0122228");
+          values ("0.000900223, 0.0010811, 0.00144212, 0.00216266, 0.00360101, 0.00647669, 0.0122366", \
+                  "0.000897249, 0.00107887, 0.00144086, 0.00216164, 0.00360075, 0.00647675, 0.0122369", \
+                  "0.000892414, 0.00107415, 0.0014367, 0.00215917, 0.00359822, 0.00647586, 0.0122371", \
+                  "0.000887048, 0.0010686, 0.0014309, 0.0021536, 0.0035952, 0.00647196, 0.012233", \
+                  "0.000882297, 0.00106335, 0.00142491, 0.00214675, 0.00358767, 0.00646541, 0.0122279", \
+                  "0.000877519, 0.00105803, 0.00141877, 0.00213934, 0.00357934, 0.00645668, 0.0122222", \
+                  "0.000871506, 0.00105214, 0.00141343, 0.00213275, 0.00357165, 0.00644911, 0.0122117");
         }
         fall_power ("energy_7x7") {
           index_1 ("80, 200, 500, 1200, 3000, 7000, 15000");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("-0.000193327, -0.00037242, -0.000731506, -0.00145088, -0.00289058, -0.0057705, -0.0115307", \
-                  "-0.000197203, -0.000375552, -0.000733874, -0.00145261, -0.00289188, -0.00577156, -0.0115316", \
-                  "-0.000203002, -0.000380415, -0.000737548, -0.00145512, -0.00289348, -0.00577261, -0.0115323", \
-                  "-0.000209959, -0.000387138, -0.000743404, -0.00145955, -0.00289644, -0.00577446, -0.0115335", \
-                  "-0.000217679, -0.000395271, -0.000751616, -0.00146683, -0.00290204, -0.00577829, -0.011536", \
-                  "-0.000225169, -0.000403152, -0.00075998, -0.00147571, -0.00291054, -0.00578534, -0.0115413", \
-                  "-0.000232332, -0.000410707, -0.000768099, -0.00148457, -0.00292024, -0.0057952, -0.0115501");
+          values ("-0.000181104, -0.000360111, -0.000719184, -0.00143857, -0.00287826, -0.00575819, -0.0115184", \
+                  "-0.000184863, -0.000363253, -0.000721549, -0.00144028, -0.00287953, -0.00575919, -0.0115192", \
+                  "-0.000190655, -0.000368102, -0.000725219, -0.00144278, -0.00288113, -0.00576023, -0.01152", \
+                  "-0.000197616, -0.000374815, -0.000731072, -0.0014472, -0.00288408, -0.00576209, -0.0115211", \
+                  "-0.000205423, -0.00038297, -0.000739318, -0.00145452, -0.00288972, -0.00576593, -0.0115236", \
+                  "-0.000212884, -0.000390892, -0.000747677, -0.00146338, -0.00289819, -0.00577297, -0.0115289", \
+                  "-0.000219934, -0.000398335, -0.000755715, -0.00147218, -0.00290784, -0.00578279, -0.0115377");
         }
       }
     }

@@ -1,3 +1,4 @@
+/* written by python -m detrak.characterise from build/extracted */
 library ("detrak__tt_025C_0v60") {
   technology ("cmos");
   delay_model : "table_lookup";
@@ -55,11 +56,11 @@ library ("detrak__tt_025C_0v60") {
     cell_leakage_power : 3.54791;
     leakage_power () {
       when : "!A";
-      value : 0.153558;
+      value : 0.153559;
     }
     leakage_power () {
       when : "A";
-      value : 6.94225;
+      value : 6.94226;
     }
     pg_pin ("VGND") {
       pg_type : "primary_ground";
@@ -85,9 +86,9 @@ library ("detrak__tt_025C_0v60") {
       direction : "input";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
-      capacitance : 0.0021745;
-      rise_capacitance : 0.00217493;
-      fall_capacitance : 0.00217406;
+      capacitance : 0.00215267;
+      rise_capacitance : 0.00215311;
+      fall_capacitance : 0.00215224;
       max_transition : 180;
     }
     pin ("Y") {
@@ -103,46 +104,46 @@ library ("detrak__tt_025C_0v60") {
         cell_rise ("delay_7x7") {
           index_1 ("1, 2.5, 6, 15, 35, 80, 180");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("5.02827, 6.44806, 9.25827, 14.8506, 26.0149, 48.322, 92.9266", \
-                  "5.98544, 7.39862, 10.2163, 15.8111, 26.9769, 49.2847, 93.8907", \
-                  "8.22102, 9.63801, 12.4518, 18.051, 29.2216, 51.5328, 96.1399", \
-                  "14.012, 15.4179, 18.2192, 23.8196, 34.9933, 57.3087, 101.92", \
-                  "26.2184, 28.1682, 31.074, 36.654, 47.8215, 70.1413, 114.756", \
-                  "46.6172, 51.2057, 57.6036, 65.4995, 76.7294, 99.0542, 143.68", \
-                  "76.0093, 86.28, 100.711, 118.78, 139.36, 163.312, 207.975");
+          values ("5.02907, 6.45008, 9.25296, 14.8464, 26.0111, 48.3152, 92.9238", \
+                  "5.9786, 7.40259, 10.2103, 15.8052, 26.9723, 49.2783, 93.8869", \
+                  "8.22054, 9.64012, 12.4454, 18.0474, 29.2165, 51.5279, 96.1368", \
+                  "14.0131, 15.4137, 18.2211, 23.815, 34.9887, 57.3053, 101.916", \
+                  "26.2143, 28.1649, 31.0716, 36.6508, 47.8191, 70.1348, 114.752", \
+                  "46.6067, 51.2002, 57.5988, 65.4949, 76.7257, 99.051, 143.677", \
+                  "75.9955, 86.2623, 100.702, 118.776, 139.355, 163.31, 207.97");
         }
         rise_transition ("delay_7x7") {
           index_1 ("1, 2.5, 6, 15, 35, 80, 180");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("6.01977, 8.28425, 12.8297, 21.9114, 40.0604, 76.3611, 148.935", \
-                  "6.01895, 8.28641, 12.8301, 21.9103, 40.0595, 76.3613, 148.934", \
-                  "6.02005, 8.28467, 12.8308, 21.9126, 40.0604, 76.3609, 148.935", \
-                  "6.34449, 8.37084, 12.8334, 21.9133, 40.0585, 76.3612, 148.935", \
-                  "10.5141, 11.4606, 14.4119, 22.1756, 40.0606, 76.3613, 148.932", \
-                  "24.6423, 25.1436, 25.6452, 29.0359, 42.1358, 76.3605, 148.934", \
-                  "55.3598, 56.7281, 58.3049, 59.4983, 62.4265, 84.3426, 149.115");
+          values ("6.01533, 8.27764, 12.8241, 21.9103, 40.0616, 76.3586, 148.955", \
+                  "6.01389, 8.27769, 12.8236, 21.91, 40.0616, 76.3587, 148.955", \
+                  "6.01765, 8.27747, 12.8249, 21.9089, 40.0594, 76.3564, 148.954", \
+                  "6.32956, 8.36462, 12.8278, 21.9028, 40.0544, 76.3552, 148.953", \
+                  "10.5235, 11.4634, 14.4104, 22.1738, 40.0624, 76.3587, 148.955", \
+                  "24.6529, 25.1482, 25.656, 29.0403, 42.1305, 76.3548, 148.953", \
+                  "55.3665, 56.7301, 58.3108, 59.4996, 62.4227, 84.3473, 149.136");
         }
         cell_fall ("delay_7x7") {
           index_1 ("1, 2.5, 6, 15, 35, 80, 180");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("3.18988, 3.9365, 5.42334, 8.38992, 14.3116, 26.148, 49.816", \
-                  "4.22565, 4.98019, 6.46865, 9.43966, 15.3645, 27.2028, 50.8711", \
-                  "6.65836, 7.41445, 8.91318, 11.8921, 17.8232, 29.6655, 53.3364", \
-                  "12.9611, 13.7247, 15.2214, 18.2085, 24.1495, 35.9987, 59.6755", \
-                  "26.2764, 27.5371, 29.3062, 32.2851, 38.2291, 50.0867, 73.7696", \
-                  "51.7482, 54.5573, 58.5858, 63.6559, 69.9914, 81.8436, 105.531", \
-                  "98.6132, 104.927, 113.801, 125.023, 138.06, 152.497, 176.153");
+          values ("3.18687, 3.93274, 5.42109, 8.38765, 14.3094, 26.1456, 49.8132", \
+                  "4.2231, 4.97445, 6.46547, 9.43644, 15.3613, 27.1996, 50.8681", \
+                  "6.65222, 7.41412, 8.91053, 11.8893, 17.8203, 29.6619, 53.3339", \
+                  "12.9575, 13.7219, 15.2187, 18.2056, 24.1462, 35.9961, 59.6722", \
+                  "26.2707, 27.5182, 29.3017, 32.2804, 38.224, 50.0817, 73.7646", \
+                  "51.7003, 54.5511, 58.5759, 63.649, 69.986, 81.838, 105.524", \
+                  "98.5556, 104.86, 113.771, 125.003, 138.048, 152.49, 176.145");
         }
         fall_transition ("delay_7x7") {
           index_1 ("1, 2.5, 6, 15, 35, 80, 180");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("2.83332, 3.88947, 6.00644, 10.2401, 18.7088, 35.64, 69.5055", \
-                  "2.83194, 3.88971, 6.00617, 10.2396, 18.7087, 35.6389, 69.5054", \
-                  "2.83355, 3.88844, 6.0069, 10.2398, 18.7083, 35.6411, 69.5031", \
-                  "3.10898, 3.99842, 6.00829, 10.2387, 18.7086, 35.6406, 69.5052", \
-                  "5.93132, 6.19882, 7.28199, 10.5587, 18.7076, 35.641, 69.5024", \
-                  "13.7562, 14.1157, 14.6274, 15.5578, 20.5952, 35.6677, 69.5023", \
-                  "31.0019, 31.8672, 32.8549, 33.869, 34.8014, 42.2668, 70.075");
+          values ("2.83288, 3.88821, 6.00664, 10.2404, 18.7081, 35.64, 69.5021", \
+                  "2.83091, 3.88726, 6.00579, 10.2391, 18.708, 35.6388, 69.5051", \
+                  "2.83098, 3.88907, 6.00585, 10.2392, 18.7074, 35.6405, 69.5049", \
+                  "3.11444, 3.99396, 6.00754, 10.2388, 18.708, 35.6395, 69.5047", \
+                  "5.93567, 6.20654, 7.28163, 10.5744, 18.708, 35.6391, 69.505", \
+                  "13.7553, 14.1779, 14.6663, 15.5768, 20.6001, 35.6665, 69.5038", \
+                  "31.0533, 31.9271, 32.8844, 33.963, 34.8212, 42.2757, 70.0769");
         }
       }
       internal_power () {
@@ -150,24 +151,24 @@ library ("detrak__tt_025C_0v60") {
         rise_power ("energy_7x7") {
           index_1 ("1, 2.5, 6, 15, 35, 80, 180");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("0.000957415, 0.00113835, 0.00149923, 0.00221979, 0.00365858, 0.00653487, 0.0122876", \
-                  "0.000954027, 0.00113597, 0.00149783, 0.00221899, 0.00365842, 0.00653522, 0.012288", \
-                  "0.000947624, 0.00113045, 0.0014937, 0.00221648, 0.00365692, 0.00653424, 0.0122875", \
-                  "0.000939691, 0.00112241, 0.00148625, 0.00221021, 0.00365238, 0.00653121, 0.0122853", \
-                  "0.000933892, 0.00111591, 0.00147865, 0.00220207, 0.00364478, 0.00652473, 0.0122796", \
-                  "0.000931476, 0.00111255, 0.00147361, 0.00219505, 0.00363735, 0.00651713, 0.0122735", \
-                  "0.000937575, 0.00111701, 0.00147599, 0.002194, 0.00363356, 0.00651155, 0.012268");
+          values ("0.000944499, 0.0011253, 0.0014863, 0.0022065, 0.00364507, 0.00652133, 0.0122713", \
+                  "0.000940817, 0.00112257, 0.00148458, 0.00220562, 0.00364474, 0.0065213, 0.0122715", \
+                  "0.000934355, 0.00111713, 0.00148047, 0.00220302, 0.00364334, 0.00652104, 0.0122708", \
+                  "0.000926429, 0.00110909, 0.00147291, 0.00219695, 0.00363904, 0.00651753, 0.0122687", \
+                  "0.00092089, 0.00110283, 0.00146569, 0.00218876, 0.00363096, 0.00651063, 0.0122632", \
+                  "0.000918602, 0.00109959, 0.00146061, 0.00218206, 0.00362362, 0.00650349, 0.0122569", \
+                  "0.000924687, 0.00110382, 0.00146301, 0.00218084, 0.00362077, 0.00649792, 0.0122511");
         }
         fall_power ("energy_7x7") {
           index_1 ("1, 2.5, 6, 15, 35, 80, 180");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("-0.000210299, -0.0003888, -0.000747225, -0.00146609, -0.00290543, -0.00578514, -0.0115452", \
-                  "-0.000218272, -0.000395032, -0.00075168, -0.00146905, -0.00290739, -0.00578651, -0.0115462", \
-                  "-0.00023057, -0.000405202, -0.000759106, -0.00147383, -0.00291019, -0.0057881, -0.0115471", \
-                  "-0.000247469, -0.000421047, -0.000772516, -0.00148362, -0.00291641, -0.00579165, -0.011549", \
-                  "-0.00026174, -0.000436487, -0.000788368, -0.00149788, -0.00292715, -0.0057986, -0.0115531", \
-                  "-0.000271773, -0.000448056, -0.000801898, -0.00151302, -0.00294178, -0.00581014, -0.0115608", \
-                  "-0.000274475, -0.000452998, -0.00080966, -0.00152401, -0.00295585, -0.00582499, -0.0115732");
+          values ("-0.000198208, -0.000376652, -0.000735065, -0.0014539, -0.00289324, -0.00577294, -0.0115329", \
+                  "-0.000206105, -0.00038286, -0.000739465, -0.00145681, -0.00289513, -0.00577425, -0.0115339", \
+                  "-0.000218187, -0.000392805, -0.000746705, -0.00146143, -0.0028978, -0.0057757, -0.0115347", \
+                  "-0.000235256, -0.000408891, -0.000760355, -0.00147146, -0.00290423, -0.00577949, -0.0115369", \
+                  "-0.000249425, -0.000424179, -0.000776037, -0.00148553, -0.00291479, -0.00578623, -0.0115407", \
+                  "-0.000259412, -0.000435685, -0.00078953, -0.00150065, -0.00292941, -0.00579776, -0.0115484", \
+                  "-0.000262079, -0.000440614, -0.000797262, -0.00151161, -0.00294344, -0.00581259, -0.0115608");
         }
       }
     }

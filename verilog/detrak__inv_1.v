@@ -12,6 +12,6 @@ module detrak__inv_1 (A, Y, VGND, VNB, VPB, VPWR);
   assign Y = ~A;
 
   specify
-    (A => Y) = (23.820, 18.209);
+    (A => Y) = (23.815, 18.206);
   endspecify
 endmodule

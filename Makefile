@@ -1,0 +1,62 @@
+# detrak: build the library into build/, check it, and refresh the committed views
+
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+STAMP := $(VENV)/.installed
+CORNERS := tt_025C_0v60 ss_n40C_0v60
+TYPICAL := build/lib/detrak__tt_025C_0v60.lib
+SIGNOFF ?= signoff
+
+CELLS = $(shell $(PY) -m detrak.library cells)
+
+.PHONY: all venv cells structures extract lib verilog views check test signoff clean
+
+all: verilog structures
+
+venv: $(STAMP)
+
+$(STAMP): pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+cells: $(STAMP)
+	$(PY) -m detrak.build $(CELLS)
+
+structures: $(STAMP)
+	$(PY) -m detrak.structures
+
+extract: cells
+	$(SIGNOFF) extract signoff/detrak.toml $(CELLS)
+
+# one ngspice process a corner, the two corners side by side
+lib: extract
+	@pids=""; for corner in $(CORNERS); do \
+	  $(PY) -m detrak.characterise --corner $$corner --out build/lib $(CELLS) & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
+
+verilog: lib
+	$(PY) -m detrak.verilog --lib $(TYPICAL) --out build/verilog $(CELLS)
+
+views: all
+	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
+
+test: $(STAMP)
+	$(PY) -m pytest -q
+
+signoff:
+	$(SIGNOFF) run signoff/template.toml
+	$(SIGNOFF) run signoff/detrak.toml
+	$(PY) -m detrak.pinaccess lef/*.lef
+
+check: all
+	$(MAKE) test
+	$(MAKE) signoff
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,48 @@
+# detrak
+
+detrak is a 12-track SKY130 standard-cell library for approximate arithmetic at 0.6 V,
+and the Python generator that draws it. Each cell starts as a hand-written transistor
+schematic in `cells/`. A CP-SAT model places the transistors and routes li1 and met1 on a
+fixed grid, the layout is written as GDS with gdstk, and the same run writes the LEF
+abstract. The cells are extracted, characterised with ngspice at `tt_025C_0v60` and
+`ss_n40C_0v60`, and described in Liberty and Verilog.
+
+## Use
+
+On a fresh machine, from the project's root:
+
+    make          # sets up .venv and builds the library into build/
+    make check    # runs pytest and signoff on what was just built, then prints signoff/pending
+
+`make views` copies the rebuilt LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`
+after a change, so that the committed views follow the build.
+
+The build needs Python 3.11, GNU make, ngspice, and the SKY130 process kit under
+`$PDK_ROOT` (`sky130A`). Python packages are pinned in `pyproject.toml` (ortools
+9.15.6755, gdstk 1.0.2, pytest 9.2.0) and installed into `.venv` by `make`.
+
+## Sign-off
+
+The project needs the `signoff` command of the machine. It runs the kit's DRC and LVS
+decks, extraction, abutment, LEF, logic, Liberty and arc checks and the project's own
+benches, and judges them against the locked specification in `signoff/detrak.limits.toml`.
+Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
+that every failing item is listed in `signoff/pending` with its reason. The list holds every
+cell, bench, block and fault of the specification that is not built yet, so no release is
+cut while it holds a row.
+
+`signoff/template.toml` signs off the template test structures (a cut transmission-gate
+column, two neighbouring contacted gates and a three-device series stack) for DRC and LVS,
+as the regression test of the row template.
+
+## Contents
+
+| path | contents |
+|---|---|
+| `detrak/` | netlist reader, rule table, solver, layout and LEF writers, characteriser, benches, checkers |
+| `detrak/rules/sky130_12t.toml` | the rule table and row template |
+| `cells/` | one schematic per cell |
+| `lef/`, `lib/`, `verilog/` | committed views, equal to the rebuilt ones |
+| `signoff/` | sign-off configurations, locked limits, pending list |
+| `tests/` | pytest, with `cases/` written by the project and `fixtures/` taken from elsewhere |
+| `doc/` | reference manual |
