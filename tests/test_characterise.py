@@ -181,7 +181,7 @@ def test_missing_waveform_fails(tmp_path):
 def test_garbled_leakage_print_fails():
     bench = characterise.prepare([INV], EXTRACTED)[0]
     with pytest.raises(CharacteriseError):
-        characterise.leakage_of((CASES / "garbled_leakage.log").read_text(), [bench])
+        characterise.leakage_of((CASES / "garbled_leakage.txt").read_text(), [bench])
 
 
 def test_short_transient_fails():
