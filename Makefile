@@ -50,9 +50,9 @@ test: $(STAMP)
 signoff:
 	$(SIGNOFF) run signoff/template.toml
 	$(SIGNOFF) run signoff/detrak.toml
-	$(PY) -m detrak.pinaccess lef/*.lef
+	$(PY) -m detrak.pinaccess $(addprefix lef/,$(addsuffix .lef,$(CELLS)))
 
-check: all
+check: $(STAMP)
 	$(MAKE) test
 	$(MAKE) signoff
 	@echo "signoff/pending:"

@@ -1,0 +1,153 @@
+Row template
+============
+
+Every cell of detrak is drawn on one row template. Its values live once, in the rule
+table ``detrak/rules/sky130_12t.toml``, and ``detrak/rules.py`` derives the gate channel
+and the implant edges from the kit's rules when the table is loaded. The solver, the
+layout writer, the LEF writer and the pin-access checker all read the same table. The
+loader refuses a table whose values break one of the derivations below.
+
+Row
+---
+
+The row is 4.08 um high and holds 12 horizontal met1 tracks at a pitch of 0.34 um, on
+``y = 0.17 + 0.34 k``. The site ``detrak12t`` is 0.46 um wide with ``SYMMETRY Y``, and
+every cell is a whole number of sites. Rows abut with every second row flipped, so the
+n regions of two rows face each other across VGND and the p regions across VPWR.
+
+.. list-table:: Vertical plan of a logic cell (um)
+   :header-rows: 1
+
+   * - item
+     - y range
+     - source
+   * - VGND rail, met1 / li1
+     - -0.24 to 0.24 / -0.085 to 0.085
+     - rail widths of the table
+   * - n strip (diffusion of n fingers)
+     - 0.27 to 1.14
+     - table
+   * - lower gate contact row (licon)
+     - 1.33 to 1.50
+     - n strip top plus licon.14
+   * - upper gate contact row (licon)
+     - 1.855 to 2.025
+     - psdm edge less licon.9
+   * - p strip (diffusion of p fingers)
+     - 2.26 to 3.81
+     - table
+   * - VPWR rail, met1 / li1
+     - 3.84 to 4.32 / 3.995 to 4.165
+     - rail widths of the table
+   * - nwell
+     - 1.80 to 4.27, and 0.19 beyond both sides
+     - nwell edge and overhang of the table
+   * - nsdm
+     - 0 to 1.80
+     - nwell edge
+   * - psdm
+     - 2.135 to 4.08
+     - p strip bottom less psdm.5a
+   * - lvtn
+     - 0 to 1.80
+     - lvtn.4b below, lvtn.3a to the p strip above
+   * - npc (cells with gate contacts)
+     - 1.23 to 2.125
+     - contact rows grown by 0.1
+
+The two met1 tracks on the rails (``k = 0`` and ``k = 11``) are not used. The other ten
+tracks are the horizontal routing tracks of both li1 and met1 inside a cell and the
+tracks on which pins are reached from above.
+
+Gate channel
+------------
+
+The channel between the strips holds two rows of gate contacts. A gate contact is a
+licon of 0.17 um on a poly pad of 0.33 by 0.27 um (licon.8a across the gate, licon.8
+along it), with li1 over it extended by li.5 along the gate. The rows are set by three
+rules:
+
+* licon.14 keeps a poly contact 0.19 um from any diffusion, so the lower row starts
+  0.19 um above the n strip.
+* licon.9 keeps a poly contact 0.11 um outside psdm, and psdm.5a puts the psdm edge
+  0.125 um below the p strip, so the upper row ends 0.235 um below the p strip and
+  drawn psdm starts 0.11 um above it.
+* poly.2 leaves 0.255 um between a lower and an upper pad of one column, so a column
+  whose n and p gates differ (a cut column, as in a transmission-gate pair) holds its n
+  contact in the lower row and its p contact in the upper row.
+
+Pads of neighbouring columns are 0.13 um apart in one row, under poly.2, so neighbouring
+columns stagger their contacts between the two rows. A pad is 0.22 um from the poly line
+of the next column, which poly.2 allows.
+
+Magic's deck checks licon.9 as a distance of 0.235 um to p diffusion, which passes a psdm
+edge drawn over a gate contact. The drawn mask is therefore checked by the build itself
+(``detrak/checks.py``), which stops when a poly contact lies closer than 0.11 um to psdm.
+
+Columns and contacts
+--------------------
+
+li1 runs on vertical lines every 0.23 um from ``x = 0.23``. The gate of column ``c``
+lies on line ``2c + 3`` and its diffusion contacts on lines ``2c + 2`` and ``2c + 4``,
+so a cell of ``C`` columns is ``C + 2`` sites wide. The outer contacts keep diffusion
+0.335 um from the cell edge, which lets any two cells abut in any flip.
+
+Neighbouring fingers of one strip share their contact and must have the same net and
+width there. Fingers of different widths do not share, because the diffusion step that
+poly.7 needs beside the wider gate comes within poly.4 of the narrower gate. One empty
+column between two diffusions leaves them 0.21 um apart, under difftap.3, so a
+diffusion break costs two columns.
+
+n fingers sit on the bottom of the n strip and p fingers on the top of the p strip.
+Contact stacks are spaced by licon.2 and kept licon.5c inside the diffusion, and their
+li1 stops 0.17 um short of the rails unless the contact is a supply contact, whose li1
+runs into its rail. A finger wider than its strip is folded into equal fingers.
+
+Routing grid
+------------
+
+The router uses the nodes where li1 lines cross the ten tracks. li1 runs both ways and
+met1 runs along the tracks, joined by mcons at nodes. Two li1 nodes of one track on
+neighbouring lines are 0.06 um apart, so they carry one net and are drawn as one wire.
+A gate pad therefore blocks the neighbouring lines over its row, and a net can cross the
+channel only where no pad stands beside its line (at the ends of a cell, beside an
+empty column) or by met1. Gaps of less than li.3 or m1.2 between shapes of one net are
+filled when the layout is drawn.
+
+An input pin must offer access points on at least two distinct met1 tracks, and an
+output pin on one. An access point is a node where an mcon lies inside the pin's li1 and
+its met1 landing (0.29 by 0.23 um, m1.5 along the track and m1.4 across it) clears the
+rails and all met1 of the cell by m1.2.
+
+Tap cell
+--------
+
+``detrak__tap_1`` is one site wide and has no transistors. A p tap above VGND and an n
+tap below VPWR are tied to their rails through li1. Its implants are swapped against the
+logic cells: psdm from 0 to 1.755 um and nsdm from 2.18 to 4.08 um, so that each is
+nsdm.1 (0.38 um) from the same implant of a neighbour. The taps keep half of difftap.3
+from the row edge, so that flipped rows do not bring two taps too close. Logic cells have
+no taps, and the sign-off places them between tap cells no more than 15 um apart.
+
+Template test structures
+------------------------
+
+Three structures confirm the template with the same drawing code as the cells. Each is
+drawn between two tap cells, so that its wells are tied inside, and is signed off for
+DRC and LVS by ``signoff run signoff/template.toml``, with a DC bench each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - structure
+     - schematic
+     - shows
+   * - ``detrak__tgcol``
+     - n and p device sharing source and drain, gates apart
+     - a cut column with both contact rows
+   * - ``detrak__gates2``
+     - two-input NAND
+     - two neighbouring contacted gates, staggered
+   * - ``detrak__stack3``
+     - three-input NAND
+     - a three-device series stack with shared diffusion
