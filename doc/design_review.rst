@@ -60,8 +60,11 @@ were built. A case that nothing covers yet says so.
    * - 7
      - A deleted spacing conflict with no instance in the rebuilt cell is not caught.
      - serious
-     - The conflict and cell are to be chosen by a test that solves with and without it.
-     - Not built yet (``todo:fault:spacing_conflict``).
+     - ``tests/test_faults.py`` solves the inverter with and without the conflict
+       ``li1_neighbour_nodes`` and shows li1 of two nets closer than li.3 without it.
+       The fault patch removes that conflict and rebuilds the inverter alone.
+     - faults check of ``signoff run signoff/detrak.toml`` (drc of ``detrak__inv_1``
+       must fail).
    * - 8
      - More than 500 abutment junctions at the next release.
      - minor
