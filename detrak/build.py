@@ -23,9 +23,9 @@ def pin_needs(cell):
 def build_cell(name, out, rules, template, schematics="cells", max_sites=None, **limits):
     cell = cells.get(name)
     out = Path(out)
-    if cell.kind == "tap":
+    if cell.kind in ("tap", "fill"):
         netlist.read(Path(schematics) / f"{name}.spice", cell.ports, rules)
-        drawn = layout.tap(template, cell)
+        drawn = layout.tap(template, cell) if cell.kind == "tap" else layout.fill(template, cell)
         report = {"cell": name, "status": "template", "about": "no transistors; drawn from the row template"}
     else:
         schematic = netlist.read(Path(schematics) / f"{name}.spice", cell.ports, rules)
@@ -37,7 +37,7 @@ def build_cell(name, out, rules, template, schematics="cells", max_sites=None, *
         (out / folder).mkdir(parents=True, exist_ok=True)
     (out / "solve" / f"{name}.json").write_text(json.dumps(report, indent=1, sort_keys=True) + "\n")
     layout.write_gds(drawn, rules, out / "gds" / f"{name}.gds")
-    (out / "lef" / f"{name}.lef").write_text(lef.macro(drawn, rules, GENERATOR, cell.ports))
+    (out / "lef" / f"{name}.lef").write_text(lef.macro(drawn, rules, GENERATOR, cell.ports, cell.kind))
     return report, drawn
 
 

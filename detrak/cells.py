@@ -36,6 +36,7 @@ LIBRARY = {
     cell.name: cell for cell in (
         Cell("detrak__inv_1", "logic", ("A",), {"Y": "!A"}, about="inverter"),
         Cell("detrak__tap_1", "tap", (), {}, ("VGND", "VPWR"), about="well taps"),
+        Cell("detrak__fill_1", "fill", (), {}, about="filler"),
     )
 }
 

@@ -193,28 +193,48 @@ def solved(report, template, cell):
     return layout
 
 
+def fill(template, cell):
+    """One site of wells, implants, lvtn and rails, continuous with any neighbour."""
+    t = template
+    layout = Layout(cell.name, t.site, t.height)
+    _frame(layout, t)
+    _labels(layout, t, cell, {})
+    return layout
+
+
 def tap(template, cell):
-    """One site of n and p taps, tied to the rails through li1."""
+    """One site of n and p taps, tied to the rails through li1.
+
+    The tap implants stop nsdm.1 short of the row edges, and the bands left there carry
+    the implant of the logic cells. Every cell then shows the same implant along the row
+    edges, so taps placed corner to corner in flipped rows leave no implant corners
+    touching, and the bands are wide enough on their own.
+    """
     t = template
     rule = t.rule
     layout = Layout(cell.name, t.site, t.height)
     _frame(layout, t, logic=False)
-    layout.add("psdm", Rect(0, 0, t.site, t.tap_psdm_top))
-    layout.add("nsdm", Rect(0, t.tap_nsdm_bottom, t.site, t.height))
+    edge = rule["nsdm.1"]
+    layout.add("psdm", Rect(0, edge, t.site, t.tap_psdm_top))
+    layout.add("nsdm", Rect(0, t.tap_nsdm_bottom, t.site, t.height - edge))
+    layout.add("nsdm", Rect(0, 0, t.site, edge))
+    layout.add("psdm", Rect(0, t.height - edge, t.site, t.height))
     x = t.site // 2
     half = t.contact // 2
     margin = rule["difftap.3"] // 2
     room = rule["licon.7"]
-    implant = max(rule["psdm.5a"], margin)
+    inset = edge + rule["psdm.5a"]
+
     # p tap above the ground rail
-    y0 = max(implant, t.li1_rail // 2 + rule["li.5"] - room)
+    y0 = inset
     bottom_contact = y0 + room
     layout.add("tap", Rect(margin, y0, t.site - margin, bottom_contact + t.contact + room), "VGND")
     layout.add("licon1", Rect(x - half, bottom_contact, x + half, bottom_contact + t.contact), "VGND")
     layout.add("li1", Rect(x - t.li_w // 2, -t.li1_rail // 2, x + t.li_w // 2,
                            bottom_contact + t.contact + rule["li.5"]), "VGND")
+
     # n tap below the power rail
-    y1 = t.height - implant
+    y1 = t.height - inset
     top_contact = y1 - room
     layout.add("tap", Rect(margin, top_contact - t.contact - room, t.site - margin, y1), "VPWR")
     layout.add("licon1", Rect(x - half, top_contact - t.contact, x + half, top_contact), "VPWR")

@@ -24,9 +24,12 @@ def site(rules):
             f"  SIZE {rules.site_width:.3f} BY {rules.height:.3f} ;\nEND {rules.site}\n\nEND LIBRARY\n")
 
 
-def macro(layout, rules, generator, ports=None):
+CLASSES = {"tap": "CORE WELLTAP", "fill": "CORE SPACER"}
+
+
+def macro(layout, rules, generator, ports=None, kind="logic"):
     lines = [HEADER.rstrip("\n"), f"# written by {generator}", f"MACRO {layout.name}",
-             "  CLASS CORE ;", f"  FOREIGN {layout.name} ;", "  ORIGIN 0.000 0.000 ;",
+             f"  CLASS {CLASSES.get(kind, 'CORE')} ;", f"  FOREIGN {layout.name} ;", "  ORIGIN 0.000 0.000 ;",
              f"  SIZE {um(layout.width)} BY {um(layout.height)} ;", "  SYMMETRY X Y ;",
              f"  SITE {rules.site} ;"]
     uses = {"VPWR": "POWER", "VGND": "GROUND", "VPB": "POWER", "VNB": "GROUND"}

@@ -114,9 +114,13 @@ were built. A case that nothing covers yet says so.
      - abutment of ``signoff run signoff/detrak.toml``.
    * - 16
      - The implants of the tap cell and of a logic cell meet corner to corner 0.335 um
-       apart (nsdm.1 and psdm.1).
+       apart (nsdm.1 and psdm.1). With the tap's implants reaching the row edges, a tap
+       and a logic cell placed corner to corner in flipped rows leave the logic implant
+       touching at one corner (nsdm.2 and psdm.2), which the first abutment run with
+       FILL_1 showed.
      - serious
-     - The tap's psdm ends at 1.755 um and its nsdm starts at 2.18 um.
+     - The tap's implants are islands (psdm 0.38 to 1.755 um, nsdm 2.18 to 3.70 um), and
+       the bands to the row edges carry the logic cells' implants.
      - abutment of ``signoff run signoff/detrak.toml``.
    * - 17
      - Fingers of different widths that share a contact break poly.4 at the diffusion

@@ -123,11 +123,17 @@ Tap cell
 --------
 
 ``detrak__tap_1`` is one site wide and has no transistors. A p tap above VGND and an n
-tap below VPWR are tied to their rails through li1. Its implants are swapped against the
-logic cells: psdm from 0 to 1.755 um and nsdm from 2.18 to 4.08 um, so that each is
-nsdm.1 (0.38 um) from the same implant of a neighbour. The taps keep half of difftap.3
-from the row edge, so that flipped rows do not bring two taps too close. Logic cells have
-no taps, and the sign-off places them between tap cells no more than 15 um apart.
+tap below VPWR are tied to their rails through li1. Its implants are islands around the
+taps: psdm from 0.38 to 1.755 um and nsdm from 2.18 to 3.70 um. Each island keeps nsdm.1
+(0.38 um) from the same implant of a logic neighbour, and the bands between the islands
+and the row edges carry the logic cells' implants (nsdm below 0.38 um, psdm above
+3.70 um). Every cell therefore shows nsdm along VGND and psdm along VPWR, so that taps
+placed corner to corner in flipped rows leave no implant corners touching. Logic cells
+have no taps, and the sign-off places them between tap cells no more than 15 um apart.
+
+``detrak__fill_1`` is one site of wells, implants, lvtn and rails, drawn like the frame
+of a logic cell, and carries the LEF class ``CORE SPACER``. The tap carries
+``CORE WELLTAP``.
 
 Template test structures
 ------------------------

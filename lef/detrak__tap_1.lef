@@ -3,7 +3,7 @@ BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
 # written by python -m detrak.build
 MACRO detrak__tap_1
-  CLASS CORE ;
+  CLASS CORE WELLTAP ;
   FOREIGN detrak__tap_1 ;
   ORIGIN 0.000 0.000 ;
   SIZE 0.460 BY 4.080 ;
@@ -31,8 +31,8 @@ MACRO detrak__tap_1
     LAYER li1 ;
         RECT 0.000 -0.085 0.460 0.085 ;
         RECT 0.000 3.995 0.460 4.165 ;
-        RECT 0.145 -0.085 0.315 0.505 ;
-        RECT 0.145 3.575 0.315 4.165 ;
+        RECT 0.145 -0.085 0.315 0.875 ;
+        RECT 0.145 3.205 0.315 4.165 ;
   END
 END detrak__tap_1
 

@@ -185,4 +185,28 @@ library ("detrak__ss_n40C_0v60") {
       voltage_name : "VPWR";
     }
   }
+
+  cell ("detrak__fill_1") {
+    area : 1.8768;
+    pg_pin ("VGND") {
+      pg_type : "primary_ground";
+      voltage_name : "VGND";
+      related_bias_pin : "VNB";
+    }
+    pg_pin ("VNB") {
+      pg_type : "pwell";
+      voltage_name : "VNB";
+      physical_connection : "device_layer";
+    }
+    pg_pin ("VPB") {
+      pg_type : "nwell";
+      voltage_name : "VPB";
+      physical_connection : "device_layer";
+    }
+    pg_pin ("VPWR") {
+      pg_type : "primary_power";
+      voltage_name : "VPWR";
+      related_bias_pin : "VPB";
+    }
+  }
 }

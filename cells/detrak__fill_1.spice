@@ -1,0 +1,3 @@
+* detrak__fill_1: one site of wells, implants and rails, no devices
+.subckt detrak__fill_1 VGND VNB VPB VPWR
+.ends
