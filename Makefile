@@ -10,9 +10,9 @@ SIGNOFF ?= signoff
 
 CELLS = $(shell $(PY) -m detrak.library cells)
 
-.PHONY: all venv cells structures extract lib verilog views check test signoff clean
+.PHONY: all venv cells structures extract lib verilog block views check test signoff clean
 
-all: verilog structures
+all: verilog structures block
 
 venv: $(STAMP)
 
@@ -39,10 +39,21 @@ lib: extract
 verilog: lib
 	$(PY) -m detrak.verilog --lib $(TYPICAL) --out build/verilog $(CELLS)
 
+# the routed top: row test (and later the multipliers), Yosys, OpenROAD, KLayout
+block: cells
+	mkdir -p build/block
+	$(PY) -m detrak.rowtest --out build/block/rowtest.v
+	$(PY) -m detrak.flowvars > build/block/rules.tcl
+	TMPDIR=/tmp yosys -q -l build/block/1_synth.txt block/synth.ys
+	DESIGN=top NETLIST=build/block/1_synth.v OUT=build/block \
+	  openroad -exit -no_init -threads 1 -log build/block/flow.log block/flow.tcl > /dev/null
+	$(PY) block/def2gds.py build/block/6_final.def build/block/6_final.gds
+
 views: all
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
+	cp build/block/rowtest.v block/rowtest.v
 
 test: $(STAMP)
 	$(PY) -m pytest -q

@@ -1,0 +1,57 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from detrak import cells, rowtest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases" / "rowtest"
+TYPICAL = (ROOT / "lib" / "detrak__tt_025C_0v60.lib").read_text()
+
+
+def instances(text, name):
+    return len(re.findall(rf"^\s*{name} ", text, re.M))
+
+
+def test_every_logic_cell_is_placed_in_chains():
+    chosen = rowtest.logic_cells(["detrak__inv_1", "detrak__tap_1", "detrak__fill_1"], TYPICAL)
+    assert [c.name for c in chosen] == ["detrak__inv_1"]
+    text = rowtest.verilog(chosen)
+    assert instances(text, "detrak__inv_1") == rowtest.CHAINS * rowtest.STAGES
+    assert "written by python -m detrak.rowtest" in text
+
+
+def test_adding_a_cell_adds_its_instances(monkeypatch):
+    twin = cells.Cell("detrak__twin_1", "logic", ("A", "B"), {"Y": "!(A&B)", "Z": "A^B"})
+    monkeypatch.setitem(cells.LIBRARY, twin.name, twin)
+    lib = TYPICAL.replace('cell ("detrak__tap_1")', 'cell ("detrak__twin_1") {\n  }\n  cell ("detrak__tap_1")', 1)
+    before = rowtest.verilog(rowtest.logic_cells(["detrak__inv_1"], lib))
+    after = rowtest.verilog(rowtest.logic_cells(["detrak__inv_1", twin.name], lib))
+    assert instances(before, twin.name) == 0
+    assert instances(after, twin.name) == rowtest.CHAINS * rowtest.STAGES
+    assert instances(after, "detrak__inv_1") == instances(before, "detrak__inv_1")
+
+
+def test_cell_without_liberty_entry_fails():
+    with pytest.raises(rowtest.RowtestError, match="detrak__inv_1: no cell entry in the typical Liberty"):
+        rowtest.logic_cells(["detrak__inv_1"], (CASES / "no_entry.lib").read_text())
+
+
+def test_cell_outside_the_function_table_fails():
+    with pytest.raises(rowtest.RowtestError, match="detrak__nokit_1"):
+        rowtest.logic_cells(["detrak__nokit_1"], TYPICAL)
+
+
+def test_list_without_logic_cells_fails():
+    with pytest.raises(rowtest.RowtestError, match="no logic cell"):
+        rowtest.logic_cells(["detrak__tap_1", "detrak__fill_1"], TYPICAL)
+
+
+def test_command_writes_from_the_configuration(tmp_path):
+    out = tmp_path / "rowtest.v"
+    assert rowtest.main(["--out", str(out), "--config", str(CASES / "two_cells.toml"),
+                         "--lib", str(ROOT / "lib" / "detrak__tt_025C_0v60.lib")]) == 0
+    assert instances(out.read_text(), "detrak__inv_1") == rowtest.CHAINS * rowtest.STAGES
+    assert rowtest.main(["--out", str(out), "--config", str(CASES / "only_taps.toml")]) == 1
+    assert rowtest.main(["--out", str(out), "--lib", str(CASES / "absent.lib")]) == 1
