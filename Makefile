@@ -10,7 +10,7 @@ SIGNOFF ?= signoff
 
 CELLS = $(shell $(PY) -m detrak.library cells)
 
-.PHONY: all venv cells structures extract lib verilog block views check test signoff clean
+.PHONY: all venv cells structures extract lib verilog block pictures views check test signoff clean
 
 all: verilog structures block
 
@@ -49,6 +49,9 @@ block: cells
 	  openroad -exit -no_init -threads 1 -log build/block/flow.log block/flow.tcl > /dev/null
 	$(PY) block/def2gds.py build/block/6_final.def build/block/6_final.gds
 
+pictures: $(STAMP)
+	$(PY) -m detrak.pictures build/pictures build/gds/*.gds build/structures/*.gds build/block/6_final.gds
+
 views: all
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
@@ -62,6 +65,7 @@ signoff:
 	$(SIGNOFF) run signoff/template.toml
 	$(SIGNOFF) run signoff/detrak.toml
 	$(PY) -m detrak.pinaccess $(addprefix lef/,$(addsuffix .lef,$(CELLS)))
+	$(PY) -m detrak.blockbench --dir build/block
 
 check: $(STAMP)
 	$(MAKE) test

@@ -1,0 +1,66 @@
+Routed block
+============
+
+The library is placed and routed in a real block so that the sign-off can judge every row
+cell as drawn, next to its neighbours, under OpenROAD's router. ``make block`` builds the
+block from RTL to GDS in ``build/block/``.
+
+Design
+------
+
+``block/top.v`` is the routed top. Today it holds ``block/rowtest.v``, which
+``python -m detrak.rowtest`` generates from the cell list of ``signoff/detrak.toml``: every
+logic cell is placed in eight chains of eight stages between the block's ports, the first
+output of each stage driving the first input of the next. A cell of the list without an
+entry in the typical Liberty stops the generator. The 4x4 multipliers join the top once
+their cells exist.
+
+Flow
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - tool
+     - setting
+   * - synthesis
+     - Yosys (``block/synth.ys``)
+     - ``read_liberty -lib``, ``synth -flatten``, ``abc -liberty`` on the typical Liberty,
+       inner names made private because netgen merges names with dots
+   * - floorplan
+     - OpenROAD (``block/flow.tcl``)
+     - ``initialize_floorplan -utilization 70`` on site ``detrak12t``, margins of whole
+       sites and rows, tracks from the rule table (``python -m detrak.flowvars``)
+   * - taps
+     - OpenROAD
+     - ``tapcell`` with ``detrak__tap_1`` at the latch-up distance of the rule table
+       (15 um)
+   * - power
+     - OpenROAD
+     - met1 followpins on the rails, vertical met4 straps of both nets joined to every
+       rail by via stacks, ``check_power_grid`` on VPWR and on VGND
+   * - placement
+     - OpenROAD
+     - global and detailed placement, ``check_placement``, the utilisation report, then
+       ``detrak__fill_1`` as filler
+   * - routing
+     - OpenROAD
+     - signal routing on met1 to met5, global routing with 50 congestion iterations,
+       detailed routing with at most 64 iterations
+   * - stream out
+     - KLayout (``block/def2gds.py``)
+     - the routed DEF merged with the cells' own GDS into ``build/block/6_final.gds``,
+       pins and labels on the kit's pin and label purposes
+
+Every row meets its neighbours only through whole rails, so the supplies of all rows are
+one net each only because the met4 straps join them. The flow stops when
+``check_power_grid`` finds a supply in more than one piece, and the utilisation is
+reported with the straps in place.
+
+Figures
+-------
+
+OpenROAD snaps the requested core to whole rows and sites, so the block comes out denser
+than asked. Its own report, ``build/block/utilisation.txt``, is the figure that the
+specification holds to its 70% floor.

@@ -1,0 +1,195 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from detrak import blockbench
+
+CASES = Path(__file__).parent / "cases" / "blockbench"
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def block_folder(tmp_path, log="clean.txt", report="util_80.txt"):
+    folder = tmp_path / "block"
+    folder.mkdir()
+    if log:
+        shutil.copy(CASES / log, folder / blockbench.LOG)
+    if report:
+        shutil.copy(CASES / report, folder / blockbench.REPORT)
+    return folder
+
+
+def run(capsys, folder):
+    code = blockbench.main(["--dir", str(folder)])
+    captured = capsys.readouterr()
+    figures = dict(line.split(" = ") for line in captured.out.splitlines())
+    return code, figures, captured.err
+
+
+def count(name):
+    return blockbench.count_pin_access(CASES / name)
+
+
+def lef_size(path, macro):
+    text = path.read_text()
+    block = text[text.index(f"MACRO {macro}"):]
+    width, height = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", block).groups()
+    return float(width), float(height)
+
+
+def site_size(path):
+    width, height = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", path.read_text()).groups()
+    return float(width), float(height)
+
+
+# pin-access count
+
+def test_clean_log_gives_zero():
+    access = count("clean.txt")
+    assert access.count == 0
+    assert access.complete
+
+
+def test_one_error_gives_one():
+    access = count("one_error.txt")
+    assert access.count == 1
+    assert access.errors[0].name == "DRT-0087"
+    assert access.complete
+
+
+def test_two_codes_both_count():
+    access = count("two_codes.txt")
+    assert [m.name for m in access.errors] == ["DRT-0087", "DRT-0999"]
+    assert access.complete
+
+
+def test_two_codes_where_the_second_stops_the_router():
+    access = count("two_codes_stopped.txt")
+    assert [m.name for m in access.errors] == ["DRT-0087", "DRT-0085"]
+    assert not access.complete
+
+
+@pytest.mark.parametrize("name, code", [("stopped_0073.txt", "DRT-0073"), ("stopped_1231.txt", "DRT-1231")])
+def test_router_stopped_at_pin_access_counts_as_a_lower_bound(capsys, tmp_path, name, code):
+    exit_code, figures, err = run(capsys, block_folder(tmp_path, log=name))
+    assert exit_code == 1
+    assert figures["pin_access_errors"] == "1"
+    assert code in err and "lower bound" in err
+
+
+def test_message_limit_makes_a_lower_bound(capsys, tmp_path):
+    exit_code, figures, err = run(capsys, block_folder(tmp_path, log="message_limit.txt"))
+    assert exit_code == 1
+    assert figures["pin_access_errors"] == "3"
+    assert "message limit" in err
+
+
+def test_info_lines_about_pin_access_do_not_count():
+    text = (CASES / "clean.txt").read_text()
+    assert "[INFO DRT-0165] Start pin access." in text
+    assert "[INFO DRT-0166] Complete pin access." in text
+    assert count("clean.txt").count == 0
+
+
+# bad logs
+
+@pytest.mark.parametrize("name", ["truncated.txt", "cut_mid_line.txt", "no_pin_access.txt", "garbled_code.txt",
+                                  "other_error.txt", "error_then_routed.txt", "empty.txt"])
+def test_bad_log_fails(capsys, tmp_path, name):
+    exit_code, figures, err = run(capsys, block_folder(tmp_path, log=name))
+    assert exit_code != 0
+    assert figures == {}
+    assert err
+
+
+def test_missing_log_fails(capsys, tmp_path):
+    exit_code, figures, err = run(capsys, block_folder(tmp_path, log=None))
+    assert exit_code != 0
+    assert figures == {}
+    assert blockbench.LOG in err
+
+
+# utilisation report
+
+def test_just_under_seventy_is_read_exactly():
+    assert blockbench.read_utilisation(CASES / "util_69_9.txt") == 69.9
+
+
+def test_whole_core_is_read():
+    assert blockbench.read_utilisation(CASES / "util_100.txt") == 100
+
+
+@pytest.mark.parametrize("name", ["util_over.txt", "util_zero.txt", "util_garbled.txt", "util_two_lines.txt",
+                                  "util_empty.txt", "util_error_line.txt", "util_cut.txt"])
+def test_bad_report_fails(capsys, tmp_path, name):
+    exit_code, figures, err = run(capsys, block_folder(tmp_path, report=name))
+    assert exit_code != 0
+    assert figures == {}
+    assert err
+
+
+def test_missing_report_fails(capsys, tmp_path):
+    exit_code, figures, err = run(capsys, block_folder(tmp_path, report=None))
+    assert exit_code != 0
+    assert figures == {}
+    assert blockbench.REPORT in err
+
+
+# whole bench
+
+def test_bench_prints_two_figures_and_leaves_the_error_table_out(capsys, tmp_path):
+    exit_code, figures, err = run(capsys, block_folder(tmp_path, log="one_error.txt", report="util_69_9.txt"))
+    assert exit_code == 0
+    assert figures == {"utilisation_pct": "69.9", "pin_access_errors": "1"}
+    assert "error_table_mismatches is not measured" in err
+
+
+# hand calculation: 29 detrak__inv_1 of 1.380 by 4.080 um (the LEF when the case was
+# written) in the core box (4.600, 4.080) (16.100, 24.480) of inv29_floorplan.txt,
+# 29 x 5.6304 / 234.6 = 69.6%, which OpenROAD prints rounded to 70%
+
+def test_stored_report_agrees_with_a_hand_calculation():
+    floorplan = (CASES / "inv29_floorplan.txt").read_text()
+    x0, y0, x1, y1 = map(float, re.search(
+        r"Core BBox: \(\s*([\d.]+)\s+([\d.]+)\s*\) \(\s*([\d.]+)\s+([\d.]+)\s*\)", floorplan).groups())
+    core = (x1 - x0) * (y1 - y0)
+    by_hand = 100 * 29 * 1.380 * 4.080 / core
+    assert by_hand == pytest.approx(69.6, abs=0.01)
+    reported = blockbench.read_utilisation(CASES / "inv29_utilisation.txt")
+    assert abs(reported - by_hand) <= 0.5
+
+
+def test_openroad_agrees_with_a_hand_calculation(tmp_path):
+    inverter = lef_size(ROOT / "lef" / "detrak__inv_1.lef", "detrak__inv_1")
+    site = site_size(ROOT / "lef" / "detrak12t.lef")
+    instances, columns, rows = 29, 25, 5
+    x0, y0 = 10 * site[0], site[1]
+    x1, y1 = x0 + columns * site[0], y0 + rows * site[1]
+    by_hand = 100 * instances * inverter[0] * inverter[1] / ((x1 - x0) * (y1 - y0))
+
+    wires = ["a"] + [f"n{i}" for i in range(1, instances)] + ["y"]
+    netlist = tmp_path / "chain.v"
+    netlist.write_text("module chain (a, y);\n  input a;\n  output y;\n"
+                       + "".join(f"  wire {w};\n" for w in wires[1:-1])
+                       + "".join(f"  detrak__inv_1 u{i} (.A({wires[i]}), .Y({wires[i + 1]}));\n"
+                                 for i in range(instances))
+                       + "endmodule\n")
+    report = tmp_path / "utilisation.txt"
+    script = tmp_path / "area.tcl"
+    script.write_text(
+        "read_lef $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef\n"
+        "read_lef lef/detrak12t.lef\n"
+        "read_lef lef/detrak__inv_1.lef\n"
+        f"read_verilog {netlist}\n"
+        "link_design chain\n"
+        f"initialize_floorplan -site detrak12t -die_area {{0 0 {x1 + x0:.3f} {y1 + y0:.3f}}} "
+        f"-core_area {{{x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f}}}\n"
+        f"tee -file {report} {{report_design_area}}\n")
+    result = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", str(script)], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    reported = blockbench.read_utilisation(report)
+    assert abs(reported - by_hand) <= 0.5

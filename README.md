@@ -15,11 +15,20 @@ On a fresh machine, from the project's root:
     make check    # runs pytest and signoff on what was just built, then prints signoff/pending
 
 `make views` copies the rebuilt LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`
-after a change, so that the committed views follow the build.
+(and the generated `block/rowtest.v`) after a change, so that the committed views follow
+the build.
 
-The build needs Python 3.11, GNU make, ngspice, and the SKY130 process kit under
-`$PDK_ROOT` (`sky130A`). Python packages are pinned in `pyproject.toml` (ortools
-9.15.6755, gdstk 1.0.2, pytest 9.2.0) and installed into `.venv` by `make`.
+`make block` synthesises, places and routes the block of `block/top.v` with Yosys and
+OpenROAD and merges it with the cells' GDS in KLayout (`build/block/6_final.gds`);
+`make` includes it. Pictures of every cell, the template structures and the routed block
+are drawn by KLayout into `build/pictures/` with
+
+    make pictures
+
+The build needs Python 3.11, GNU make, ngspice, Yosys, OpenROAD and the SKY130 process
+kit under `$PDK_ROOT` (`sky130A`). Python packages are pinned in `pyproject.toml`
+(ortools 9.15.6755, gdstk 1.0.2, klayout 0.30.12, pytest 9.2.0) and installed into
+`.venv` by `make`.
 
 ## Sign-off
 
@@ -43,6 +52,7 @@ as the regression test of the row template.
 | `detrak/rules/sky130_12t.toml` | the rule table and row template |
 | `cells/` | one schematic per cell |
 | `lef/`, `lib/`, `verilog/` | committed views, equal to the rebuilt ones |
+| `block/` | routed top, row test, Yosys script, OpenROAD flow, KLayout stream-out |
 | `signoff/` | sign-off configurations, locked limits, pending list |
 | `tests/` | pytest, with `cases/` written by the project and `fixtures/` taken from elsewhere |
 | `doc/` | reference manual |
