@@ -1,35 +1,14 @@
 """Rule-table values for the block flow: python -m detrak.flowvars > build/block/rules.tcl."""
 
 import sys
-import tomllib
-from pathlib import Path
 
 from . import rules as rule_table
-
-UPPER = ("met2", "met3", "met4", "met5")
-
-
-def block_section(rules):
-    data = tomllib.loads(Path(rules.path).read_text()).get("block")
-    if not isinstance(data, dict):
-        raise rule_table.RuleError("rule table: missing section [block]")
-    for layer in UPPER:
-        value = data.get(layer)
-        if (not isinstance(value, list) or len(value) != 4
-                or not all(isinstance(v, (int, float)) and v >= 0 for v in value)):
-            raise rule_table.RuleError(f"rule table: block.{layer} must be four numbers")
-    for key in ("strap_width", "strap_pitch"):
-        if not isinstance(data.get(key), (int, float)) or data[key] <= 0:
-            raise rule_table.RuleError(f"rule table: block.{key} must be a positive number")
-    if data.get("strap_layer") not in UPPER:
-        raise rule_table.RuleError("rule table: block.strap_layer must name a layer above met1")
-    return data
 
 
 def tcl(rules):
     site = rules.site_width
     pitch, offset = rules.track_pitch, rules.track_offset
-    block = block_section(rules)
+    block = rules.block
     lines = [
         "# written by python -m detrak.flowvars from the rule table",
         f"set site {rules.site}",
@@ -42,7 +21,7 @@ def tcl(rules):
         f"  make_tracks met1 -x_offset {rules.line_pitch} -x_pitch {rules.line_pitch}"
         f" -y_offset {offset} -y_pitch {pitch}",
     ]
-    for layer in UPPER:
+    for layer in rule_table.BLOCK_TRACKS:
         x_offset, x_pitch, y_offset, y_pitch = block[layer]
         lines.append(f"  make_tracks {layer} -x_offset {x_offset} -x_pitch {x_pitch}"
                      f" -y_offset {y_offset} -y_pitch {y_pitch}")

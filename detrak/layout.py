@@ -126,6 +126,10 @@ def _routing(layout, t, routing):
     for net, edges in routing["met1"].items():
         for line, track in edges:
             layout.add("met1", t.met1_wire(line, line + 1, track), net)
+    for net, edges in routing.get("met1_vertical", {}).items():
+        for line, track in edges:
+            a, b = t.met1_wire(line, line, track), t.met1_wire(line, line, track + 1)
+            layout.add("met1", Rect(a.x0, a.y0, b.x1, b.y1), net)
     for net, vias in routing["mcon"].items():
         for line, track in vias:
             layout.add("mcon", t.mcon_rect(line, track), net)

@@ -19,6 +19,8 @@ RULES = ("difftap.1", "difftap.3", "difftap.8", "difftap.9", "difftap.10", "diff
          "li.6", "ct.1", "ct.2", "ct.4", "m1.1", "m1.2", "m1.4", "m1.5", "m1.6", "nwell.1",
          "lu.tap_distance")
 
+BLOCK_TRACKS = ("met2", "met3", "met4", "met5")
+
 TEMPLATE = ("site", "site_width", "height", "tracks", "track_pitch", "track_offset",
             "line_pitch", "met1_rail", "li1_rail", "rail_mcon_pitch", "n_strip", "p_strip",
             "nwell_edge", "nwell_overhang", "max_solve_sites")
@@ -73,6 +75,7 @@ class Rules:
     nwell_edge: float
     nwell_overhang: float
     max_solve_sites: int
+    block: dict
 
     # derived gate channel
     @property
@@ -134,7 +137,7 @@ def load(path=None):
         data = tomllib.loads(path.read_text())
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as err:
         raise RuleError(f"rule table: {path} cannot be parsed: {err}") from None
-    for section in ("kit", "layers", "devices", "rules", "template"):
+    for section in ("kit", "layers", "devices", "rules", "template", "block"):
         if not isinstance(data.get(section), dict):
             raise RuleError(f"rule table: missing section [{section}]")
 
@@ -166,8 +169,23 @@ def load(path=None):
         if key not in data["devices"]:
             raise RuleError(f"rule table: missing key devices.{key}")
 
+    block = {}
+    for layer in BLOCK_TRACKS:
+        value = data["block"].get(layer)
+        if (not isinstance(value, list) or len(value) != 4
+                or not all(isinstance(v, (int, float)) and not isinstance(v, bool) and v >= 0 for v in value)):
+            raise RuleError(f"rule table: block.{layer} must be four numbers")
+        block[layer] = tuple(value)
+    for key in ("strap_width", "strap_pitch"):
+        block[key] = _number(data["block"], key, "block")
+        if block[key] <= 0:
+            raise RuleError(f"rule table: block.{key} must be above zero")
+    if data["block"].get("strap_layer") not in BLOCK_TRACKS:
+        raise RuleError("rule table: block.strap_layer must name a layer above met1")
+    block["strap_layer"] = data["block"]["strap_layer"]
+
     rules = Rules(path=str(path), kit=dict(data["kit"]), layers=layers,
-                  devices=dict(data["devices"]), rule=rule, **values)
+                  devices=dict(data["devices"]), rule=rule, block=block, **values)
     check(rules)
     return rules
 

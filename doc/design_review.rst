@@ -96,12 +96,18 @@ were built. A case that nothing covers yet says so.
        per supply, with utilisation measured with the straps present.
      - Not built yet (``todo:block:power_grid``).
    * - 13
-     - A gate pad blocks li1 on the neighbouring lines over its row, so a net crosses the
-       channel only at the ends of a cell, beside an empty column or through met1.
+     - A gate pad blocks li1 on the neighbouring lines over its row, so in a run of
+       contacted columns li1 crosses the channel only at the ends of a cell or beside an
+       empty column, and met1 could not cross it at all because it ran only along the
+       tracks. The second review found a two-gate multiplexer unroutable at any width the
+       retries reached.
      - serious
-     - None yet. The router finds the crossings; cells with many contacted columns grow
-       wider. Gate pads offset along the row are not modelled.
-     - ``signoff run signoff/template.toml`` (routes of the three structures).
+     - met1 may run across the tracks, so a net crosses the channel in met1 between its
+       n and p contact stacks. Gate pads offset along the row are not modelled. A
+       placement that the router can neither route nor prove unroutable within its limit
+       still stops the build with UNKNOWN.
+     - ``signoff run signoff/template.toml``; no template structure needs a met1
+       crossing yet.
    * - 14
      - A one-site tap cannot hold its n tap 0.18 um inside the nwell (difftap.10).
      - serious
@@ -129,10 +135,14 @@ were built. A case that nothing covers yet says so.
      - Placement lets only fingers of equal width share a contact.
      - Placement model; no test builds such a case yet.
    * - 18
-     - The routing model took minutes on a three-column cell.
+     - The routing model took minutes on a three-column cell, and about 55 deterministic
+       units on a five-column one.
      - serious
-     - Flow asked only by terminals and access points, CP-SAT linearization level 2.
-     - Build time of ``make``.
+     - Each net is confined to its terminals' lines and three more on each side, its
+       connection is a multi-commodity flow, and CP-SAT runs with linearization level 2
+       and core-based optimisation. The five-column structure now solves in about
+       8 units.
+     - Build time of ``make``, printed by ``.ci/run``.
    * - 19
      - The sign-off cannot run the pin-access count as a bench, because a bench command
        must read a cell's netlist.
@@ -145,3 +155,41 @@ were built. A case that nothing covers yet says so.
      - minor
      - None. The sign-off measures leakage the same way.
      - arcs check of ``signoff run signoff/detrak.toml``.
+   * - 21
+     - The diffusion spacing conflict took the two contacts across one empty column as
+       two sites apart, so it never fired and a placement could leave two diffusions
+       0.21 um apart (difftap.3), which both decks flag.
+     - blocking
+     - The gap is computed from one site. The template structure ``detrak__break`` has a
+       break in each strip.
+     - ``signoff run signoff/template.toml`` (DRC of ``detrak__break``);
+       ``tests/test_solver.py``.
+   * - 22
+     - An unroutable placement was excluded alone, so the retries were spent on mirrored
+       copies of the same width and the cell never widened.
+     - blocking
+     - After three failed placements of one width the placement model asks for one more
+       column.
+     - ``tests/test_solver.py`` (a cell whose pins cannot be reached exhausts its
+       attempts).
+   * - 23
+     - The pin-access and block rows of the locked specification can never pass while
+       the sign-off refuses benches that do not read a cell's netlist, so no release
+       can be cut.
+     - serious
+     - None in the project. The rows stand as ``tool:`` rows with the project's own runs
+       in their place, for the next review of the lock.
+     - ``make signoff`` prints both figures.
+   * - 24
+     - The pin-access checker counts input pins only, so an output without an access
+       point passes it. The router asks one for every output.
+     - minor
+     - None yet.
+     - Nothing counts output access points from the LEF.
+   * - 25
+     - The sign-off's abutment run samples the rows above and below, and missed a tap and
+       a logic cell placed corner to corner in flipped rows.
+     - serious
+     - The tap implants were redrawn (row 16); the routed block places taps and fillers
+       in real arrangements and passes both decks.
+     - routed check of ``signoff run signoff/detrak.toml``.

@@ -95,8 +95,8 @@ so a cell of ``C`` columns is ``C + 2`` sites wide. The outer contacts keep diff
 Neighbouring fingers of one strip share their contact and must have the same net and
 width there. Fingers of different widths do not share, because the diffusion step that
 poly.7 needs beside the wider gate comes within poly.4 of the narrower gate. One empty
-column between two diffusions leaves them 0.21 um apart, under difftap.3, so a
-diffusion break costs two columns.
+column between two diffusions leaves them 0.21 um apart (their facing contacts are one
+site apart), under difftap.3, so a diffusion break costs two columns.
 
 n fingers sit on the bottom of the n strip and p fingers on the top of the p strip.
 Contact stacks are spaced by licon.2 and kept licon.5c inside the diffusion, and their
@@ -106,18 +106,28 @@ runs into its rail. A finger wider than its strip is folded into equal fingers.
 Routing grid
 ------------
 
-The router uses the nodes where li1 lines cross the ten tracks. li1 runs both ways and
-met1 runs along the tracks, joined by mcons at nodes. Two li1 nodes of one track on
-neighbouring lines are 0.06 um apart, so they carry one net and are drawn as one wire.
-A gate pad therefore blocks the neighbouring lines over its row, and a net can cross the
-channel only where no pad stands beside its line (at the ends of a cell, beside an
-empty column) or by met1. Gaps of less than li.3 or m1.2 between shapes of one net are
-filled when the layout is drawn.
+The router uses the nodes where li1 lines cross the ten tracks. li1 runs both ways, and
+met1 runs along the tracks and across them between neighbouring tracks, joined to li1 by
+mcons at nodes. Two li1 nodes of one track on neighbouring lines are 0.06 um apart, so
+they carry one net and are drawn as one wire, and the same holds for met1. A gate pad
+blocks li1 on the neighbouring lines over its row, so in a run of contacted columns li1
+crosses the channel only at the ends of a cell or beside an empty column. Elsewhere a net
+crosses the channel in met1, from an mcon on its n contact stack to one on its p contact
+stack, which costs a met1 obstruction over the channel in the LEF. Gaps of less than li.3
+or m1.2 between shapes of one net are filled when the layout is drawn.
+
+Each net may use the lines of its terminals and three lines on either side. Its
+connection is a multi-commodity flow in the model: one unit runs from its first terminal
+to every other terminal and to every access point that it must offer, and every node
+that the net uses lies on one of those paths.
 
 An input pin must offer access points on at least two distinct met1 tracks, and an
 output pin on one. An access point is a node where an mcon lies inside the pin's li1 and
 its met1 landing (0.29 by 0.23 um, m1.5 along the track and m1.4 across it) clears the
 rails and all met1 of the cell by m1.2.
+
+When a placement cannot be routed, it is excluded and the placement is solved again.
+After three failed placements of one width the cell is made one column wider.
 
 Tap cell
 --------
@@ -138,7 +148,7 @@ of a logic cell, and carries the LEF class ``CORE SPACER``. The tap carries
 Template test structures
 ------------------------
 
-Three structures confirm the template with the same drawing code as the cells. Each is
+Four structures confirm the template with the same drawing code as the cells. Each is
 drawn between two tap cells, so that its wells are tied inside, and is signed off for
 DRC and LVS by ``signoff run signoff/template.toml``, with a DC bench each.
 
@@ -157,3 +167,6 @@ DRC and LVS by ``signoff run signoff/template.toml``, with a DC bench each.
    * - ``detrak__stack3``
      - three-input NAND
      - a three-device series stack with shared diffusion
+   * - ``detrak__break``
+     - three inverters in a row
+     - diffusion breaks in both strips

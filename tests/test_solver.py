@@ -89,3 +89,17 @@ def test_models_do_not_depend_on_string_hashing():
 
 def test_pin_needs_follow_the_function_table():
     assert build.pin_needs(cells.get("detrak__inv_1")) == {"A": 2, "Y": 1}
+
+
+def test_diffusion_break_leaves_two_empty_columns(template):
+    from detrak.solve import place, run
+    schematic = netlist.read(STRUCTURES / "detrak__break.spice", None, bodies=("VGND", "VPWR"))
+    placer = place.PlacementModel("break", place.fingers(schematic, template), template)
+    assert placer.rule_counts["diffusion_spacing"] > 0
+    engine, status = run(placer.model, 20)
+    assert status == "OPTIMAL"
+    placement = placer.result(engine)
+    for strip in ("n", "p"):
+        used = {f["column"] for f in placement["fingers"] if f["kind"] == strip}
+        for column in used:
+            assert not (column + 1 not in used and column + 2 in used), (strip, sorted(used))

@@ -10,6 +10,7 @@ SEED = 1
 PLACE_LIMIT = 20.0       # deterministic time units
 ROUTE_LIMIT = 60.0
 ATTEMPTS = 12            # placements tried before the build gives up
+PER_WIDTH = 3            # failed placements of one width before the cell widens
 
 ACCEPTED = ("OPTIMAL", "FEASIBLE")
 
@@ -24,6 +25,7 @@ def solver(limit):
     engine.parameters.random_seed = SEED
     engine.parameters.max_deterministic_time = limit
     engine.parameters.linearization_level = 2
+    engine.parameters.optimize_with_core = True
     return engine
 
 
@@ -48,6 +50,7 @@ def solve(netlist, template, pins, max_sites=None, place_limit=PLACE_LIMIT,
     finger_list = fingers(netlist, template)
     placer = PlacementModel(name, finger_list, template, max_sites)
     tried = []
+    failed_widths = {}
     for attempt in range(attempts):
         engine, status = run(placer.model, place_limit)
         if status not in ACCEPTED:
@@ -75,4 +78,8 @@ def solve(netlist, template, pins, max_sites=None, place_limit=PLACE_LIMIT,
             raise SolveError(f"{name}: routing {route_status}")
         tried.append(summary(route_engine, route_status))
         placer.exclude(placement)
+        width = placement["columns"]
+        failed_widths[width] = failed_widths.get(width, 0) + 1
+        if failed_widths[width] >= PER_WIDTH:
+            placer.model.Add(placer.width >= width + 1)
     raise SolveError(f"{name}: routing INFEASIBLE for {attempts} placements")

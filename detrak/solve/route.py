@@ -9,6 +9,9 @@ from .geometry import relation
 from .place import SUPPLY_NETS, BODY_NETS
 
 
+WINDOW = 3               # lines a net may use beyond its terminals on each side
+
+
 class RoutingError(Exception):
     pass
 
@@ -82,9 +85,11 @@ class RouteModel:
             if net not in self.nets:
                 raise RoutingError(f"{name}: pin {net} has no device terminal")
         self._shapes()
+        self._windows()
         self._variables()
         self.rule_counts = {rule.__name__: rule(self) for rule in conflicts.ROUTING}
         self._links()
+        self._access()
         self._flows()
         self._objective()
 
@@ -143,14 +148,32 @@ class RouteModel:
                     self.terminals.append((group[0].net, group))
             self.fixed += [lower, upper]
 
+    def _windows(self):
+        """Lines that each net may use: its terminals' span and WINDOW lines on each side."""
+        t = self.template
+        self.window = {}
+        for net in self.nets:
+            xs = [x for n, shapes in self.terminals if n == net for s in shapes for x in (s.rect.x0, s.rect.x1)]
+            if not xs:
+                raise RoutingError(f"{self.name}: net {net} has no terminal")
+            low = min(xs) // t.pitch - WINDOW
+            high = -(-max(xs) // t.pitch) + WINDOW
+            self.window[net] = {node for node in self.nodes if low <= node[0] <= high}
+
     def _variables(self):
         m = self.model
+        self.false = m.NewBoolVar("outside")
+        m.Add(self.false == 0)
         self.use, self.busy = {}, {}
         self.m1, self.m1_busy = {}, {}
         self.via, self.via_busy = {}, {}
-        self.vertical, self.m1_edge = {}, {}
+        self.vertical, self.m1_edge, self.m1_vertical = {}, {}, {}
         for node in self.nodes:
             for net in self.nets:
+                if node not in self.window[net]:
+                    for table in (self.use, self.m1, self.via):
+                        table[node, net] = self.false
+                    continue
                 self.use[node, net] = m.NewBoolVar(f"li_{node[0]}_{node[1]}_{net}")
                 self.m1[node, net] = m.NewBoolVar(f"m1_{node[0]}_{node[1]}_{net}")
                 self.via[node, net] = m.NewBoolVar(f"via_{node[0]}_{node[1]}_{net}")
@@ -160,27 +183,44 @@ class RouteModel:
                                        ("via", self.via, self.via_busy)):
                 busy[node] = m.NewBoolVar(f"busy_{label}_{node[0]}_{node[1]}")
                 m.Add(sum(table[node, net] for net in self.nets) == busy[node])
+
+        def edge(table, key, net, ends, label):
+            if not all(end in self.window[net] for end in ends):
+                table[key, net] = self.false
+                return
+            literal = table[key, net] = m.NewBoolVar(f"{label}_{key[0]}_{key[1]}_{net}")
+            for end in ends:
+                m.AddImplication(literal, (self.use if label == "v" else self.m1)[end, net])
+
         tracks = self.template.tracks
         self.m1_edges_at = {node: [] for node in self.nodes}
         for (line, track) in self.nodes:
             up = (line, track + 1)
             if track + 1 in tracks and up in self.node_set:
+                self.m1_edges_at[(line, track)].append(("v", (line, track)))
+                self.m1_edges_at[up].append(("v", (line, track)))
                 for net in self.nets:
-                    v = self.vertical[(line, track), net] = m.NewBoolVar(f"v_{line}_{track}_{net}")
-                    m.AddImplication(v, self.use[(line, track), net])
-                    m.AddImplication(v, self.use[up, net])
+                    edge(self.vertical, (line, track), net, ((line, track), up), "v")
+                    edge(self.m1_vertical, (line, track), net, ((line, track), up), "m1v")
             right = (line + 1, track)
             if right in self.node_set:
-                self.m1_edges_at[(line, track)].append((line, track))
-                self.m1_edges_at[right].append((line, track))
+                self.m1_edges_at[(line, track)].append(("h", (line, track)))
+                self.m1_edges_at[right].append(("h", (line, track)))
                 for net in self.nets:
-                    e = self.m1_edge[(line, track), net] = m.NewBoolVar(f"m1e_{line}_{track}_{net}")
-                    m.AddImplication(e, self.m1[(line, track), net])
-                    m.AddImplication(e, self.m1[right, net])
+                    edge(self.m1_edge, (line, track), net, ((line, track), right), "m1e")
         for node in self.nodes:
             for net in self.nets:
-                edges = [self.m1_edge[e, net] for e in self.m1_edges_at[node]]
-                m.AddBoolOr([self.m1[node, net].Not(), self.via[node, net]] + edges)
+                if node in self.window[net]:
+                    m.AddBoolOr([self.m1[node, net].Not(), self.via[node, net]] + self.m1_edges(node, net))
+
+    def m1_edges(self, node, net):
+        """met1 edges of a net that meet a node, along the track and across it."""
+        found = []
+        for kind, edge in self.m1_edges_at[node]:
+            table = self.m1_edge if kind == "h" else self.m1_vertical
+            if table[edge, net] is not self.false:
+                found.append(table[edge, net])
+        return found
 
     def _links(self):
         """Connections that a net may use, each with the literal that makes it real."""
@@ -189,10 +229,14 @@ class RouteModel:
         for (line, track) in self.nodes:
             right = (line + 1, track)
             for net in self.nets:
-                if ((line, track), net) in self.vertical:
+                if (line, track) not in self.window[net]:
+                    continue
+                if ((line, track), net) in self.vertical and self.vertical[(line, track), net] is not self.false:
                     self.links[net].append((("li", (line, track)), ("li", (line, track + 1)),
                                             self.vertical[(line, track), net]))
-                if right in self.node_set:
+                    self.links[net].append((("m1", (line, track)), ("m1", (line, track + 1)),
+                                            self.m1_vertical[(line, track), net]))
+                if right in self.window[net]:
                     both = m.NewBoolVar(f"h_{line}_{track}_{net}")
                     m.AddBoolAnd([self.use[(line, track), net], self.use[right, net]]).OnlyEnforceIf(both)
                     m.AddBoolOr([self.use[(line, track), net].Not(), self.use[right, net].Not()]).OnlyEnforceIf(both.Not())
@@ -203,7 +247,7 @@ class RouteModel:
                                         self.via[(line, track), net]))
         for index, (net, shapes) in enumerate(self.terminals):
             for shape in shapes:
-                for node in self.nodes:
+                for node in sorted(self.window[net]):
                     kind = relation(shape.rect, t.node(*node), t.li_s, t.li_w)
                     if kind not in ("joined", "fill"):
                         continue
@@ -215,57 +259,19 @@ class RouteModel:
                         m.AddBoolOr([self.use[node, net].Not(), shape.present.Not()]).OnlyEnforceIf(literal.Not())
                     self.links[net].append((("t", index), ("li", node), literal))
 
-    def _flows(self):
-        """Single-commodity flow from each net's first terminal to its other terminals.
+    def _access(self):
+        """Pin access: mcon landings on distinct met1 tracks, clear of every cell met1.
 
-        Only terminals and chosen access points ask for flow, which keeps the capacities
-        small; a used node that carries no flow costs wire and is never chosen.
+        Each access point a pin needs is the sink of a commodity of its net's flow, and
+        two sinks never share a track.
         """
-        m = self.model
-        self.flow_vars = 0
-        self.demand = {net: {} for net in self.nets}
-        for net in self.nets:
-            owned = [i for i, (n, _) in enumerate(self.terminals) if n == net]
-            if not owned:
-                raise RoutingError(f"{self.name}: net {net} has no terminal")
-            demand = self.demand[net]
-            for i in owned[1:]:
-                demand[("t", i)] = 1
-        self._access_vars()
-        for net in self.nets:
-            owned = [i for i, (n, _) in enumerate(self.terminals) if n == net]
-            demand = self.demand[net]
-            capacity = len(owned) - 1 + self.pins.get(net, 0) * 0 + sum(
-                1 for key in demand if key[0] == "li")
-            capacity = max(capacity, 1)
-            keys = {("t", i) for i in owned} | {("li", n) for n in self.nodes} | {("m1", n) for n in self.nodes}
-            inflow = {key: [] for key in keys}
-            outflow = {key: [] for key in keys}
-            for a, b, literal in self.links[net]:
-                for head, tail in ((a, b), (b, a)):
-                    f = m.NewIntVar(0, capacity, f"f_{net}_{len(outflow[head])}_{head[0]}{head[1]}")
-                    m.Add(f <= capacity * literal)
-                    outflow[head].append(f)
-                    inflow[tail].append(f)
-                    self.flow_vars += 1
-            root = ("t", owned[0])
-            m.Add(sum(outflow[root]) - sum(inflow[root]) == sum(demand.values()))
-            for key in sorted(keys - {root}):
-                m.Add(sum(inflow[key]) - sum(outflow[key]) == demand.get(key, 0))
-            # a used node joins the tree: it takes flow or sits beside a terminal it merges with
-            for node in self.nodes:
-                touching = [f for f in inflow[("li", node)]]
-                m.Add(sum(touching) >= 1).OnlyEnforceIf(self.use[node, net])
-
-    def _access_vars(self):
-        """Pin access: mcon landings on distinct met1 tracks, clear of every cell met1."""
         m, t = self.model, self.template
         rails = list(t.rails(self.width).values())
         self.access = {}
-        self.access_tracks = {}
+        self.sinks = {}
         for net, need in self.pins.items():
-            per_track = {}
-            for node in self.nodes:
+            candidates = []
+            for node in sorted(self.window[net]):
                 landing = t.met1_landing(*node)
                 if any(relation(landing, rail, t.m1_s, t.m1_w) != "apart" for rail in rails):
                     continue
@@ -279,38 +285,86 @@ class RouteModel:
                         m.AddImplication(a, self.m1_busy[other].Not())
                     if other != node and relation(landing, t.met1_landing(*other), t.m1_s, t.m1_w) != "apart":
                         m.AddImplication(a, self.via_busy[other].Not())
-                per_track.setdefault(node[1], []).append(a)
-            reached = []
-            for track, points in sorted(per_track.items()):
-                r = self.access_tracks[net, track] = m.NewBoolVar(f"trk_{net}_{track}")
-                m.AddBoolOr([r.Not()] + points)
-                reached.append(r)
-            m.Add(sum(reached) >= need)
-            # one access point a track at most, and each asks the flow for a unit
-            for track, points in sorted(per_track.items()):
-                m.AddAtMostOne(points)
-            for node in self.nodes:
-                if (node, net) in self.access:
-                    self.demand[net][("li", node)] = self.access[node, net]
+                candidates.append(node)
+            if not candidates:
+                raise RoutingError(f"{self.name}: pin {net} has no place for an access point")
+            for index in range(need):
+                sink = {node: m.NewBoolVar(f"sink_{net}_{index}_{node[0]}_{node[1]}") for node in candidates}
+                m.AddExactlyOne(list(sink.values()))
+                for node, literal in sink.items():
+                    m.AddImplication(literal, self.access[node, net])
+                self.sinks[net, index] = sink
+            for track in sorted({node[1] for node in candidates}):
+                m.AddAtMostOne([self.sinks[net, index][node] for index in range(need)
+                                for node in candidates if node[1] == track])
+            for node in candidates:
+                m.AddBoolOr([self.access[node, net].Not()]
+                            + [self.sinks[net, index][node] for index in range(need)])
+
+    def _flows(self):
+        """Multi-commodity flow: one unit from the net's first terminal to each other
+        terminal and to each access point, on arcs the routing draws.
+        """
+        m = self.model
+        self.flow_vars = 0
+        for net in self.nets:
+            owned = [i for i, (n, _) in enumerate(self.terminals) if n == net]
+            root = ("t", owned[0])
+            commodities = [({("t", i): 1}, f"t{i}") for i in owned[1:]]
+            for index in range(self.pins.get(net, 0)):
+                sinks = {("li", node): literal for node, literal in self.sinks[net, index].items()}
+                commodities.append((sinks, f"a{index}"))
+            vertices = sorted({("t", i) for i in owned} | {("li", n) for n in self.window[net]}
+                              | {("m1", n) for n in self.window[net]})
+            through = {vertex: [] for vertex in vertices}
+            arcs = [(a, b, literal) for a, b, literal in self.links[net] if literal is not self.false]
+            for sinks, label in commodities:
+                inflow = {vertex: [] for vertex in vertices}
+                outflow = {vertex: [] for vertex in vertices}
+                for number, (a, b, literal) in enumerate(arcs):
+                    forward = m.NewBoolVar(f"f_{net}_{label}_{number}")
+                    backward = m.NewBoolVar(f"r_{net}_{label}_{number}")
+                    m.Add(forward + backward <= 1).OnlyEnforceIf(literal)
+                    m.Add(forward + backward == 0).OnlyEnforceIf(literal.Not())
+                    outflow[a].append(forward)
+                    inflow[b].append(forward)
+                    outflow[b].append(backward)
+                    inflow[a].append(backward)
+                    self.flow_vars += 2
+                for vertex in vertices:
+                    demand = sinks.get(vertex, 0)
+                    if vertex == root:
+                        m.Add(sum(outflow[vertex]) - sum(inflow[vertex]) == 1)
+                    else:
+                        m.Add(sum(inflow[vertex]) - sum(outflow[vertex]) == demand)
+                    through[vertex] += inflow[vertex]
+            # a used node lies on some commodity's path
+            for node in sorted(self.window[net]):
+                m.Add(sum(through[("li", node)]) >= 1).OnlyEnforceIf(self.use[node, net])
+                m.Add(sum(through[("m1", node)]) >= 1).OnlyEnforceIf(self.m1[node, net])
 
     def _objective(self):
         cost = []
         tie = []
         for node in self.nodes:
             for net in self.nets:
+                if node not in self.window[net]:
+                    continue
                 cost.append(2 * self.use[node, net] + 6 * self.via[node, net] + 2 * self.m1[node, net])
                 tie.append(node[0] * self.use[node, net])
         for literal in self.vertical.values():
-            cost.append(literal)
-        for literal in self.m1_edge.values():
-            cost.append(8 * literal)
+            if literal is not self.false:
+                cost.append(literal)
+        for literal in list(self.m1_edge.values()) + list(self.m1_vertical.values()):
+            if literal is not self.false:
+                cost.append(8 * literal)
         scale = len(self.lines) * len(self.nodes) * max(len(self.nets), 1) + 1
         self.cost = sum(cost)
         self.model.Minimize(scale * self.cost + sum(tie))
 
     def result(self, solver):
         value = solver.BooleanValue
-        out = {"pads": [], "li1": {}, "vertical": {}, "met1": {}, "mcon": {}, "access": {}}
+        out = {"pads": [], "li1": {}, "vertical": {}, "met1": {}, "met1_vertical": {}, "mcon": {}, "access": {}}
         for (column, row), literal in sorted(self.pad.items()):
             if value(literal):
                 shape = next(s for s in self.fixed if s.kind == "pad" and s.column == column and s.row == row)
@@ -321,6 +375,8 @@ class RouteModel:
                                     if (n, net) in self.vertical and value(self.vertical[n, net])]
             out["met1"][net] = [list(n) for n in self.nodes
                                 if (n, net) in self.m1_edge and value(self.m1_edge[n, net])]
+            out["met1_vertical"][net] = [list(n) for n in self.nodes
+                                         if (n, net) in self.m1_vertical and value(self.m1_vertical[n, net])]
             out["mcon"][net] = [list(n) for n in self.nodes if value(self.via[n, net])]
         for (node, net), literal in sorted(self.access.items()):
             if value(literal):

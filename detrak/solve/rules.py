@@ -25,7 +25,8 @@ def diffusion_spacing(ctx):
     """difftap.3: one empty column between two diffusions of a strip leaves them too close."""
     t = ctx.template
     edge = t.contact // 2 + t.rule["licon.5a"]
-    gap = 2 * t.site - 2 * edge
+    # the contacts facing each other across one empty column are one site apart
+    gap = t.site - 2 * edge
     added = 0
     if gap < t.rule["difftap.3"]:
         for strip in ("n", "p"):
@@ -121,12 +122,11 @@ def met1_landing_spacing(ctx):
 
 
 def met1_area(ctx):
-    """m1.6: met1 at an mcon runs on along its track to the next line at least."""
+    """m1.6: met1 at an mcon runs on to the next line or track at least."""
     added = 0
     for node in ctx.nodes:
         for net in ctx.nets:
-            edges = [ctx.m1_edge[edge, net] for edge in ctx.m1_edges_at[node]]
-            ctx.model.AddBoolOr([ctx.via[node, net].Not()] + edges)
+            ctx.model.AddBoolOr([ctx.via[node, net].Not()] + ctx.m1_edges(node, net))
             added += 1
     return added
 
