@@ -10,7 +10,7 @@ SIGNOFF ?= signoff
 
 CELLS = $(shell $(PY) -m detrak.library cells)
 
-.PHONY: all venv cells structures extract lib verilog block pictures views check test signoff clean
+.PHONY: all venv cells structures extract lib verilog block pictures views doc check test signoff clean
 
 all: verilog structures block
 
@@ -48,6 +48,12 @@ block: cells
 	DESIGN=top NETLIST=build/block/1_synth.v OUT=build/block \
 	  openroad -exit -no_init -threads 1 -log build/block/flow.log block/flow.tcl > /dev/null
 	$(PY) block/def2gds.py build/block/6_final.def build/block/6_final.gds
+
+# the cell reference, from the committed views and a DC run of the extracted netlists
+LOGIC = $(shell $(PY) -m detrak.library logic)
+
+doc: extract
+	$(PY) -m detrak.celldoc --out doc/cells.rst $(LOGIC)
 
 pictures: $(STAMP)
 	$(PY) -m detrak.pictures build/pictures build/gds/*.gds build/structures/*.gds build/block/6_final.gds

@@ -29,6 +29,7 @@ def build_cell(name, out, rules, template, schematics="cells", max_sites=None, *
         report = {"cell": name, "status": "template", "about": "no transistors; drawn from the row template"}
     else:
         schematic = netlist.read(Path(schematics) / f"{name}.spice", cell.ports, rules)
+        netlist.check_cell_rules(schematic, cell)
         report = solve(schematic, template, pin_needs(cell), max_sites=max_sites, **limits)
         drawn = layout.solved(report, template, cell)
         count, least = checks.psdm_clearance(drawn, rules)

@@ -37,6 +37,12 @@ LIBRARY = {
         Cell("detrak__inv_1", "logic", ("A",), {"Y": "!A"}, about="inverter"),
         Cell("detrak__tap_1", "tap", (), {}, ("VGND", "VPWR"), about="well taps"),
         Cell("detrak__fill_1", "fill", (), {}, about="filler"),
+        Cell("detrak__ha_1", "logic", ("A", "B"), {"COUT": "A&B", "SUM": "A^B"},
+             about="half adder with a transmission-gate XOR"),
+        # the approximate-arithmetic paper, section 3.2: COUT = XY + (X + Y)CIN, SUM = !COUT
+        Cell("detrak__pa2_1", "logic", ("X", "Y", "CIN"),
+             {"COUT": "(X&Y)|((X|Y)&CIN)", "SUM": "!((X&Y)|((X|Y)&CIN))"},
+             about="approximate full adder PA2"),
     )
 }
 
@@ -176,3 +182,32 @@ def unate(cell, output, pin):
     if falls:
         return "negative_unate"
     return None
+
+
+# error tables: an adder cell's outputs, weighted COUT = 2 and SUM = 1 (CARRY for the
+# compressor), against the exact count of its inputs that are 1
+
+ADDER_WEIGHTS = {"COUT": 2, "SUM": 1}
+
+
+def adder_errors(cell, outputs_of=None):
+    """Input vectors where the cell's weighted outputs differ from the exact sum.
+
+    outputs_of(vector) gives the outputs to judge (the function table by default, or
+    levels read from a simulation); returns (vector, outputs, exact, distance) rows.
+    """
+    outputs_of = outputs_of or cell.evaluate
+    missing = [pin for pin in ADDER_WEIGHTS if pin not in cell.outputs]
+    if missing:
+        raise ValueError(f"{cell.name} has no {' '.join(missing)} output: not an adder")
+    rows = []
+    for vector, _ in cell.truth_table():
+        outputs = outputs_of(vector)
+        if any(outputs.get(pin) not in (0, 1) for pin in ADDER_WEIGHTS):
+            raise ValueError(f"{cell.name}: no logic level for {vector}: {outputs}")
+        value = sum(weight * outputs[pin] for pin, weight in ADDER_WEIGHTS.items())
+        exact = sum(vector.values())
+        if value != exact:
+            rows.append((dict(vector), {pin: outputs[pin] for pin in ADDER_WEIGHTS}, exact,
+                         abs(value - exact)))
+    return rows

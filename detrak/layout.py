@@ -81,7 +81,7 @@ def _gates(layout, t, placement, pads):
     widths = {(f["kind"], f["column"]): f["width"] for f in placement["fingers"]}
     rows = {}
     for pad in pads:
-        rows.setdefault(pad["column"], {})[pad["row"]] = pad["net"]
+        rows.setdefault(pad["column"], {})[pad["row"]] = (pad["net"], pad.get("variant", "w"))
     for column, sides in gates.items():
         line = t.gate_line(column)
         x0, x1 = t.gate_poly(line)
@@ -93,18 +93,18 @@ def _gates(layout, t, placement, pads):
                 top = t.diffusion_y("p", widths["p", column])[1] + rule["poly.8"]
                 pieces.append((bottom, top, sides["n"]))
             else:
-                row = "lower" if "lower" in here and here["lower"] == sides["n"] else "upper"
-                pieces.append((bottom, t.pad_poly(line, row).y1, sides["n"]))
+                row = "lower" if "lower" in here and here["lower"][0] == sides["n"] else "upper"
+                pieces.append((bottom, t.pad_poly(line, row, here[row][1]).y1, sides["n"]))
         if "p" in sides and not ("n" in sides and sides["p"] == sides["n"]):
             top = t.diffusion_y("p", widths["p", column])[1] + rule["poly.8"]
-            row = "upper" if "upper" in here and here["upper"] == sides["p"] else "lower"
-            pieces.append((t.pad_poly(line, row).y0, top, sides["p"]))
+            row = "upper" if "upper" in here and here["upper"][0] == sides["p"] else "lower"
+            pieces.append((t.pad_poly(line, row, here[row][1]).y0, top, sides["p"]))
         for y0, y1, net in pieces:
             layout.add("poly", Rect(x0, y0, x1, y1), net)
-        for row, net in sorted(here.items()):
-            layout.add("poly", t.pad_poly(line, row), net)
-            layout.add("licon1", t.pad_contact(line, row), net)
-            layout.add("li1", t.pad_li1(line, row), net)
+        for row, (net, variant) in sorted(here.items()):
+            layout.add("poly", t.pad_poly(line, row, variant), net)
+            layout.add("licon1", t.pad_contact(line, row, variant), net)
+            layout.add("li1", t.pad_li1(line, row, variant), net)
     if any(rows.values()):
         grow = rule["npc.enclosure"]
         layout.add("npc", Rect(0, t.lower_contact[0] - grow, layout.width, t.upper_contact[1] + grow))
@@ -155,6 +155,44 @@ def _fill(layout, t, layer, spacing, width):
         layout.add(layer, rect, net)
 
 
+def _holes(layout, layer):
+    """Fill every hole that same-net shapes of a layer enclose (m1.7 limits the area of a
+    met1 hole; the routing never needs one). The shapes are cut on the grid of their own
+    edges; a cell of that grid that is empty and not reachable from the outside is a
+    hole, and fails if another net's shape lies in it."""
+    shapes = layout.shapes.get(layer, [])
+    for net in sorted({n for _, n in shapes if n is not None}):
+        rects = [r for r, n in shapes if n == net]
+        xs = sorted({v for r in rects for v in (r.x0, r.x1)})
+        ys = sorted({v for r in rects for v in (r.y0, r.y1)})
+        covered = set()
+        for r in rects:
+            for i in range(xs.index(r.x0), xs.index(r.x1)):
+                for j in range(ys.index(r.y0), ys.index(r.y1)):
+                    covered.add((i, j))
+        width, height = len(xs) - 1, len(ys) - 1
+        outside = set()
+        stack = [(i, j) for i in range(width) for j in range(height)
+                 if (i in (0, width - 1) or j in (0, height - 1)) and (i, j) not in covered]
+        outside.update(stack)
+        while stack:
+            i, j = stack.pop()
+            for a, b in ((i + 1, j), (i - 1, j), (i, j + 1), (i, j - 1)):
+                if 0 <= a < width and 0 <= b < height and (a, b) not in covered and (a, b) not in outside:
+                    outside.add((a, b))
+                    stack.append((a, b))
+        for i in range(width):
+            for j in range(height):
+                if (i, j) in covered or (i, j) in outside:
+                    continue
+                hole = Rect(xs[i], ys[j], xs[i + 1], ys[j + 1])
+                for other, owner in shapes:
+                    if owner != net and other.x0 < hole.x1 and hole.x0 < other.x1 \
+                            and other.y0 < hole.y1 and hole.y0 < other.y1:
+                        raise ValueError(f"{layout.name}: {layer} of {owner} lies in a hole of {net}")
+                layout.add(layer, hole, net)
+
+
 def _labels(layout, t, cell, access):
     for pin in cell.inputs + tuple(cell.outputs):
         points = access.get(pin) or []
@@ -192,6 +230,7 @@ def solved(report, template, cell):
     _routing(layout, t, routing)
     _fill(layout, t, "li1", t.li_s, t.li_w)
     _fill(layout, t, "met1", t.m1_s, t.m1_w)
+    _holes(layout, "met1")
     layout.access = {net: [tuple(p) for p in points] for net, points in routing["access"].items()}
     _labels(layout, t, cell, layout.access)
     return layout

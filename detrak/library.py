@@ -1,4 +1,4 @@
-"""The library as the sign-off configuration lists it: python -m detrak.library cells."""
+"""The library as the sign-off configuration lists it: python -m detrak.library cells|logic."""
 
 import sys
 import tomllib
@@ -27,11 +27,15 @@ def cell_names(path=CONFIG):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if argv != ["cells"]:
-        print("usage: python -m detrak.library cells", file=sys.stderr)
+    if argv not in (["cells"], ["logic"]):
+        print("usage: python -m detrak.library cells|logic", file=sys.stderr)
         return 2
     try:
-        print(" ".join(cell_names()))
+        names = cell_names()
+        if argv == ["logic"]:
+            from . import cells
+            names = [name for name in names if cells.get(name).kind == "logic"]
+        print(" ".join(names))
     except LibraryError as err:
         print(f"error: {err}", file=sys.stderr)
         return 1

@@ -141,3 +141,20 @@ def read(path, ports=None, rules=None, bodies=("VNB", "VPB")):
         if device.body != expected:
             raise NetlistError(f"{path}: {device.name} body is {device.body}, expected {expected}")
     return Netlist(name, found_ports, tuple(devices), str(path))
+
+
+def check_cell_rules(schematic, cell):
+    """The cell rules of the library: an input drives only gates, and no output drives
+    a gate inside the cell, so that each output comes from a stage of its own and its
+    load changes no other output's delay."""
+    for device in schematic.devices:
+        for pin in cell.inputs:
+            if pin in (device.source, device.drain):
+                raise NetlistError(f"{schematic.path}: input {pin} reaches the diffusion of {device.name}; "
+                                   "an input drives only gates")
+        if device.gate in cell.outputs:
+            raise NetlistError(f"{schematic.path}: output {device.gate} drives the gate of {device.name}; "
+                               "an output drives no logic inside its cell")
+    for pin in cell.outputs:
+        if not any(pin in (d.source, d.drain) for d in schematic.devices):
+            raise NetlistError(f"{schematic.path}: output {pin} is driven by no device")

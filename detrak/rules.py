@@ -23,7 +23,7 @@ BLOCK_TRACKS = ("met2", "met3", "met4", "met5")
 
 TEMPLATE = ("site", "site_width", "height", "tracks", "track_pitch", "track_offset",
             "line_pitch", "met1_rail", "li1_rail", "rail_mcon_pitch", "n_strip", "p_strip",
-            "nwell_edge", "nwell_overhang", "max_solve_sites")
+            "nwell_edge", "nwell_overhang", "stack_contacts", "max_solve_sites")
 
 
 class RuleError(Exception):
@@ -74,6 +74,7 @@ class Rules:
     p_strip: tuple
     nwell_edge: float
     nwell_overhang: float
+    stack_contacts: int
     max_solve_sites: int
     block: dict
 
@@ -158,7 +159,7 @@ def load(path=None):
             if not isinstance(template.get(key), str):
                 raise RuleError("rule table: missing key template.site")
             values[key] = template[key]
-        elif key in ("tracks", "max_solve_sites"):
+        elif key in ("tracks", "max_solve_sites", "stack_contacts"):
             values[key] = int(_number(template, key, "template"))
         else:
             values[key] = _number(template, key, "template")
@@ -216,4 +217,8 @@ def check(r):
     need(r.site_width - 2 * pad_half - rule["poly.2"] < 0, "gate pads must stagger")
     need(r.site_width - pad_half - rule["poly.1a"] / 2 >= rule["poly.2"] - 1e-9,
          "poly.2 from a gate pad to the next gate")
+    tall_half = rule["licon.1"] / 2 + rule["licon.8"]
+    offset = max(0.0, rule["poly.2"] - (r.site_width - 2 * tall_half))
+    need(r.site_width - tall_half - offset - rule["poly.1a"] / 2 >= rule["poly.2"] - 1e-9,
+         "poly.2 from a moved tall gate pad to the next gate")
     need(len(r.usable_tracks) == r.tracks - 2, "two rail tracks")

@@ -5,6 +5,7 @@ import pytest
 from detrak import cells, netlist
 
 CASES = Path(__file__).parent / "cases" / "netlist"
+ROOT = Path(__file__).resolve().parent.parent
 PORTS = ("A", "Y", "VGND", "VNB", "VPB", "VPWR")
 
 
@@ -34,3 +35,28 @@ def test_bad_schematic_fails(case, message):
 def test_missing_file_fails():
     with pytest.raises(netlist.NetlistError, match="no such schematic"):
         netlist.read(CASES / "absent.spice", PORTS)
+
+
+# cell rules
+
+def test_every_cell_keeps_the_cell_rules():
+    from detrak import cells as table
+    for name in ("detrak__inv_1", "detrak__ha_1", "detrak__pa2_1"):
+        cell = table.get(name)
+        netlist.check_cell_rules(netlist.read(ROOT / "cells" / f"{name}.spice", cell.ports), cell)
+
+
+def test_an_output_driving_a_gate_fails():
+    from detrak import cells as table
+    cell = table.get("detrak__ha_1")
+    schematic = netlist.read(CASES / "rules" / "detrak__ha_1.spice", cell.ports)
+    with pytest.raises(netlist.NetlistError, match="output COUT drives the gate of XN4"):
+        netlist.check_cell_rules(schematic, cell)
+
+
+def test_an_input_on_a_diffusion_fails():
+    from detrak import cells as table
+    cell = table.get("detrak__inv_1")
+    schematic = netlist.read(CASES / "input_diffusion" / "detrak__inv_1.spice", cell.ports)
+    with pytest.raises(netlist.NetlistError, match="input A reaches the diffusion of XN"):
+        netlist.check_cell_rules(schematic, cell)

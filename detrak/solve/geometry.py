@@ -103,6 +103,7 @@ class Template:
         self.li1_rail = nm(r.li1_rail)
         self.rail_mcon_pitch = nm(r.rail_mcon_pitch)
         self.max_sites = r.max_solve_sites
+        self.stack_contacts = r.stack_contacts
         rule = self.rule
         self.li_w, self.li_s = rule["li.1"], rule["li.3"]
         self.m1_w, self.m1_s = rule["m1.1"], rule["m1.2"]
@@ -145,14 +146,14 @@ class Template:
             bottom = self.n_strip[0]
             top = bottom + width
             y = max(bottom + enclosure, self.n_li_floor + rule["li.5"])
-            while y + size <= top - enclosure:
+            while y + size <= top - enclosure and len(out) < self.stack_contacts:
                 out.append((y, y + size))
                 y += size + rule["licon.2"]
         else:
             top = self.p_strip[1]
             bottom = top - width
             y = min(top - enclosure, self.p_li_ceiling - rule["li.5"])
-            while y - size >= bottom + enclosure:
+            while y - size >= bottom + enclosure and len(out) < self.stack_contacts:
                 out.append((y - size, y))
                 y -= size + rule["licon.2"]
             out.reverse()
@@ -184,21 +185,40 @@ class Template:
             high = self.height + self.li1_rail // 2 if supply else min(high, self.p_li_ceiling)
         return Rect(x - half, low, x + half, high)
 
-    # gate contacts
-    def pad_poly(self, line, row):
-        y0, y1 = self.lower_contact if row == "lower" else self.upper_contact
-        x = self.line_x(line)
-        half_x = self.contact // 2 + self.rule["licon.8a"]
-        return Rect(x - half_x, y0 - self.rule["licon.8"], x + half_x, y1 + self.rule["licon.8"])
+    # gate contacts: a pad is wide (licon.8a across the gate line) or tall (licon.8a
+    # along it); a tall pad sits on its line or moves by pad_offset to either side, so
+    # that pads of neighbouring columns can share a row (poly.2)
+    PAD_VARIANTS = ("w", "t", "tl", "tr")
 
-    def pad_contact(self, line, row):
+    @property
+    def pad_offset(self):
+        tall_half = self.contact // 2 + self.rule["licon.8"]
+        need = self.rule["poly.2"] - (self.site - 2 * tall_half)
+        return max(0, -(-need // 5) * 5)
+
+    def pad_dx(self, variant):
+        return {"w": 0, "t": 0, "tl": -self.pad_offset, "tr": self.pad_offset}[variant]
+
+    def pad_poly(self, line, row, variant="w"):
         y0, y1 = self.lower_contact if row == "lower" else self.upper_contact
-        x = self.line_x(line)
+        x = self.line_x(line) + self.pad_dx(variant)
+        across, along = self.rule["licon.8a"], self.rule["licon.8"]
+        if variant != "w":
+            across, along = along, across
+        half_x = self.contact // 2 + across
+        return Rect(x - half_x, y0 - along, x + half_x, y1 + along)
+
+    def pad_contact(self, line, row, variant="w"):
+        y0, y1 = self.lower_contact if row == "lower" else self.upper_contact
+        x = self.line_x(line) + self.pad_dx(variant)
         return Rect(x - self.contact // 2, y0, x + self.contact // 2, y1)
 
-    def pad_li1(self, line, row):
-        contact = self.pad_contact(line, row)
-        return contact.grown(0, self.rule["li.5"])
+    def pad_li1(self, line, row, variant="w"):
+        """li1 over a gate contact; over a moved contact it also covers its gate line's
+        width, so that li1 on the line joins it without a narrow neck."""
+        shape = self.pad_contact(line, row, variant).grown(0, self.rule["li.5"])
+        centred = self.pad_contact(line, row, "w")
+        return Rect(min(shape.x0, centred.x0), shape.y0, max(shape.x1, centred.x1), shape.y1)
 
     def gate_poly(self, line):
         half = self.rule["poly.1a"] // 2

@@ -107,6 +107,7 @@ class PlacementModel:
 
         # gate contacts: one pad on a shared gate or a lone finger, both on a cut column
         self.pad = {}
+        self.pad_variant = {}
         self.same = {}
         for c in range(columns):
             lower = self.pad[c, "lower"] = m.NewBoolVar(f"pad_{c}_lower")
@@ -129,6 +130,13 @@ class PlacementModel:
             m.Add(lower + upper == on + op - same)
             m.AddImplication(cut, lower)
             m.AddImplication(cut, upper)
+            for row, present in (("lower", lower), ("upper", upper)):
+                variants = []
+                for variant in self.template.PAD_VARIANTS:
+                    literal = m.NewBoolVar(f"pad_{c}_{row}_{variant}")
+                    self.pad_variant[c, row, variant] = literal
+                    variants.append(literal)
+                m.Add(sum(variants) == present)
 
         self.rule_counts = {rule.__name__: rule(self) for rule in conflicts.PLACEMENT}
 

@@ -10,6 +10,7 @@ from .place import SUPPLY_NETS, BODY_NETS
 
 
 WINDOW = 3               # lines a net may use beyond its terminals on each side
+SPAN = 2                 # lines a connection between two terminals may use beyond them
 
 
 class RoutingError(Exception):
@@ -25,6 +26,7 @@ class Shape:
     present: object = None       # literal of an optional gate pad
     column: int = -1
     row: str = ""
+    variant: str = ""
 
 
 def contact_stacks(placement, template):
@@ -62,6 +64,29 @@ def pad_options(gates):
             options[column, "lower"] = net
             options[column, "upper"] = net
     return options, required
+
+
+def forest(along, across):
+    """One spanning tree of each met1 piece: edges along and across the tracks (given by
+    their lower-left node) that close a ring are left out, so that met1 holds no hole
+    (m1.7) and stays connected."""
+    parent = {}
+
+    def find(node):
+        parent.setdefault(node, node)
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    kept = {"along": [], "across": []}
+    edges = [((l, t), (l + 1, t), "along") for l, t in along] + [((l, t), (l, t + 1), "across") for l, t in across]
+    for a, b, kind in sorted(edges):
+        ra, rb = find(a), find(b)
+        if ra != rb:
+            parent[ra] = rb
+            kept[kind].append(list(a))
+    return sorted(kept["along"]), sorted(kept["across"])
 
 
 class RouteModel:
@@ -111,11 +136,18 @@ class RouteModel:
         gates = gate_columns(self.placement)
         options, required = pad_options(gates)
         self.pad = {}
+        self.pad_variant = {}
         for column in range(self.columns):
             for row in ("lower", "upper"):
-                self.pad[column, row] = m.NewBoolVar(f"pad_{column}_{row}")
+                present = self.pad[column, row] = m.NewBoolVar(f"pad_{column}_{row}")
+                variants = []
+                for variant in t.PAD_VARIANTS:
+                    literal = m.NewBoolVar(f"pad_{column}_{row}_{variant}")
+                    self.pad_variant[column, row, variant] = literal
+                    variants.append(literal)
+                m.Add(sum(variants) == present)
                 if (column, row) not in options:
-                    m.Add(self.pad[column, row] == 0)
+                    m.Add(present == 0)
         for column, sides in gates.items():
             lower, upper = self.pad[column, "lower"], self.pad[column, "upper"]
             if (column, "lower") in required:
@@ -125,28 +157,32 @@ class RouteModel:
                 m.AddExactlyOne([lower, upper])
         pad_shapes = {}
         for (column, row), net in sorted(options.items()):
-            shape = Shape(t.pad_li1(t.gate_line(column), row), net, "pad",
-                          present=self.pad[column, row], column=column, row=row)
-            for other in self.fixed:
-                kind = relation(shape.rect, other.rect, t.li_s, t.li_w)
-                if kind == "apart":
-                    continue
-                if kind == "clash" or other.net != net:
-                    m.Add(self.pad[column, row] == 0)
-            pad_shapes[column, row] = shape
+            shapes = []
+            for variant in t.PAD_VARIANTS:
+                literal = self.pad_variant[column, row, variant]
+                shape = Shape(t.pad_li1(t.gate_line(column), row, variant), net, "pad",
+                              present=literal, column=column, row=row, variant=variant)
+                for other in self.fixed:
+                    kind = relation(shape.rect, other.rect, t.li_s, t.li_w)
+                    if kind == "apart":
+                        continue
+                    if kind == "clash" or other.net != net:
+                        m.Add(literal == 0)
+                shapes.append(shape)
+            pad_shapes[column, row] = shapes
         for column in gates:
             lower, upper = pad_shapes[column, "lower"], pad_shapes[column, "upper"]
             if (column, "lower") in required:
-                groups = [[lower], [upper]]
+                groups = [lower, upper]
             else:
-                groups = [[lower, upper]]
+                groups = [lower + upper]
             for group in groups:
                 if group[0].net in self.nets:
                     index = len(self.terminals)
                     for shape in group:
                         shape.terminal = index
                     self.terminals.append((group[0].net, group))
-            self.fixed += [lower, upper]
+            self.fixed += lower + upper
 
     def _windows(self):
         """Lines that each net may use: its terminals' span and WINDOW lines on each side."""
@@ -246,6 +282,8 @@ class RouteModel:
                 self.links[net].append((("li", (line, track)), ("m1", (line, track)),
                                         self.via[(line, track), net]))
         for index, (net, shapes) in enumerate(self.terminals):
+            if net not in self.links:
+                continue
             for shape in shapes:
                 for node in sorted(self.window[net]):
                     kind = relation(shape.rect, t.node(*node), t.li_s, t.li_w)
@@ -288,6 +326,9 @@ class RouteModel:
                 candidates.append(node)
             if not candidates:
                 raise RoutingError(f"{self.name}: pin {net} has no place for an access point")
+            if need > len({node[1] for node in candidates}):
+                # more access points than tracks to hold them: an empty clause
+                m.AddBoolOr([])
             for index in range(need):
                 sink = {node: m.NewBoolVar(f"sink_{net}_{index}_{node[0]}_{node[1]}") for node in candidates}
                 m.AddExactlyOne(list(sink.values()))
@@ -302,46 +343,71 @@ class RouteModel:
                             + [self.sinks[net, index][node] for index in range(need)])
 
     def _flows(self):
-        """Multi-commodity flow: one unit from the net's first terminal to each other
-        terminal and to each access point, on arcs the routing draws.
+        """Connectivity as paths. Each net's terminals, taken in order of their left
+        edge, are joined by a chain of two-ended connections, and each access point by
+        a connection from the net's first terminal. A connection is a path: its two
+        ends have one incident arc and every other vertex on it has two. Connections of
+        one net share drawn shapes freely, and every drawn node of a net lies on one of
+        its connections. Cycles apart from a path satisfy the degrees; result() drops
+        them, and the objective prices them. A connection between two terminals keeps
+        to their span and SPAN lines on each side.
         """
         m = self.model
         self.flow_vars = 0
+        self.connections = {}
         for net in self.nets:
             owned = [i for i, (n, _) in enumerate(self.terminals) if n == net]
-            root = ("t", owned[0])
-            commodities = [({("t", i): 1}, f"t{i}") for i in owned[1:]]
-            for index in range(self.pins.get(net, 0)):
-                sinks = {("li", node): literal for node, literal in self.sinks[net, index].items()}
-                commodities.append((sinks, f"a{index}"))
+            owned.sort(key=lambda i: (min(s.rect.x0 for s in self.terminals[i][1]), i))
+            pairs = [(owned[k], owned[k + 1], None) for k in range(len(owned) - 1)]
+            pairs += [(owned[0], None, index) for index in range(self.pins.get(net, 0))]
             vertices = sorted({("t", i) for i in owned} | {("li", n) for n in self.window[net]}
                               | {("m1", n) for n in self.window[net]})
-            through = {vertex: [] for vertex in vertices}
             arcs = [(a, b, literal) for a, b, literal in self.links[net] if literal is not self.false]
-            for sinks, label in commodities:
-                inflow = {vertex: [] for vertex in vertices}
-                outflow = {vertex: [] for vertex in vertices}
-                for number, (a, b, literal) in enumerate(arcs):
-                    forward = m.NewBoolVar(f"f_{net}_{label}_{number}")
-                    backward = m.NewBoolVar(f"r_{net}_{label}_{number}")
-                    m.Add(forward + backward <= 1).OnlyEnforceIf(literal)
-                    m.Add(forward + backward == 0).OnlyEnforceIf(literal.Not())
-                    outflow[a].append(forward)
-                    inflow[b].append(forward)
-                    outflow[b].append(backward)
-                    inflow[a].append(backward)
-                    self.flow_vars += 2
-                for vertex in vertices:
-                    demand = sinks.get(vertex, 0)
-                    if vertex == root:
-                        m.Add(sum(outflow[vertex]) - sum(inflow[vertex]) == 1)
+            on_path = {v: [] for v in vertices}
+            self.connections[net] = []
+            for number, (first, last, sink_index) in enumerate(pairs):
+                label = f"{net}_c{number}"
+                here = {}
+                span = None
+                if last is not None:
+                    xs = [x for i in (first, last) for s in self.terminals[i][1] for x in (s.rect.x0, s.rect.x1)]
+                    span = (min(xs) // self.template.pitch - SPAN, -(-max(xs) // self.template.pitch) + SPAN)
+                start = ("t", first)
+                for v in vertices:
+                    if v[0] == "t" and v[1] not in (first, last):
+                        continue
+                    if span and v[0] != "t" and not span[0] <= v[1][0] <= span[1]:
+                        continue
+                    here[v] = m.NewBoolVar(f"u_{label}_{v[0]}_{v[1]}")
+                    on_path[v].append(here[v])
+                incident = {v: [] for v in here}
+                taken = []
+                for a, b, literal in arcs:
+                    if a not in here or b not in here:
+                        continue
+                    arc = m.NewBoolVar(f"e_{label}_{len(taken)}")
+                    m.AddImplication(arc, literal)
+                    m.AddImplication(arc, here[a])
+                    m.AddImplication(arc, here[b])
+                    incident[a].append(arc)
+                    incident[b].append(arc)
+                    taken.append((a, b, arc))
+                    self.flow_vars += 1
+                sinks = self.sinks[net, sink_index] if sink_index is not None else {}
+                for v, literal in here.items():
+                    if v == start or v == ("t", last):
+                        m.Add(literal == 1)
+                        m.Add(sum(incident[v]) == 1)
+                    elif v[0] == "li" and v[1] in sinks:
+                        m.AddImplication(sinks[v[1]], literal)
+                        m.Add(sum(incident[v]) + sinks[v[1]] == 2 * literal)
                     else:
-                        m.Add(sum(inflow[vertex]) - sum(outflow[vertex]) == demand)
-                    through[vertex] += inflow[vertex]
-            # a used node lies on some commodity's path
+                        m.Add(sum(incident[v]) == 2 * literal)
+                self.connections[net].append(taken)
+            # nothing drawn of a net lies off its connections
             for node in sorted(self.window[net]):
-                m.Add(sum(through[("li", node)]) >= 1).OnlyEnforceIf(self.use[node, net])
-                m.Add(sum(through[("m1", node)]) >= 1).OnlyEnforceIf(self.m1[node, net])
+                m.AddBoolOr([self.use[node, net].Not()] + on_path[("li", node)])
+                m.AddBoolOr([self.m1[node, net].Not()] + on_path[("m1", node)])
 
     def _objective(self):
         cost = []
@@ -360,26 +426,64 @@ class RouteModel:
                 cost.append(8 * literal)
         scale = len(self.lines) * len(self.nodes) * max(len(self.nets), 1) + 1
         self.cost = sum(cost)
-        self.model.Minimize(scale * self.cost + sum(tie))
+        self.objective = scale * self.cost + sum(tie)
+        self.model.Minimize(self.objective)
 
     def result(self, solver):
         value = solver.BooleanValue
         out = {"pads": [], "li1": {}, "vertical": {}, "met1": {}, "met1_vertical": {}, "mcon": {}, "access": {}}
-        for (column, row), literal in sorted(self.pad.items()):
+        for (column, row, variant), literal in sorted(self.pad_variant.items()):
             if value(literal):
-                shape = next(s for s in self.fixed if s.kind == "pad" and s.column == column and s.row == row)
-                out["pads"].append({"column": column, "row": row, "net": shape.net})
+                shape = next(s for s in self.fixed if s.kind == "pad" and s.column == column
+                             and s.row == row and s.variant == variant)
+                out["pads"].append({"column": column, "row": row, "variant": variant, "net": shape.net})
+        dropped = 0
         for net in self.nets:
-            out["li1"][net] = [list(n) for n in self.nodes if value(self.use[n, net])]
+            kept = self.reached(solver, net)
+            li = {n for n in self.nodes if value(self.use[n, net])}
+            m1 = {n for n in self.nodes if value(self.m1[n, net])}
+            dropped += len(li - kept["li"]) + len(m1 - kept["m1"])
+            li &= kept["li"]
+            m1 &= kept["m1"]
+            out["li1"][net] = [list(n) for n in self.nodes if n in li]
             out["vertical"][net] = [list(n) for n in self.nodes
-                                    if (n, net) in self.vertical and value(self.vertical[n, net])]
+                                    if (n, net) in self.vertical and value(self.vertical[n, net])
+                                    and n in li and (n[0], n[1] + 1) in li]
             out["met1"][net] = [list(n) for n in self.nodes
-                                if (n, net) in self.m1_edge and value(self.m1_edge[n, net])]
+                                if (n, net) in self.m1_edge and value(self.m1_edge[n, net])
+                                and n in m1 and (n[0] + 1, n[1]) in m1]
             out["met1_vertical"][net] = [list(n) for n in self.nodes
-                                         if (n, net) in self.m1_vertical and value(self.m1_vertical[n, net])]
-            out["mcon"][net] = [list(n) for n in self.nodes if value(self.via[n, net])]
+                                         if (n, net) in self.m1_vertical and value(self.m1_vertical[n, net])
+                                         and n in m1 and (n[0], n[1] + 1) in m1]
+            out["mcon"][net] = [list(n) for n in self.nodes if value(self.via[n, net]) and n in li and n in m1]
+            out["met1"][net], out["met1_vertical"][net] = forest(out["met1"][net], out["met1_vertical"][net])
+        out["dropped_nodes"] = dropped
         for (node, net), literal in sorted(self.access.items()):
             if value(literal):
                 out["access"].setdefault(net, []).append(list(node))
         out["cost"] = int(solver.Value(self.cost))
         return out
+
+    def reached(self, solver, net):
+        """Vertices of a net on its connections' paths, walked from each path's start;
+        a cycle that a connection closes apart from its path is left out."""
+        value = solver.BooleanValue
+        kept = {"li": set(), "m1": set(), "t": set()}
+        owned = [i for i, (n, _) in enumerate(self.terminals) if n == net]
+        for taken in self.connections[net]:
+            chosen = [(a, b) for a, b, arc in taken if value(arc)]
+            neighbours = {}
+            for a, b in chosen:
+                neighbours.setdefault(a, []).append(b)
+                neighbours.setdefault(b, []).append(a)
+            starts = [v for v in neighbours if v[0] == "t" and v[1] in owned]
+            seen, stack = set(starts), list(starts)
+            while stack:
+                v = stack.pop()
+                for w in neighbours.get(v, []):
+                    if w not in seen:
+                        seen.add(w)
+                        stack.append(w)
+            for kind, key in seen:
+                kept[kind].add(key)
+        return kept

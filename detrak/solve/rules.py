@@ -4,20 +4,49 @@ Every conflict is derived from the shapes of the row template, so a changed rule
 in the rule table changes the constraints without a change here.
 """
 
-from .geometry import relation
+from .geometry import Rect, relation
 
 
 def gate_pad_spacing(ctx):
-    """poly.2: gate pads of neighbouring columns may not share a row."""
+    """poly.2: the two pads of a cut column, pads of neighbouring columns in any row and
+    variant, and a pad next to the gate line of a neighbouring column."""
     t = ctx.template
+    rows = ("lower", "upper")
     added = 0
-    for column in range(ctx.columns - 1):
-        for row in ("lower", "upper"):
-            a = t.pad_poly(t.gate_line(column), row)
-            b = t.pad_poly(t.gate_line(column + 1), row)
-            if relation(a, b, t.rule["poly.2"], t.rule["poly.1a"]) != "apart":
-                ctx.model.AddBoolOr([ctx.pad[column, row].Not(), ctx.pad[column + 1, row].Not()])
-                added += 1
+
+    def apart(a, b):
+        return relation(a, b, t.rule["poly.2"], t.rule["poly.1a"]) == "apart"
+
+    def exclude(*literals):
+        nonlocal added
+        ctx.model.AddBoolOr([literal.Not() for literal in literals])
+        added += 1
+
+    for column in range(ctx.columns):
+        line = t.gate_line(column)
+        for a in t.PAD_VARIANTS:
+            for b in t.PAD_VARIANTS:
+                if not apart(t.pad_poly(line, "lower", a), t.pad_poly(line, "upper", b)):
+                    exclude(ctx.pad_variant[column, "lower", a], ctx.pad_variant[column, "upper", b])
+        if column + 1 < ctx.columns:
+            right = t.gate_line(column + 1)
+            for row_a in rows:
+                for row_b in rows:
+                    for a in t.PAD_VARIANTS:
+                        for b in t.PAD_VARIANTS:
+                            if not apart(t.pad_poly(line, row_a, a), t.pad_poly(right, row_b, b)):
+                                exclude(ctx.pad_variant[column, row_a, a],
+                                        ctx.pad_variant[column + 1, row_b, b])
+        # taken as crossing the whole channel, which a straight gate does
+        for neighbour in (column - 1, column + 1):
+            if not 0 <= neighbour < ctx.columns:
+                continue
+            x0, x1 = t.gate_poly(t.gate_line(neighbour))
+            gate = Rect(x0, t.n_strip[1], x1, t.p_strip[0])
+            for row in rows:
+                for a in t.PAD_VARIANTS:
+                    if not apart(t.pad_poly(line, row, a), gate):
+                        exclude(ctx.pad_variant[column, row, a])
     return added
 
 
