@@ -86,6 +86,15 @@ def pin_caps(lib, name, cell):
     return caps
 
 
+def capacitance_scale(lib):
+    """Farads per capacitance unit of the library."""
+    found = lib.values("capacitive_load_unit")
+    units = {"ff": 1e-15, "pf": 1e-12}
+    if len(found) != 1 or len(found[0]) != 2 or found[0][1].strip('"').lower() not in units:
+        raise DocError(f"capacitive_load_unit {found} is not one of {', '.join(units)}")
+    return float(found[0][0]) * units[found[0][1].strip('"').lower()]
+
+
 def worst_delays(lib, name, cell):
     """(largest middle-entry delay, largest delay of any entry) in ns over all arcs."""
     scale = liberty.time_scale(lib) / 1e-9
@@ -138,8 +147,8 @@ def section(name, build, dc):
         lib = library(corner)
         caps = pin_caps(lib, name, cell)
         middle, largest = worst_delays(lib, name, cell)
-        cap_text = ", ".join(f"{pin} {value * 1000:.2f}" if lib.attributes.get('capacitive_load_unit') == 'x'
-                             else f"{pin} {value:.4g}" for pin, value in caps.items())
+        scale = capacitance_scale(lib) / 1e-15
+        cap_text = ", ".join(f"{pin} {value * scale:.2f}" for pin, value in caps.items())
         lines.append(f"* {corner}: {cap_text}; worst delay {middle:.3f} / {largest:.3f}")
     lines.append("")
     if dc is not None:

@@ -14,9 +14,11 @@ MACRO detrak__inv_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.605 1.105 0.775 1.275 ;
-        RECT 0.605 1.250 0.775 1.580 ;
         RECT 0.605 1.445 0.775 1.615 ;
+        RECT 0.605 1.615 0.775 1.775 ;
+        RECT 0.605 1.775 0.775 2.105 ;
+        RECT 0.605 2.105 0.775 2.125 ;
+        RECT 0.605 2.125 0.775 2.295 ;
     END
   END A
   PIN Y
@@ -30,10 +32,12 @@ MACRO detrak__inv_1
         RECT 0.145 1.445 0.315 1.955 ;
         RECT 0.145 1.785 0.315 2.295 ;
         RECT 0.145 2.125 0.315 2.635 ;
+        RECT 0.145 2.465 0.315 2.975 ;
+        RECT 0.145 2.805 0.315 3.315 ;
         RECT 0.315 0.425 0.375 0.595 ;
-        RECT 0.315 2.465 0.375 2.635 ;
+        RECT 0.315 3.145 0.375 3.315 ;
         RECT 0.375 0.255 0.545 0.595 ;
-        RECT 0.375 2.465 0.545 3.825 ;
+        RECT 0.375 3.145 0.545 3.825 ;
     END
   END Y
   PIN VGND
@@ -75,7 +79,7 @@ MACRO detrak__inv_1
         RECT 0.000 -0.085 1.380 0.085 ;
         RECT 0.000 3.995 1.380 4.165 ;
         RECT 0.835 -0.085 1.005 0.595 ;
-        RECT 0.835 2.465 1.005 4.165 ;
+        RECT 0.835 3.145 1.005 4.165 ;
   END
 END detrak__inv_1
 
