@@ -4,8 +4,8 @@ Design review
 The table holds each failing case that was found against the plan or the design, its
 severity, the fix or the reason for none, and the test or run that covers it. Cases
 1 to 9 come from the review of the plan before any design work. Cases 10 to 12 come
-from a second review of the plan, and the later cases were found while the first cells
-were built. A case that nothing covers yet says so.
+from a second review of the plan, and the later cases were found while the cells were
+built. A case that nothing covers yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -23,9 +23,9 @@ were built. A case that nothing covers yet says so.
      - Channel from 1.14 to 2.26 um with an n contact row and a p contact row, derived
        in the rule table from licon.14, licon.9 with psdm.5a and poly.2; neighbouring
        columns stagger their contacts.
-     - ``signoff run signoff/template.toml`` (DRC and LVS of the three structures);
-       ``tests/test_rules.py`` (the cut-column derivation at its limit). The first
-       transmission-gate cells are not built yet.
+     - ``signoff run signoff/template.toml`` (DRC and LVS of the structures);
+       ``tests/test_rules.py`` (the cut-column derivation at its limit); drc and lvs of
+       ``detrak__ha_1``, whose column 7 is cut.
    * - 2
      - CI on two cores could overrun 60 minutes.
      - serious
@@ -88,13 +88,17 @@ were built. A case that nothing covers yet says so.
      - serious
      - Cell rule: no output net drives logic of another output inside a cell, so PA2
        drives SUM and COUT from separate final stages behind internal nodes.
-     - Not built yet (``todo:cell:detrak__pa2_1``).
+     - ``netlist.check_cell_rules`` stops the build of any cell whose output drives a
+       gate inside it (``tests/test_netlist.py``). PA2's schematic keeps the rule; its
+       layout is not built yet (``todo:cell:detrak__pa2_1``).
    * - 12
      - Followpins alone leave the rails of different rows in separate pieces.
      - serious
      - Vertical VPWR and VGND straps with via stacks to every rail, checked for one piece
        per supply, with utilisation measured with the straps present.
-     - Not built yet (``todo:block:power_grid``).
+     - met4 straps with via stacks to the met1 followpins in ``block/flow.tcl``, and
+       ``check_power_grid`` on both nets before placement; routed check of
+       ``signoff run signoff/detrak.toml``.
    * - 13
      - A gate pad blocks li1 on the neighbouring lines over its row, so in a run of
        contacted columns li1 crosses the channel only at the ends of a cell or beside an
@@ -103,9 +107,9 @@ were built. A case that nothing covers yet says so.
        retries reached.
      - serious
      - met1 may run across the tracks, so a net crosses the channel in met1 between its
-       n and p contact stacks. Gate pads offset along the row are not modelled. A
-       placement that the router can neither route nor prove unroutable within its limit
-       still stops the build with UNKNOWN.
+       n and p contact stacks. Tall pads moved along the row let neighbouring columns
+       share a row (row 29) but open no li1 crossing. A placement that the router can
+       neither route nor prove unroutable within its limit is excluded (row 33).
      - ``signoff run signoff/template.toml``; no template structure needs a met1
        crossing yet.
    * - 14
@@ -138,10 +142,8 @@ were built. A case that nothing covers yet says so.
      - The routing model took minutes on a three-column cell, and about 55 deterministic
        units on a five-column one.
      - serious
-     - Each net is confined to its terminals' lines and three more on each side, its
-       connection is a multi-commodity flow, and CP-SAT runs with linearization level 2
-       and core-based optimisation. The five-column structure now solves in about
-       8 units.
+     - Each net is confined to its terminals' lines and three more on each side. The
+       multi-commodity flow of that fix was replaced later (row 26).
      - Build time of ``make``, printed by ``.ci/run``.
    * - 19
      - The sign-off cannot run the pin-access count as a bench, because a bench command
@@ -193,3 +195,84 @@ were built. A case that nothing covers yet says so.
      - The tap implants were redrawn (row 16); the routed block places taps and fillers
        in real arrangements and passes both decks.
      - routed check of ``signoff run signoff/detrak.toml``.
+   * - 26
+     - Connectivity as a flow, first multi-commodity and then single-commodity, left
+       CP-SAT without a feasible routing for cells of ten transistors or more: a chain of
+       eight inverters took 172 s to its first routing and a transmission-gate XNOR
+       512 s, and HA_1 found none in 150 units.
+     - blocking
+     - Connectivity as paths with degree constraints (row template reference, routing
+       grid), each connection between two terminals kept to their span and two lines
+       more, and the routing solved twice: any feasible wiring without the objective,
+       then the objective from that wiring as a complete hint. The same two cells took
+       8 s and 24 s to a first routing in the session's own runs; HA_1 routes with its
+       first placement.
+     - Build of every cell in ``make``; drc, lvs and routed of
+       ``signoff run signoff/detrak.toml``.
+   * - 27
+     - PA2_1 does not route. Its placements of 16 columns (transmission-gate XNOR, 24
+       transistors) and 17 columns (static XNOR, 26 transistors) end INFEASIBLE or
+       UNKNOWN. li1 crosses the gate channel only on a gate line of its own net, at the
+       cell ends and over empty columns, and PA2 has four nets (CINB, Y2, COUT and SUM)
+       with diffusion on both sides of the channel and no gate of their own, so at least
+       two of them need met1 crossings next to the pin access points.
+     - blocking
+     - None yet. A placement term for crossings, or a crossing line left by the
+       placement for each such net, is the next step.
+     - ``todo:cell:detrak__pa2_1`` on the pending list.
+   * - 28
+     - Contact stacks over full 1.55 um p fingers covered every p-strip track on each
+       contact line, so no li1 could run along the p strip.
+     - serious
+     - At most two contacts a stack, from the rail side (``stack_contacts`` in the rule
+       table).
+     - drc, lvs, pex and arcs of every cell in ``signoff run signoff/detrak.toml``.
+   * - 29
+     - Centred pads of neighbouring columns cannot share a row, so a cut column, which
+       fills both rows, left no pad position for either neighbour.
+     - serious
+     - Tall pads moved 0.02 um apart let neighbours share a row; a cut column takes one
+       tall and one wide pad. The poly.2 conflict is taken over every pair of pad forms.
+     - ``tests/test_tgcells.py`` (neighbouring cut columns are INFEASIBLE in routing and
+       in placement, a cut column with room is built); ``signoff run
+       signoff/template.toml``.
+   * - 30
+     - li1 on a gate line met a moved pad over 0.025 um only, a narrow neck that both
+       decks flag as li.1 (found on ``detrak__stack3``).
+     - serious
+     - The li1 over a moved pad also covers its gate line's width.
+     - DRC of ``signoff run signoff/template.toml``.
+   * - 31
+     - A met1 ring of one net left a hole under m1.7 (found by KLayout on HA_1), even
+       after ring edges were dropped, because the gap filling between a landing and the
+       next wire closed the ring again.
+     - serious
+     - Every hole of same-net met1 is filled when the layout is drawn; a hole holding
+       another net stops the build.
+     - ``tests/test_layout.py``; drc of ``signoff run signoff/detrak.toml``.
+   * - 32
+     - Degree constraints allow a cycle apart from a path. While access connections
+       could start from any node of the net, one started from such a cycle, and LVS found
+       the pin A split from its gates.
+     - blocking
+     - Access connections start at the net's first terminal, and the layout keeps only
+       what a path reaches from its start.
+     - lvs of ``signoff run signoff/detrak.toml``.
+   * - 33
+     - A routing that ends UNKNOWN within its limit stopped the build, so a cell whose
+       first placement is hard never reached another placement.
+     - serious
+     - Such a placement is excluded like an INFEASIBLE one. The build stops after the
+       attempts with every status it met, and an INFEASIBLE in the report is proven.
+     - ``tests/test_solver.py`` (tiny limit, unreachable pins).
+   * - 34
+     - Placement with linearization level 2 found no placement of PA2 in 20 units.
+     - serious
+     - Linearization level 1, which gives PA2's placement OPTIMAL in 13 units.
+     - None in CI while PA2 is not built.
+   * - 35
+     - Without the LP relaxation, a pin that needs more access tracks than exist took the
+       whole routing limit to fail.
+     - minor
+     - The model gets an empty clause when the tracks are too few.
+     - ``tests/test_solver.py`` (unreachable pins).

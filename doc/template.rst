@@ -76,9 +76,17 @@ rules:
   whose n and p gates differ (a cut column, as in a transmission-gate pair) holds its n
   contact in the lower row and its p contact in the upper row.
 
-Pads of neighbouring columns are 0.13 um apart in one row, under poly.2, so neighbouring
-columns stagger their contacts between the two rows. A pad is 0.22 um from the poly line
-of the next column, which poly.2 allows.
+A pad is drawn in one of four forms. The wide pad is centred on its gate line. The tall
+pad (0.27 by 0.33 um, licon.8a along the gate) is centred or moved by 0.02 um to either
+side, which is poly.2 less the room that two centred tall pads leave at a 0.46 um pitch.
+Centred pads of neighbouring columns in one row break poly.2 (0.13 um between wide pads,
+0.19 um between tall ones), so neighbouring columns stagger their contacts between the
+two rows, or share a row with tall pads moved apart. A moved tall pad is still 0.23 um
+from the poly line of the next column. Two tall pads in one column break poly.2 between
+the rows, so a cut column has at least one wide pad. Over a moved pad the li1 also
+covers its gate line's width, so li1 on the line joins it without a narrow neck.
+Neighbouring cut columns cannot be placed at any pad form, so a cut column has a
+straight or empty column on each side.
 
 Magic's deck checks licon.9 as a distance of 0.235 um to p diffusion, which passes a psdm
 edge drawn over a gate contact. The drawn mask is therefore checked by the build itself
@@ -101,7 +109,9 @@ site apart), under difftap.3, so a diffusion break costs two columns.
 n fingers sit on the bottom of the n strip and p fingers on the top of the p strip.
 Contact stacks are spaced by licon.2 and kept licon.5c inside the diffusion, and their
 li1 stops 0.17 um short of the rails unless the contact is a supply contact, whose li1
-runs into its rail. A finger wider than its strip is folded into equal fingers.
+runs into its rail. A stack holds at most two contacts (``stack_contacts``), counted from
+the rail side, so that the tracks at 2.55 and 2.89 um over a full p finger stay free for
+li1 across the cell. A finger wider than its strip is folded into equal fingers.
 
 Routing grid
 ------------
@@ -116,18 +126,27 @@ crosses the channel in met1, from an mcon on its n contact stack to one on its p
 stack, which costs a met1 obstruction over the channel in the LEF. Gaps of less than li.3
 or m1.2 between shapes of one net are filled when the layout is drawn.
 
-Each net may use the lines of its terminals and three lines on either side. Its
-connection is a multi-commodity flow in the model: one unit runs from its first terminal
-to every other terminal and to every access point that it must offer, and every node
-that the net uses lies on one of those paths.
+Each net may use the lines of its terminals and three lines on either side. The
+terminals of a net, taken from left to right, are joined by a chain of connections, and
+each access point by a connection from the net's first terminal. A connection is a path
+in the model: its two ends meet one drawn arc and every other node on it meets two or
+none. A connection between two terminals keeps to their lines and two more on either
+side. Every node that a net draws lies on one of its connections. A cycle that satisfies
+the degrees apart from the path is left out when the layout is drawn, as are met1 edges
+that would close a ring, and any hole that same-net met1 still encloses is filled
+(m1.7).
 
 An input pin must offer access points on at least two distinct met1 tracks, and an
 output pin on one. An access point is a node where an mcon lies inside the pin's li1 and
 its met1 landing (0.29 by 0.23 um, m1.5 along the track and m1.4 across it) clears the
 rails and all met1 of the cell by m1.2.
 
-When a placement cannot be routed, it is excluded and the placement is solved again.
-After three failed placements of one width the cell is made one column wider.
+Routing is solved twice for each placement: first for any wiring that meets every
+conflict and pin-access rule, then for the shortest wiring, starting from the first.
+When a placement cannot be routed, because the first solve proves it impossible or
+finds nothing within its limit, the placement is excluded and solved again. The solve
+report lists every excluded placement with its status. After three failed placements of
+one width the cell is made one column wider.
 
 Tap cell
 --------

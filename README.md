@@ -25,6 +25,12 @@ are drawn by KLayout into `build/pictures/` with
 
     make pictures
 
+`make doc` writes the cell reference `doc/cells.rst` from the function table, the
+schematics, the solve reports, the committed views and a DC run of the extracted
+netlists. The DC levels of one cell over its whole truth table are printed by
+
+    .venv/bin/python -m detrak.dclogic detrak__ha_1 --corner tt_025C_0v60
+
 The build needs Python 3.11, GNU make, ngspice, Yosys, OpenROAD and the SKY130 process
 kit under `$PDK_ROOT` (`sky130A`). Python packages are pinned in `pyproject.toml`
 (ortools 9.15.6755, gdstk 1.0.2, klayout 0.30.12, pytest 9.2.0) and installed into
@@ -55,4 +61,4 @@ as the regression test of the row template.
 | `block/` | routed top, row test, Yosys script, OpenROAD flow, KLayout stream-out |
 | `signoff/` | sign-off configurations, locked limits, pending list |
 | `tests/` | pytest, with `cases/` written by the project and `fixtures/` taken from elsewhere |
-| `doc/` | reference manual |
+| `doc/` | reference manual: row template, cells, block, design review |
