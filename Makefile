@@ -51,9 +51,10 @@ block: cells
 
 # the cell reference, from the committed views and a DC run of the extracted netlists
 LOGIC = $(shell $(PY) -m detrak.library logic)
+UNBUILT = detrak__pa2_1
 
 doc: extract
-	$(PY) -m detrak.celldoc --out doc/cells.rst $(LOGIC)
+	$(PY) -m detrak.celldoc --out doc/cells.rst $(LOGIC) --schematic-only $(UNBUILT)
 
 pictures: $(STAMP)
 	$(PY) -m detrak.pictures build/pictures build/gds/*.gds build/structures/*.gds build/block/6_final.gds

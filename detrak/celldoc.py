@@ -30,12 +30,11 @@ ADDED = {
         "the series n-channel pair, not a series p-channel pair, carries the AND",
     ],
     "detrak__pa2_1": [
-        "6 for XB, YB and CINB: an input drives only gates, so the multiplexers' data and "
-        "the complemented selects come from inverters",
-        "2 for Y2, the true copy of Y as multiplexer data",
-        "2 for P, the select of the carry multiplexer restored from the XNOR node Q",
-        "4 for the final stages: COUT and SUM each from an inverter chain of its own "
-        "behind the carry node M, so that neither output drives the other",
+        "2 for the inverter that drives COUT from the carry node M, because a "
+        "transmission gate is never the last stage (the paper takes COUT from the "
+        "multiplexer)",
+        "2 for N1, so that SUM comes from a stage of its own behind M rather than from an "
+        "inverter on COUT (the paper inverts COUT)",
     ],
 }
 PAPER_ERRORS = {
@@ -116,55 +115,60 @@ def section(name, build, dc):
     width, count_sites = sites(name)
     title = f"``{name}``"
     lines = [title, "-" * len(title), "",
-             f"{cell.about[0].upper() + cell.about[1:]}. Ports {', '.join(cell.ports)}.", ""]
-    lines += [f"* {pin} = ``{cells.render(expr, 'liberty')}``" for pin, expr in cell.outputs.items()]
-    lines.append("")
-    count = len(schematic.devices)
+             f"{cell.about[0].upper() + cell.about[1:]}, with ports {', '.join(cell.ports)}.", ""]
+    rows = [(f"output {pin}", f"``{cells.render(expr, 'liberty')}``", "function table")
+            for pin, expr in cell.outputs.items()]
     paper = PAPER.get(name)
-    text = f"Transistors: {count} in ``cells/{name}.spice``"
-    text += f"; the paper counts {paper[0]} ({paper[1]})." if paper else "."
-    lines.append(text)
-    for reason in ADDED.get(name, []):
-        lines.append(f"  - {reason}")
-    lines.append("")
-    place, routing = report["placement_solve"], report["routing_solve"]
-    lines.append(f"Width: {count_sites} sites ({width:.2f} um), {report['placement']['columns']} columns, "
-                 f"{report['placement']['breaks']} diffusion breaks (``build/solve/{name}.json``).")
-    lines.append(f"Solver: placement {place['status']} (objective {place['objective']:.0f}, bound "
-                 f"{place['bound']:.0f}, {place['deterministic_time']} deterministic units); routing "
-                 f"{routing['status']} (objective {routing['objective']:.0f}, bound {routing['bound']:.0f}, "
-                 f"{routing['deterministic_time']} units after a feasibility solve of "
-                 f"{report['routing_feasibility']['deterministic_time']} units), "
-                 f"{report['attempts']} placement(s) tried.")
-    cut = sorted({p["column"] for p in report["routing"]["pads"]
-                  if {q["row"] for q in report["routing"]["pads"] if q["column"] == p["column"]} == {"lower", "upper"}})
-    lines.append(f"Cut columns (a pad in each contact row): {', '.join(map(str, cut)) or 'none'}.")
-    lines.append("")
-    lines.append("Pin capacitance (fF) and worst delay (ns, middle table entry / whole table) "
-                 "from the committed Liberty:")
-    lines.append("")
+    count = str(len(schematic.devices)) + (f" (the paper: {paper[0]}, {paper[1]})" if paper else "")
+    rows.append(("transistors", count, f"``cells/{name}.spice``"))
+    placement = report["placement"]
+    rows.append(("width", f"{count_sites} sites ({width:.2f} um), {placement['columns']} columns, "
+                 f"{placement['breaks']} diffusion breaks", f"``lef/{name}.lef``"))
+    for key, word in (("placement_solve", "placement"), ("routing_feasibility", "routing, first solve"),
+                      ("routing_solve", "routing")):
+        part = report[key]
+        text = f"{part['status']}, {part['deterministic_time']} deterministic units"
+        if key != "routing_feasibility" and part.get("objective") is not None:
+            text += f", objective {part['objective']:.0f}, bound {part['bound']:.0f}"
+        elif key == "routing_solve":
+            text += ", the wiring of the first solve (the second found none in its limit)"
+        rows.append((word, text, f"``build/solve/{name}.json``"))
+    pads = report["routing"]["pads"]
+    cut = sorted({p["column"] for p in pads
+                  if {q["row"] for q in pads if q["column"] == p["column"]} == {"lower", "upper"}})
+    rows.append(("cut columns", ", ".join(map(str, cut)) or "none", f"``build/solve/{name}.json``"))
     for corner in CORNERS:
         lib = library(corner)
+        scale = capacitance_scale(lib) / 1e-15
         caps = pin_caps(lib, name, cell)
         middle, largest = worst_delays(lib, name, cell)
-        scale = capacitance_scale(lib) / 1e-15
-        cap_text = ", ".join(f"{pin} {value * scale:.2f}" for pin, value in caps.items())
-        lines.append(f"* {corner}: {cap_text}; worst delay {middle:.3f} / {largest:.3f}")
-    lines.append("")
+        source = f"``lib/detrak__{corner}.lib``"
+        rows.append((f"pin capacitance, {corner}",
+                     ", ".join(f"{pin} {value * scale:.2f} fF" for pin, value in caps.items()), source))
+        rows.append((f"worst delay, {corner}",
+                     f"{middle:.1f} ns at the table's middle, {largest:.1f} ns over the table", source))
     if dc is not None:
-        table = dc[name]
-        bad = dclogic.mismatches(table)
-        lines.append(f"DC run of the extracted netlist at {TYPICAL}: "
-                     + ("every vector gives the function table's levels." if not bad else
-                        f"{len(bad)} vectors differ from the function table: "
-                        + "; ".join(vector_text(v) for v, _, _ in bad) + "."))
+        bad = dclogic.mismatches(dc[name])
+        rows.append((f"DC levels, {TYPICAL}",
+                     "as the function table" if not bad else
+                     f"{len(bad)} vectors differ: " + "; ".join(vector_text(v) for v, _, _ in bad),
+                     f"``python -m detrak.dclogic {name}``"))
+    lines += [".. list-table::", "   :header-rows: 1", "", "   * - figure", "     - value", "     - source"]
+    for figure, value, source in rows:
+        lines += [f"   * - {figure}", f"     - {value}", f"     - {source}"]
+    lines.append("")
+    reasons = ADDED.get(name, [])
+    if reasons:
+        lines.append("Transistors added:")
+        lines.append("")
+        lines += [f"* {reason}" for reason in reasons]
         lines.append("")
     if all(pin in cell.outputs for pin in cells.ADDER_WEIGHTS):
         lines += errors(name, cell, dc)
     return lines
 
 
-def errors(name, cell, dc):
+def errors(name, cell, dc, drawn="the circuit as drawn"):
     lines = []
     table = cells.adder_errors(cell)
     listed = "; ".join(f"{vector_text(v)} (exact {e}, distance {d})" for v, _, e, d in table) or "none"
@@ -176,7 +180,7 @@ def errors(name, cell, dc):
         else:
             circuit = cells.adder_errors(cell, lambda vector: measured[tuple(vector.values())])
             text = "; ".join(vector_text(v) for v, _, _, _ in circuit) or "none"
-            lines.append(f"Adder errors of the circuit as drawn (DC run at {TYPICAL}): {text}.")
+            lines.append(f"Adder errors of {drawn} (DC run at {TYPICAL}): {text}.")
     if name in PAPER_ERRORS:
         paper = PAPER_ERRORS[name]
         ours = [v for v, _, _, _ in table]
@@ -195,7 +199,33 @@ def errors(name, cell, dc):
     return lines
 
 
-def write(names, out, build="build", dc_run=True):
+def unbuilt(name, folder):
+    """A cell whose layout is not built yet: its schematic, and a DC run of the schematic."""
+    cell = cells.get(name)
+    schematic = netlist.read(spice.ROOT / "cells" / f"{name}.spice", cell.ports)
+    title = f"``{name}``"
+    paper = PAPER.get(name)
+    lines = [title, "-" * len(title), "",
+             f"{cell.about[0].upper() + cell.about[1:]}, with ports {', '.join(cell.ports)}. Its layout "
+             "is not built yet, so the figures below come from the function table and the "
+             f"schematic ``cells/{name}.spice``, which holds {len(schematic.devices)} transistors"
+             + (f" (the paper: {paper[0]}, {paper[1]})." if paper else "."), ""]
+    reasons = ADDED.get(name, [])
+    if reasons:
+        lines += ["Transistors added:", ""] + [f"* {reason}" for reason in reasons] + [""]
+    table = dclogic.run(name, TYPICAL, netlist=spice.ROOT / "cells" / f"{name}.spice",
+                        folder=Path(folder) / name)
+    bad = dclogic.mismatches(table)
+    lines.append(f"A DC run of the schematic at {TYPICAL} gives "
+                 + ("the function table's levels for every vector." if not bad else
+                    f"other levels for {'; '.join(vector_text(v) for v, _, _ in bad)}.")
+                 + " The same run of the extracted netlist waits for the layout.")
+    lines.append("")
+    lines += errors(name, cell, {name: table}, drawn="the schematic")
+    return lines
+
+
+def write(names, out, build="build", dc_run=True, schematic_only=()):
     dc = None
     if dc_run:
         dc = {name: dclogic.run(name, TYPICAL) for name in names}
@@ -206,6 +236,8 @@ def write(names, out, build="build", dc_run=True):
             "(``python -m detrak.dclogic``).", ""]
     for name in names:
         text += section(name, build, dc)
+    for name in schematic_only:
+        text += unbuilt(name, Path(build) / "dclogic")
     Path(out).write_text("\n".join(text).rstrip("\n") + "\n")
 
 
@@ -213,9 +245,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog=GENERATOR)
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--out", default="doc/cells.rst")
+    parser.add_argument("--schematic-only", nargs="*", default=[],
+                        help="cells whose layout is not built yet")
     args = parser.parse_args(argv)
     try:
-        write(args.cells, args.out)
+        write(args.cells, args.out, schematic_only=args.schematic_only)
     except (DocError, dclogic.LogicError, liberty.LibertyError, netlist.NetlistError) as err:
         print(f"celldoc: {err}", file=sys.stderr)
         return 1

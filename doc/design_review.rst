@@ -4,8 +4,9 @@ Design review
 The table holds each failing case that was found against the plan or the design, its
 severity, the fix or the reason for none, and the test or run that covers it. Cases
 1 to 9 come from the review of the plan before any design work. Cases 10 to 12 come
-from a second review of the plan, and the later cases were found while the cells were
-built. A case that nothing covers yet says so.
+from a second review of the plan. Cases 36 to 43 come from a review of the path-based
+router by a reviewer who had no part in it, and the other cases were found while the
+cells were built. A case that nothing covers yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -204,9 +205,8 @@ built. A case that nothing covers yet says so.
      - Connectivity as paths with degree constraints (row template reference, routing
        grid), each connection between two terminals kept to their span and two lines
        more, and the routing solved twice: any feasible wiring without the objective,
-       then the objective from that wiring as a complete hint. The same two cells took
-       8 s and 24 s to a first routing in the session's own runs; HA_1 routes with its
-       first placement.
+       then the objective from that wiring as a complete hint. HA_1 routes with its first
+       placement.
      - Build of every cell in ``make``; drc, lvs and routed of
        ``signoff run signoff/detrak.toml``.
    * - 27
@@ -217,8 +217,9 @@ built. A case that nothing covers yet says so.
        with diffusion on both sides of the channel and no gate of their own, so at least
        two of them need met1 crossings next to the pin access points.
      - blocking
-     - None yet. A placement term for crossings, or a crossing line left by the
-       placement for each such net, is the next step.
+     - None yet. A placement constraint that left an empty column for each such net
+       beyond the two cell ends gave the same 16-column placement, which stayed
+       unroutable, so it was not kept.
      - ``todo:cell:detrak__pa2_1`` on the pending list.
    * - 28
      - Contact stacks over full 1.55 um p fingers covered every p-strip track on each
@@ -276,3 +277,52 @@ built. A case that nothing covers yet says so.
      - minor
      - The model gets an empty clause when the tracks are too few.
      - ``tests/test_solver.py`` (unreachable pins).
+   * - 36
+     - The commit that changed the router left the committed LEF of INV_1 as it was, so
+       the lef and rebuilt checks failed on it, and listed HA_1 without its Liberty and
+       Verilog views.
+     - blocking
+     - Views rebuilt and committed with HA_1 in the next commit.
+     - rebuilt and lef of ``signoff run signoff/detrak.toml``.
+   * - 37
+     - An UNKNOWN routing is excluded and counts towards widening, so a placement that a
+       larger limit would route is lost for good (HA_1's first placement at a limit of
+       15), and the build message spoke of placements that "failed to route" as if proven.
+     - serious
+     - Kept by design (case 33); the message now names the statuses met, and the solve
+       report lists every excluded placement with its status.
+     - ``tests/test_solver.py``.
+   * - 38
+     - A routing INFEASIBLE is proven only within the net windows (three lines) and the
+       connection spans (two lines), so it does not prove a placement unroutable.
+     - serious
+     - None. Both limits are stated in the row template reference.
+     - Nothing tests a placement that routes only beyond the windows.
+   * - 39
+     - When the second (shortest-wire) solve found nothing within its limit, the build
+       stopped although the first solve had a legal wiring.
+     - serious
+     - The first solve's wiring is kept and the report marks it as not polished.
+     - ``tests/test_solver.py`` (a polish limit too small to find anything).
+   * - 40
+     - The row template reference and cases 13 and 18 still described the flow router.
+     - minor
+     - Updated with the path-based router.
+     - Reading.
+   * - 41
+     - A full p finger is contacted only near the rail, so its diffusion resistance grows,
+       and the extraction may not show it, which would leave the Liberty optimistic.
+     - minor
+     - None yet. Not measured.
+     - Nothing.
+   * - 42
+     - The reported routing cost counts shapes that the layout later drops.
+     - minor
+     - None. HA_1 drops none.
+     - Nothing.
+   * - 43
+     - The poly.2 conflict between pads of neighbouring columns in different rows counts
+       a corner-to-corner gap by its larger side only, which excludes some legal pairs.
+     - minor
+     - None. The conflict is on the safe side.
+     - Nothing.

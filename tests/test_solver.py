@@ -69,14 +69,18 @@ t = Template()
 schematic = netlist.read({path!r}, None, bodies=("VGND", "VPWR"))
 placer = place.PlacementModel("stack", place.fingers(schematic, t), t)
 engine, status = run(placer.model, 20)
-router = route.RouteModel("stack", placer.result(engine), t, {{"A": 1, "Y": 1}})
+router = route.RouteModel("stack", placer.result(engine), t, {{pin: 1 for pin in {pins!r}}})
 for model in (placer.model, router.model):
     print(hashlib.sha256(str(model.Proto()).encode()).hexdigest())
 """
 
 
-def test_models_do_not_depend_on_string_hashing():
-    code = MODEL.format(root=str(ROOT), path=str(STRUCTURES / "detrak__stack3.spice"))
+@pytest.mark.parametrize("path,pins", [
+    (STRUCTURES / "detrak__stack3.spice", ("A", "Y")),
+    (ROOT / "tests" / "cases" / "solver" / "detrak__tgpair.spice", ("A", "B", "S", "SB", "T", "TB", "Y")),
+])
+def test_models_do_not_depend_on_string_hashing(path, pins):
+    code = MODEL.format(root=str(ROOT), path=str(path), pins=pins)
     seen = []
     for seed in ("1", "2"):
         done = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True,
@@ -103,3 +107,13 @@ def test_diffusion_break_leaves_two_empty_columns(template):
         used = {f["column"] for f in placement["fingers"] if f["kind"] == strip}
         for column in used:
             assert not (column + 1 not in used and column + 2 in used), (strip, sorted(used))
+
+
+def test_a_polish_that_finds_nothing_keeps_the_first_wiring(template, monkeypatch):
+    import detrak.solve as solve_package
+    monkeypatch.setattr(solve_package, "POLISH_LIMIT", 1e-9)
+    report = solve(inverter(), template, {"A": 2, "Y": 1}, max_sites=3)
+    assert report["routing_solve"]["status"] == "FEASIBLE"
+    assert report["routing_solve"]["polished"] is False
+    assert report["routing_feasibility"]["polish"] == "UNKNOWN"
+    assert report["routing"]["li1"]["Y"]

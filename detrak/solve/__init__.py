@@ -61,11 +61,16 @@ def route_twice(router, limit):
         model.AddHint(variable, engine.Value(variable))
     polished, polish_status = run(model, POLISH_LIMIT, route_solver)
     if polish_status not in ACCEPTED:
-        raise SolveError(f"{router.name}: routing {polish_status} from a feasible hint")
+        # the wiring of the first solve stands
+        first["polish"] = polish_status
+        return engine, "FEASIBLE_UNPOLISHED", first
     return polished, polish_status, first
 
 
 def summary(engine, status):
+    if status == "FEASIBLE_UNPOLISHED":
+        return {"status": "FEASIBLE", "deterministic_time": round(engine.deterministic_time, 3),
+                "objective": None, "bound": None, "polished": False}
     out = {"status": status, "deterministic_time": round(engine.deterministic_time, 3)}
     if status in ACCEPTED:
         out["objective"] = engine.objective_value
@@ -84,13 +89,14 @@ def solve(netlist, template, pins, max_sites=None, place_limit=PLACE_LIMIT,
     for attempt in range(attempts):
         engine, status = run(placer.model, place_limit)
         if status not in ACCEPTED:
+            failed = ", ".join(sorted({item["status"] for item in tried}))
             raise SolveError(f"{name}: placement {status}"
-                             + (f" after {len(tried)} placements failed to route" if tried else ""))
+                             + (f" after {len(tried)} placements did not route ({failed})" if tried else ""))
         placement = placer.result(engine)
         place_summary = summary(engine, status)
         router = RouteModel(name, placement, template, pins)
         route_engine, route_status, polish = route_twice(router, route_limit)
-        if route_status in ACCEPTED:
+        if route_status in ACCEPTED + ("FEASIBLE_UNPOLISHED",):
             return {
                 "cell": name,
                 "ortools": ortools.__version__,
