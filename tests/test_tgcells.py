@@ -139,3 +139,16 @@ def test_two_cut_columns_with_room_are_built():
     cut = {c for c in {p["column"] for p in pads}
            if {p["row"] for p in pads if p["column"] == c} == {"lower", "upper"}}
     assert len(cut) >= 1
+
+
+def test_a_two_gate_multiplexer_fits_two_columns_with_straight_gates():
+    # first written to expect INFEASIBLE at four sites; the placement pairs the n device
+    # of one gate with the p device of the other, so both columns are straight
+    template = Template()
+    schematic = netlist.read(CASES / "solver" / "detrak__tgmux.spice", None, bodies=("VGND", "VPWR"))
+    report = solve(schematic, template, {p: 1 for p in ("A", "B", "S", "SB", "Y")}, max_sites=4)
+    by_column = {}
+    for finger in report["placement"]["fingers"]:
+        by_column.setdefault(finger["column"], set()).add(finger["gate"])
+    assert report["placement"]["columns"] == 2
+    assert all(len(gates) == 1 for gates in by_column.values())
