@@ -219,7 +219,12 @@ cells were built. A case that nothing covers yet says so.
      - blocking
      - None yet. A placement constraint that left an empty column for each such net
        beyond the two cell ends gave the same 16-column placement, which stayed
-       unroutable, so it was not kept.
+       unroutable, so it was not kept. Placements forced to 18 and 20 columns found no
+       routing in 300 units. Each half of the cell (the XNOR with P, and the carry
+       multiplexer with the outputs) routes alone in under 45 units, but with either half
+       fixed the other is proven impossible at once: the carry node M has its contacts
+       between the gates of P and Q and can reach its own gate lines only along the
+       tracks that the other half uses.
      - ``todo:cell:detrak__pa2_1`` on the pending list.
    * - 28
      - Contact stacks over full 1.55 um p fingers covered every p-strip track on each
