@@ -152,3 +152,22 @@ def test_a_two_gate_multiplexer_fits_two_columns_with_straight_gates():
         by_column.setdefault(finger["column"], set()).add(finger["gate"])
     assert report["placement"]["columns"] == 2
     assert all(len(gates) == 1 for gates in by_column.values())
+
+
+def test_dc_levels_agree_with_an_operating_point(tmp_path):
+    import shutil
+    from detrak import spice
+    extracted = ROOT / "build" / "extracted" / "detrak__ha_1.spice"
+    assert extracted.is_file(), "run signoff extract first"
+    table = dclogic.run("detrak__ha_1", "tt_025C_0v60", folder=tmp_path / "table")
+    vector, _, got, volts = table[2]
+    assert vector == {"A": 1, "B": 0}
+    folder = tmp_path / "op"
+    folder.mkdir()
+    (folder / "header.spice").write_text(spice.header(spice.corner("tt_025C_0v60")))
+    shutil.copy(extracted, folder / "cell.spice")
+    found = spice.values(spice.run((CASES / "dclogic" / "ha_op.sp").read_text(), folder, "op"))
+    assert volts["SUM"] == pytest.approx(found["sum_v"], abs=1e-4)
+    assert volts["COUT"] == pytest.approx(found["cout_v"], abs=1e-4)
+    assert got == {"COUT": 0, "SUM": 1}
+    assert found["sum_v"] > 0.54 and found["cout_v"] < 0.06
