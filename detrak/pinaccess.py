@@ -1,4 +1,4 @@
-"""Access points of input pins, counted from the LEF views and the rule table alone.
+"""Access points of input and output pins, counted from the LEF views and the rule table alone.
 
 An access point is a grid position (x on an li1 line, every line_pitch from x =
 line_pitch inside the cell, y on a usable met1 track) where an mcon, grown by the li1
@@ -9,7 +9,8 @@ the other pins' met1, and every met1 obstruction. Spacing is measured conservati
 on each axis alone: a landing clashes with a shape when both its x gap and its y gap
 are below m1.2, so a shape that is diagonal to the landing and legal by the euclidean
 rule can still remove a point. A pin's count is the number of distinct tracks that hold
-at least one access point, and every input pin needs two.
+at least one access point. Every input pin needs two, and every output pin one;
+min_points is the least count over the input pins.
 
 The reader is stricter than LEF itself: every statement must sit on one line and end
 with ';', and only VERSION, BUSBITCHARS, DIVIDERCHAR, NAMESCASESENSITIVE, SITE and
@@ -25,6 +26,8 @@ from . import lef, rules as rule_table
 from .solve.geometry import Rect
 
 NEED = 2
+OUTPUT_NEED = 1
+SUPPLY_PINS = ("VGND", "VNB", "VPB", "VPWR")
 TOP_LEVEL = ("VERSION", "BUSBITCHARS", "DIVIDERCHAR", "NAMESCASESENSITIVE")
 BLOCKS = ("MACRO", "PIN", "SITE")
 DIRECTIONS = ("INPUT", "OUTPUT", "INOUT", "FEEDTHRU")
@@ -222,11 +225,11 @@ def access_points(macro, pin_name, grid):
     return points
 
 
-def count_pins(macros, grid):
+def count_pins(macros, grid, direction="INPUT"):
     counts = []
     for macro_name, macro in macros.items():
         for pin_name, pin in macro["pins"].items():
-            if pin["direction"] != "INPUT":
+            if pin["direction"] != direction or pin_name in SUPPLY_PINS:
                 continue
             points = access_points(macro, pin_name, grid)
             tracks = tuple(sorted({track for track, _, _ in points}))
@@ -240,7 +243,7 @@ def least(counts):
     return min(counts, key=lambda c: c.count)
 
 
-def check(paths, rules_path=None):
+def read_all(paths, rules_path=None):
     if not paths:
         raise AccessError("no LEF files given")
     try:
@@ -254,8 +257,19 @@ def check(paths, rules_path=None):
             if name in macros:
                 raise AccessError(f"{path}: MACRO {name} appears twice")
             macros[name] = macro
+    return macros, grid
+
+
+def check(paths, rules_path=None):
+    macros, grid = read_all(paths, rules_path)
     counts = count_pins(macros, grid)
     return counts, least(counts)
+
+
+def check_outputs(paths, rules_path=None):
+    """Output pins and their counts; an output needs one access point."""
+    macros, grid = read_all(paths, rules_path)
+    return count_pins(macros, grid, "OUTPUT")
 
 
 def main(argv=None):
@@ -265,18 +279,24 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         counts, worst = check(args.lef, args.rules)
+        outputs = check_outputs(args.lef, args.rules)
     except AccessError as err:
         print(f"pinaccess: {err}", file=sys.stderr)
         return 2
-    for entry in counts:
+    for entry in counts + outputs:
         tracks = " ".join(str(t) for t in entry.tracks) or "none"
         print(f"{entry.macro} {entry.pin}: {entry.count} (tracks {tracks})")
     print(f"min_points = {worst.count}")
+    status = 0
     if worst.count < NEED:
         short = [f"{c.macro}/{c.pin}" for c in counts if c.count < NEED]
         print(f"pinaccess: fewer than {NEED} access points on {', '.join(short)}", file=sys.stderr)
-        return 1
-    return 0
+        status = 1
+    bare = [f"{c.macro}/{c.pin}" for c in outputs if c.count < OUTPUT_NEED]
+    if bare:
+        print(f"pinaccess: no access point on output {', '.join(bare)}", file=sys.stderr)
+        status = 1
+    return status
 
 
 if __name__ == "__main__":

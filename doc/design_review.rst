@@ -187,8 +187,10 @@ cells were built. A case that nothing covers yet says so.
      - The pin-access checker counts input pins only, so an output without an access
        point passes it. The router asks one for every output.
      - minor
-     - None yet.
-     - Nothing counts output access points from the LEF.
+     - The checker also counts output pins and fails when one has no access point;
+       min_points stays the least over the input pins.
+     - ``tests/test_pinaccess.py`` (an output with one point passes, one whose li1 holds
+       no mcon fails); ``make signoff``.
    * - 25
      - The sign-off's abutment run samples the rows above and below, and missed a tap and
        a logic cell placed corner to corner in flipped rows.

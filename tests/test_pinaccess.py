@@ -117,10 +117,25 @@ def test_cover_by_a_union():
 
 # pins that are not counted
 
-def test_output_pins_are_not_counted():
+def test_output_pins_are_not_in_the_least_count():
     found, worst = counts("mixed.lef")
     assert list(found) == [("case__mixed", "A")]
     assert worst.count == 2
+
+
+def test_an_output_with_one_access_point_passes(capsys):
+    outputs = pinaccess.check_outputs([CASES / "mixed.lef"])
+    assert [(c.pin, c.count) for c in outputs] == [("Y", 1)]
+    code, out = run(capsys, CASES / "mixed.lef")
+    assert code == 0 and "case__mixed Y: 1" in out
+
+
+def test_an_output_whose_li1_holds_no_mcon_fails(capsys):
+    # Y's li1 is 0.115 um tall, short of an mcon on the track at 1.87 um
+    outputs = pinaccess.check_outputs([CASES / "output_short.lef"])
+    assert [(c.pin, c.count) for c in outputs] == [("Y", 0)]
+    code, out = run(capsys, CASES / "output_short.lef")
+    assert code == 1 and "min_points = 2" in out
 
 
 def test_no_input_pin_anywhere_fails(capsys):
