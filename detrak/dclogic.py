@@ -74,11 +74,7 @@ def run(cell_name, corner_name, netlist=None, folder=None):
         data.unlink()
     # the vmin deck swept over one step: the corner's vdd
     setup = vmin.Setup(corner.name, corner.vdd, header, netlist.resolve(), folder.resolve())
-    text = vmin.deck(cell, setup, rows, ports)
-    text = text.replace(f".dc vsupply {corner.vdd:g} {vmin.grid(corner.vdd)[-1]:g} {-vmin.STEP:g}",
-                        f".dc vsupply {corner.vdd:g} {corner.vdd:g} {vmin.STEP:g}")
-    if ".dc vsupply" not in text or f".dc vsupply {corner.vdd:g} {corner.vdd:g}" not in text:
-        raise LogicError("could not set the deck to one supply step")
+    text = vmin.deck(cell, setup, rows, ports, steps=[corner.vdd])
     try:
         spice.run(text, folder, "dclogic")
     except spice.SpiceError as err:

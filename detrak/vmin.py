@@ -164,14 +164,14 @@ def probes(cell, rows):
     return ["v(vpwr)"] + [f"v(o{i}_{pin.lower()})" for i in range(len(rows)) for pin in cell.outputs]
 
 
-def deck(cell, setup, rows, ports):
-    steps = grid(setup.vdd)
+def deck(cell, setup, rows, ports, steps=None):
+    steps = steps or grid(setup.vdd)
     lines = [f"* vmin of {cell.name} at {setup.corner}", setup.header.rstrip("\n"),
              f'.include "{setup.netlist}"', f"vsupply vpwr 0 {steps[0]:g}"]
     for index, (vector, _) in enumerate(rows):
         nets = connections(cell, ports, index, vector)
         lines.append(f"x{index} {' '.join(nets)} {cell.name}")
-    lines += [f".dc vsupply {steps[0]:g} {steps[-1]:g} {-STEP:g}",
+    lines += [f".dc vsupply {steps[0]:g} {steps[-1]:g} {-STEP if len(steps) > 1 else STEP:g}",
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
               f"wrdata {DATA} {' '.join(probes(cell, rows))}", "quit", ".endc", ".end", ""]
     return "\n".join(lines)

@@ -89,7 +89,7 @@ Half adder with a transmission-gate XOR, with ports A, B, COUT, SUM, VGND, VNB, 
      - 7
      - ``build/solve/detrak__ha_1.json``
    * - pin capacitance, tt_025C_0v60
-     - A 7.47 fF, B 2.53 fF
+     - A 7.46 fF, B 2.53 fF
      - ``lib/detrak__tt_025C_0v60.lib``
    * - worst delay, tt_025C_0v60
      - 95.9 ns at the table's middle, 284.6 ns over the table
@@ -98,7 +98,7 @@ Half adder with a transmission-gate XOR, with ports A, B, COUT, SUM, VGND, VNB, 
      - A 7.10 fF, B 2.37 fF
      - ``lib/detrak__ss_n40C_0v60.lib``
    * - worst delay, ss_n40C_0v60
-     - 6701.0 ns at the table's middle, 22828.9 ns over the table
+     - 6702.8 ns at the table's middle, 22829.1 ns over the table
      - ``lib/detrak__ss_n40C_0v60.lib``
    * - DC levels, tt_025C_0v60
      - as the function table

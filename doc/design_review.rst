@@ -256,7 +256,8 @@ cells were built. A case that nothing covers yet says so.
        next wire closed the ring again.
      - serious
      - Every hole of same-net met1 is filled when the layout is drawn; a hole holding
-       another net stops the build.
+       another net stops the build. The dropping of ring edges, a first fix that the
+       filling made redundant, was taken out.
      - ``tests/test_layout.py``; drc of ``signoff run signoff/detrak.toml``.
    * - 32
      - Degree constraints allow a cycle apart from a path. While access connections

@@ -132,9 +132,8 @@ each access point by a connection from the net's first terminal. A connection is
 in the model: its two ends meet one drawn arc and every other node on it meets two or
 none. A connection between two terminals keeps to their lines and two more on either
 side. Every node that a net draws lies on one of its connections. A cycle that satisfies
-the degrees apart from the path is left out when the layout is drawn, as are met1 edges
-that would close a ring, and any hole that same-net met1 still encloses is filled
-(m1.7).
+the degrees apart from the path is left out when the layout is drawn, and any hole that
+same-net met1 encloses is filled (m1.7).
 
 An input pin must offer access points on at least two distinct met1 tracks, and an
 output pin on one. An access point is a node where an mcon lies inside the pin's li1 and

@@ -325,9 +325,11 @@ MACRO detrak__ha_1
         RECT 4.070 2.820 4.440 2.960 ;
         RECT 4.070 3.500 4.440 3.640 ;
         RECT 4.210 1.120 4.300 1.600 ;
+        RECT 4.210 1.460 4.300 1.940 ;
         RECT 4.300 0.440 4.670 0.580 ;
         RECT 4.300 0.780 4.670 0.920 ;
         RECT 4.300 1.120 4.440 1.600 ;
+        RECT 4.300 1.460 4.440 1.940 ;
         RECT 4.300 1.800 4.440 2.280 ;
         RECT 4.300 2.140 4.440 2.620 ;
         RECT 4.300 2.480 4.440 2.960 ;

@@ -217,18 +217,18 @@ library ("detrak__ss_n40C_0v60") {
       direction : "input";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
-      capacitance : 0.00710203;
-      rise_capacitance : 0.0070972;
-      fall_capacitance : 0.00710686;
+      capacitance : 0.00709545;
+      rise_capacitance : 0.0070906;
+      fall_capacitance : 0.0071003;
       max_transition : 15000;
     }
     pin ("B") {
       direction : "input";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
-      capacitance : 0.00236612;
-      rise_capacitance : 0.00236798;
-      fall_capacitance : 0.00236426;
+      capacitance : 0.00236639;
+      rise_capacitance : 0.00236825;
+      fall_capacitance : 0.00236453;
       max_transition : 15000;
     }
     pin ("COUT") {
@@ -244,46 +244,46 @@ library ("detrak__ss_n40C_0v60") {
         cell_rise ("delay_7x7") {
           index_1 ("80, 200, 500, 1200, 3000, 7000, 15000");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("2444.7, 2570.92, 2817.74, 3309.98, 4290.68, 6244.85, 10152.5", \
-                  "2708.95, 2834.75, 3080.55, 3571.94, 4552.38, 6507.62, 10416.7", \
-                  "2967.58, 3093.32, 3339.04, 3830.37, 4810.58, 6765.82, 10675.3", \
-                  "3368.37, 3493.82, 3740.45, 4232.15, 5212.42, 7167.16, 11076.2", \
-                  "4184.39, 4310.15, 4556.88, 5047.07, 6026.32, 7980.19, 11888.2", \
-                  "6210.72, 6337.89, 6585.55, 7074.28, 8052.47, 10006.5, 13913.4", \
-                  "11089.7, 11220.9, 11470.6, 11959.7, 12935.1, 14885.3, 18789.5");
+          values ("2447.61, 2573.71, 2820.58, 3312.81, 4293.51, 6247.69, 10155.3", \
+                  "2711.59, 2836.86, 3082.82, 3574.19, 4554.6, 6509.88, 10419", \
+                  "2969.84, 3095.44, 3341.26, 3832.52, 4812.72, 6768, 10677.5", \
+                  "3370.52, 3495.68, 3742.46, 4234.19, 5214.53, 7169.28, 11078.4", \
+                  "4186.64, 4312.61, 4559.48, 5049.3, 6028.57, 7982.46, 11890.5", \
+                  "6211.47, 6338.65, 6586.32, 7075, 8053.18, 10007.3, 13914.1", \
+                  "11089.9, 11221, 11470.7, 11959.8, 12935.2, 14885.4, 18789.7");
         }
         rise_transition ("delay_7x7") {
           index_1 ("80, 200, 500, 1200, 3000, 7000, 15000");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("606.54, 788.505, 1165.69, 1935.01, 3482.67, 6584.57, 12795", \
-                  "604.613, 787.141, 1164.81, 1934.29, 3482.2, 6584.25, 12796.3", \
-                  "604.55, 787.045, 1164.79, 1934.27, 3482.12, 6584.25, 12795.6", \
-                  "606.567, 788.235, 1165.51, 1934.77, 3482.5, 6584.52, 12795.2", \
-                  "616.112, 793.873, 1169.15, 1937.46, 3484.46, 6585.58, 12796.2", \
-                  "631.468, 806.419, 1177.82, 1942.5, 3487.72, 6587.83, 12798.2", \
-                  "686.565, 853.314, 1211.63, 1961.46, 3496.46, 6590.18, 12798.6");
+          values ("606.589, 788.495, 1165.69, 1935.04, 3482.67, 6584.57, 12795", \
+                  "604.836, 786.946, 1164.7, 1934.19, 3482.2, 6584.28, 12793.7", \
+                  "604.572, 787.055, 1164.85, 1934.3, 3482.11, 6584.22, 12796.3", \
+                  "606.679, 788.198, 1165.42, 1934.8, 3482.54, 6584.53, 12796.2", \
+                  "614.776, 793.915, 1169.18, 1937.26, 3484.14, 6585.57, 12795.2", \
+                  "631.58, 806.501, 1177.83, 1942.52, 3487.73, 6587.84, 12795.6", \
+                  "686.548, 853.315, 1211.62, 1961.48, 3496.48, 6590.16, 12798.3");
         }
         cell_fall ("delay_7x7") {
           index_1 ("80, 200, 500, 1200, 3000, 7000, 15000");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("1564.13, 1606.66, 1676.68, 1793.49, 2003.57, 2407.91, 3207.41", \
-                  "1644.32, 1686.82, 1756.87, 1873.75, 2083.88, 2488.21, 3287.67", \
-                  "1845.29, 1887.76, 1957.84, 2074.83, 2285.06, 2689.46, 3488.9", \
-                  "2317.61, 2360.13, 2430.25, 2547.35, 2757.75, 3162.33, 3961.92", \
-                  "3539.49, 3582.2, 3652.52, 3769.81, 3980.39, 4385.2, 5185", \
+          values ("1564.14, 1606.66, 1676.68, 1793.5, 2003.58, 2407.92, 3207.39", \
+                  "1644.33, 1686.82, 1756.87, 1873.76, 2083.88, 2488.21, 3287.66", \
+                  "1845.29, 1887.76, 1957.84, 2074.83, 2285.06, 2689.46, 3488.93", \
+                  "2317.63, 2360.14, 2430.26, 2547.37, 2757.76, 3162.34, 3961.92", \
+                  "3539.59, 3582.27, 3652.58, 3769.87, 3980.45, 4385.25, 5185.05", \
                   "6261.69, 6304.7, 6375.37, 6492.88, 6703.61, 7108.56, 7908.54", \
-                  "11405.4, 11470.3, 11567.9, 11710.2, 11935.7, 12342.6, 13135.8");
+                  "11405.4, 11470.2, 11567.9, 11710.2, 11935.7, 12342.6, 13135.8");
         }
         fall_transition ("delay_7x7") {
           index_1 ("80, 200, 500, 1200, 3000, 7000, 15000");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("275.023, 305.89, 368.441, 501.067, 785.616, 1382.31, 2599.19", \
-                  "274.653, 305.821, 368.245, 500.82, 785.678, 1382.35, 2599.23", \
-                  "274.908, 305.994, 368.272, 500.923, 785.679, 1382.37, 2599.23", \
-                  "275.716, 306.626, 368.837, 501.281, 785.74, 1382.34, 2599.24", \
-                  "276.981, 307.655, 369.633, 501.682, 785.847, 1382.37, 2599.22", \
-                  "279.25, 309.493, 370.844, 502.275, 785.993, 1382.42, 2599.26", \
-                  "451.025, 473.14, 516.481, 618.312, 859.952, 1414.15, 2607.68");
+          values ("275.024, 305.89, 368.443, 501.065, 785.614, 1382.35, 2599.22", \
+                  "274.652, 305.825, 368.242, 500.82, 785.659, 1382.38, 2599.21", \
+                  "274.907, 305.995, 368.274, 500.92, 785.678, 1382.36, 2599.27", \
+                  "275.677, 306.613, 368.787, 501.259, 785.726, 1382.33, 2599.22", \
+                  "276.84, 307.754, 369.518, 501.65, 785.873, 1382.36, 2599.19", \
+                  "279.25, 309.496, 370.842, 502.272, 785.989, 1382.42, 2599.25", \
+                  "451.043, 473.219, 516.403, 618.309, 859.95, 1414.15, 2607.67");
         }
       }
       timing () {
@@ -293,46 +293,46 @@ library ("detrak__ss_n40C_0v60") {
         cell_rise ("delay_7x7") {
           index_1 ("80, 200, 500, 1200, 3000, 7000, 15000");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("4747.15, 4872.41, 5119.55, 5610.71, 6589.49, 8544.5, 12454.5", \
-                  "4835.31, 4960.47, 5207.46, 5698.71, 6677.56, 8632.57, 12542.7", \
-                  "5055.36, 5180.62, 5427.76, 5918.92, 6897.71, 8852.72, 12762.8", \
-                  "5570.74, 5695.84, 5942.99, 6434.22, 7413, 9368.02, 13278.1", \
-                  "6904.62, 7029.9, 7277.02, 7768.17, 8746.97, 10702, 14612", \
-                  "9799.03, 9924.07, 10170.9, 10662.2, 11641, 13596, 17506", \
-                  "15122, 15247, 15493.8, 15985, 16963.8, 18918.8, 22828.9");
+          values ("4747.42, 4872.69, 5119.83, 5610.98, 6589.77, 8544.78, 12454.8", \
+                  "4835.6, 4960.75, 5207.71, 5699.01, 6677.83, 8632.84, 12542.8", \
+                  "5055.6, 5180.87, 5428.01, 5919.17, 6897.97, 8852.97, 12763", \
+                  "5571.43, 5696.43, 5943.19, 6434.5, 7413.28, 9368.31, 13278.5", \
+                  "6904.9, 7030.17, 7277.28, 7768.44, 8747.24, 10702.2, 14612.3", \
+                  "9799.31, 9924.34, 10171.1, 10662.4, 11641.3, 13596.3, 17506.4", \
+                  "15122.3, 15247.3, 15494, 15985.3, 16964.1, 18919.1, 22829.1");
         }
         rise_transition ("delay_7x7") {
           index_1 ("80, 200, 500, 1200, 3000, 7000, 15000");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("596.719, 781.416, 1161.15, 1931.46, 3480, 6582.78, 12796.4", \
-                  "596.945, 781.365, 1161.09, 1931.34, 3479.96, 6582.76, 12793", \
-                  "596.71, 781.407, 1161.14, 1931.46, 3480, 6582.77, 12796.4", \
-                  "596.933, 781.389, 1161.12, 1931.42, 3479.97, 6582.77, 12796.4", \
-                  "596.701, 781.413, 1161.15, 1931.48, 3480.02, 6582.77, 12796.4", \
-                  "597.108, 781.404, 1161.08, 1931.38, 3480.01, 6582.77, 12796.1", \
-                  "596.847, 781.355, 1161.07, 1931.32, 3480.07, 6582.72, 12795.5");
+          values ("596.734, 781.425, 1161.16, 1931.47, 3480.01, 6582.79, 12796.3", \
+                  "596.953, 781.377, 1161.09, 1931.35, 3479.97, 6582.78, 12794.6", \
+                  "596.723, 781.42, 1161.16, 1931.47, 3480.02, 6582.78, 12796.3", \
+                  "596.878, 781.316, 1161.06, 1931.31, 3480.06, 6582.6, 12796.2", \
+                  "596.708, 781.423, 1161.16, 1931.48, 3480.02, 6582.78, 12796.3", \
+                  "597.119, 781.414, 1161.09, 1931.39, 3480.01, 6582.71, 12796.1", \
+                  "596.864, 781.34, 1161.06, 1931.32, 3480.06, 6582.79, 12796.4");
         }
         cell_fall ("delay_7x7") {
           index_1 ("80, 200, 500, 1200, 3000, 7000, 15000");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("4686.27, 4727.61, 4796.22, 4911.85, 5120.96, 5524.89, 6326.49", \
-                  "4766.37, 4807.72, 4876.32, 4991.96, 5201.07, 5604.99, 6406.62", \
-                  "4968.08, 5009.42, 5078.04, 5193.66, 5402.77, 5806.71, 6608.31", \
-                  "5440.16, 5481.5, 5550.12, 5665.74, 5874.85, 6278.78, 7080.38", \
-                  "6659.66, 6701, 6769.62, 6885.24, 7094.35, 7498.28, 8299.91", \
-                  "9377.77, 9419.1, 9487.72, 9603.34, 9812.45, 10216.4, 11018", \
-                  "14794.8, 14836.1, 14904.8, 15020.4, 15229.5, 15633.4, 16435");
+          values ("4686.48, 4727.81, 4796.43, 4912.06, 5121.17, 5525.1, 6326.71", \
+                  "4766.59, 4807.93, 4876.54, 4992.18, 5201.28, 5605.21, 6406.82", \
+                  "4968.29, 5009.63, 5078.25, 5193.87, 5402.98, 5806.92, 6608.55", \
+                  "5440.35, 5481.69, 5550.31, 5665.93, 5875.03, 6278.96, 7080.58", \
+                  "6659.87, 6701.21, 6769.83, 6885.45, 7094.56, 7498.49, 8300.12", \
+                  "9377.98, 9419.31, 9487.92, 9603.56, 9812.66, 10216.6, 11018.2", \
+                  "14795, 14836.3, 14905, 15020.6, 15229.7, 15633.6, 16435.2");
         }
         fall_transition ("delay_7x7") {
           index_1 ("80, 200, 500, 1200, 3000, 7000, 15000");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("283.095, 313.835, 375.183, 506.437, 790.028, 1388.16, 2607.32", \
-                  "283.246, 313.88, 375.319, 506.474, 790.012, 1388.13, 2607.4", \
-                  "283.077, 313.829, 375.166, 506.43, 790.031, 1388.17, 2607.39", \
-                  "283.083, 313.833, 375.17, 506.431, 790.032, 1388.17, 2607.39", \
-                  "283.032, 313.82, 375.121, 506.411, 790.013, 1388.13, 2607.4", \
-                  "283.156, 313.863, 375.23, 506.454, 790.025, 1388.15, 2607.3", \
-                  "282.965, 313.756, 375.062, 506.39, 790.03, 1388.17, 2607.33");
+          values ("283.107, 313.839, 375.192, 506.442, 790.026, 1388.15, 2607.3", \
+                  "283.215, 313.878, 375.284, 506.464, 790, 1388.16, 2607.32", \
+                  "283.085, 313.832, 375.174, 506.433, 790.029, 1388.12, 2607.32", \
+                  "282.905, 313.729, 375.039, 506.379, 790.025, 1388.17, 2607.31", \
+                  "283.038, 313.823, 375.127, 506.413, 790.013, 1388.14, 2607.37", \
+                  "283.21, 313.877, 375.28, 506.467, 790.017, 1388.16, 2607.35", \
+                  "282.972, 313.759, 375.068, 506.391, 790.032, 1388.16, 2607.32");
         }
       }
       internal_power () {
@@ -340,24 +340,24 @@ library ("detrak__ss_n40C_0v60") {
         rise_power ("energy_7x7") {
           index_1 ("80, 200, 500, 1200, 3000, 7000, 15000");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("0.00126431, 0.00126742, 0.00127268, 0.00127852, 0.00128493, 0.00128656, 0.00128764", \
-                  "0.00129237, 0.00129485, 0.00129891, 0.00130368, 0.00131008, 0.00131275, 0.00131604", \
-                  "0.00130535, 0.00130777, 0.00131173, 0.00131633, 0.00132243, 0.00132542, 0.00132823", \
-                  "0.00131463, 0.00131747, 0.00132215, 0.00132721, 0.00133306, 0.00133547, 0.00133775", \
-                  "0.00132596, 0.00132858, 0.00133298, 0.00133691, 0.00134103, 0.00134246, 0.00134554", \
-                  "0.00133156, 0.00133382, 0.0013371, 0.00134094, 0.00134414, 0.00134518, 0.00134956", \
-                  "0.00133309, 0.00133528, 0.00133815, 0.00134173, 0.00134464, 0.00134472, 0.00135009");
+          values ("0.00126563, 0.00126874, 0.001274, 0.00127986, 0.00128629, 0.00128788, 0.00128899", \
+                  "0.00129353, 0.00129602, 0.0013001, 0.00130489, 0.0013113, 0.00131264, 0.00131552", \
+                  "0.0013066, 0.00130905, 0.00131297, 0.00131757, 0.0013237, 0.00132634, 0.00133007", \
+                  "0.00131587, 0.0013187, 0.00132341, 0.00132846, 0.00133434, 0.00133659, 0.00134063", \
+                  "0.00132726, 0.00132984, 0.00133423, 0.00133816, 0.0013423, 0.00134383, 0.00134497", \
+                  "0.00133274, 0.001335, 0.00133832, 0.00134215, 0.0013454, 0.0013456, 0.0013496", \
+                  "0.00133445, 0.00133663, 0.00133951, 0.00134309, 0.00134595, 0.00134639, 0.00135097");
         }
         fall_power ("energy_7x7") {
           index_1 ("80, 200, 500, 1200, 3000, 7000, 15000");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("0.00256438, 0.00256683, 0.00256948, 0.00257285, 0.00257299, 0.0025744, 0.00257584", \
-                  "0.00257438, 0.00257686, 0.00257966, 0.0025832, 0.00258335, 0.00258569, 0.00258781", \
-                  "0.00258744, 0.00258985, 0.00259257, 0.00259634, 0.00259691, 0.00259926, 0.00260104", \
-                  "0.00259978, 0.00260184, 0.00260436, 0.00260818, 0.00260922, 0.00261233, 0.00261454", \
-                  "0.00261714, 0.00261904, 0.00262147, 0.00262551, 0.00262702, 0.00262965, 0.00263169", \
-                  "0.00263647, 0.00263836, 0.00264072, 0.00264473, 0.00264582, 0.00264971, 0.00265454", \
-                  "0.0026511, 0.00265303, 0.00265508, 0.00265912, 0.00266034, 0.00266366, 0.00266616");
+          values ("0.00256492, 0.00256736, 0.00257005, 0.00257345, 0.00257357, 0.00257501, 0.00257651", \
+                  "0.0025749, 0.00257742, 0.00258022, 0.00258386, 0.00258402, 0.00258526, 0.00258672", \
+                  "0.00258803, 0.00259038, 0.0025931, 0.00259705, 0.00259755, 0.00259882, 0.00259996", \
+                  "0.00260028, 0.00260237, 0.00260488, 0.00260872, 0.00260982, 0.00261306, 0.00261425", \
+                  "0.00261769, 0.00261958, 0.00262199, 0.00262601, 0.00262752, 0.00263022, 0.00263242", \
+                  "0.00263696, 0.00263888, 0.00264123, 0.00264505, 0.00264637, 0.00265033, 0.00265484", \
+                  "0.00265163, 0.00265356, 0.0026556, 0.00265967, 0.00266095, 0.00266458, 0.00266907");
         }
       }
       internal_power () {
@@ -365,24 +365,24 @@ library ("detrak__ss_n40C_0v60") {
         rise_power ("energy_7x7") {
           index_1 ("80, 200, 500, 1200, 3000, 7000, 15000");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("0.00237987, 0.00238262, 0.00238616, 0.00239107, 0.00239739, 0.00239845, 0.00239927", \
-                  "0.00237771, 0.00238054, 0.00238407, 0.00238899, 0.00239539, 0.002396, 0.00239563", \
-                  "0.00237219, 0.00237495, 0.00237849, 0.0023834, 0.00238968, 0.00239063, 0.00239135", \
-                  "0.00236275, 0.00236552, 0.00236903, 0.00237394, 0.00238018, 0.00238107, 0.0023818", \
-                  "0.00235067, 0.00235337, 0.00235683, 0.00236174, 0.00236806, 0.00236904, 0.00236996", \
-                  "0.00233668, 0.00233939, 0.00234285, 0.00234767, 0.00235414, 0.00235589, 0.00235751", \
-                  "0.00232123, 0.0023239, 0.00232732, 0.00233199, 0.0023382, 0.00234036, 0.00234036");
+          values ("0.00238039, 0.00238315, 0.00238668, 0.00239159, 0.00239791, 0.002399, 0.00239983", \
+                  "0.00237822, 0.00238106, 0.0023846, 0.0023895, 0.00239596, 0.00239715, 0.00239666", \
+                  "0.0023727, 0.00237546, 0.00237898, 0.00238389, 0.00239024, 0.00239123, 0.00239202", \
+                  "0.00236327, 0.00236601, 0.00236954, 0.00237445, 0.00238079, 0.00238133, 0.00238131", \
+                  "0.0023512, 0.0023539, 0.00235736, 0.00236222, 0.00236852, 0.00236964, 0.0023706", \
+                  "0.00233721, 0.00233992, 0.00234338, 0.00234819, 0.00235463, 0.00235628, 0.00235682", \
+                  "0.00232176, 0.00232442, 0.00232783, 0.0023325, 0.00233865, 0.00234081, 0.00234355");
         }
         fall_power ("energy_7x7") {
           index_1 ("80, 200, 500, 1200, 3000, 7000, 15000");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("0.00291444, 0.00291728, 0.00292087, 0.00292568, 0.00292975, 0.00293001, 0.00293027", \
-                  "0.00291425, 0.00291711, 0.00292073, 0.00292555, 0.00292958, 0.00292972, 0.00293005", \
-                  "0.00291225, 0.00291509, 0.00291869, 0.00292348, 0.00292751, 0.00292773, 0.00292797", \
-                  "0.0029063, 0.00290914, 0.00291274, 0.00291753, 0.00292155, 0.00292186, 0.00292226", \
-                  "0.00289487, 0.00289772, 0.00290133, 0.00290614, 0.00291017, 0.00291056, 0.00291278", \
-                  "0.00287964, 0.0028825, 0.0028861, 0.00289094, 0.00289497, 0.00289475, 0.00289389", \
-                  "0.00286086, 0.00286364, 0.00286716, 0.00287183, 0.00287573, 0.00287574, 0.00287549");
+          values ("0.00291446, 0.0029173, 0.00292089, 0.00292573, 0.00292979, 0.00292985, 0.00293016", \
+                  "0.00291428, 0.00291714, 0.00292076, 0.00292556, 0.00292965, 0.00292992, 0.00293017", \
+                  "0.00291227, 0.00291511, 0.0029187, 0.00292351, 0.00292758, 0.00292782, 0.00292809", \
+                  "0.00290634, 0.00290917, 0.00291276, 0.00291756, 0.00292155, 0.00292152, 0.00292134", \
+                  "0.0028949, 0.00289775, 0.00290135, 0.00290617, 0.00291013, 0.00291003, 0.00290984", \
+                  "0.00287968, 0.00288252, 0.00288614, 0.00289092, 0.00289495, 0.00289411, 0.00289708", \
+                  "0.0028609, 0.00286369, 0.0028672, 0.00287188, 0.0028758, 0.00287587, 0.00287564");
         }
       }
     }
@@ -399,46 +399,46 @@ library ("detrak__ss_n40C_0v60") {
         cell_rise ("delay_7x7") {
           index_1 ("80, 200, 500, 1200, 3000, 7000, 15000");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("2752.7, 2876.2, 3121.96, 3612.26, 4591.65, 6548.8, 10461.5", \
-                  "2831.86, 2955.3, 3201.09, 3691.36, 4670.59, 6627.56, 10539.6", \
-                  "3031.95, 3155.37, 3401.14, 3891.48, 4870.72, 6827.46, 10739.1", \
-                  "3504.08, 3627.55, 3873.36, 4363.7, 5343, 7299.74, 11211.1", \
-                  "4727.53, 4850.97, 5096.79, 5587.11, 6566.3, 8522.86, 12435", \
-                  "7453.48, 7576.93, 7822.62, 8312.74, 9291.62, 11247.9, 15159.7", \
-                  "12780, 12903.3, 13148.9, 13638.6, 14617.1, 16573, 20483.9");
+          values ("2754.67, 2878.15, 3123.91, 3614.19, 4593.61, 6550.75, 10463.4", \
+                  "2833.76, 2957.24, 3203.01, 3693.35, 4672.59, 6629.48, 10542.1", \
+                  "3033.84, 3157.34, 3403.11, 3893.48, 4872.74, 6829.38, 10741.7", \
+                  "3506.03, 3629.54, 3875.34, 4365.69, 5344.97, 7301.71, 11213.3", \
+                  "4729.52, 4852.96, 5098.77, 5589.09, 6568.27, 8524.84, 12436.9", \
+                  "7455.44, 7578.91, 7824.59, 8314.68, 9293.54, 11249.9, 15161.5", \
+                  "12782.5, 12905.8, 13151.3, 13641.1, 14619.6, 16575.5, 20486.6");
         }
         rise_transition ("delay_7x7") {
           index_1 ("80, 200, 500, 1200, 3000, 7000, 15000");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("593.67, 784.065, 1169.19, 1944.4, 3497.04, 6604.54, 12818.4", \
-                  "593.676, 784.09, 1169.14, 1944.43, 3497.02, 6603.56, 12817.3", \
-                  "593.624, 784.083, 1169.13, 1944.41, 3497, 6603.63, 12816.1", \
-                  "593.672, 784.105, 1169.1, 1944.44, 3497.01, 6604.19, 12817.5", \
-                  "593.908, 784.074, 1169.17, 1944.37, 3497.02, 6604.48, 12818.5", \
-                  "596.259, 784.095, 1169.2, 1944.28, 3496.96, 6604.59, 12816.5", \
-                  "673.5, 839.577, 1200.57, 1956.39, 3499.91, 6604.01, 12818.4");
+          values ("593.682, 784.108, 1169.24, 1944.33, 3497, 6604.51, 12818.3", \
+                  "593.668, 784.065, 1169.21, 1944.32, 3497.01, 6604.55, 12818", \
+                  "593.679, 784.048, 1169.22, 1944.31, 3497, 6604.53, 12818.1", \
+                  "593.691, 784.087, 1169.18, 1944.44, 3497.02, 6603.48, 12818", \
+                  "593.914, 784.097, 1169.17, 1944.39, 3497.03, 6604.54, 12818.4", \
+                  "596.427, 784.117, 1169.12, 1944.42, 3497, 6604.57, 12817", \
+                  "673.64, 839.655, 1200.53, 1956.32, 3499.71, 6604.28, 12817.2");
         }
         cell_fall ("delay_7x7") {
           index_1 ("80, 200, 500, 1200, 3000, 7000, 15000");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("3731.77, 3806.25, 3924.06, 4102.37, 4376.08, 4827.95, 5652.41", \
-                  "3898.84, 3973.18, 4091.21, 4269.58, 4543.28, 4995.15, 5819.62", \
-                  "4150.98, 4225.35, 4343.36, 4521.68, 4795.38, 5247.25, 6071.73", \
-                  "4634.23, 4708.61, 4826.45, 5004.81, 5278.55, 5730.48, 6555.01", \
-                  "5790.66, 5864.86, 5981.73, 6160.04, 6434.09, 6886.29, 7711.01", \
-                  "8426.3, 8500.74, 8617.52, 8795.22, 9069.9, 9522.68, 10347.8", \
-                  "13490.1, 13563.7, 13679.5, 13856.2, 14130.6, 14583.3, 15408.4");
+          values ("3735.31, 3809.82, 3927.68, 4106.05, 4379.81, 4831.72, 5656.22", \
+                  "3902.14, 3976.65, 4094.69, 4273.06, 4546.83, 4998.75, 5823.25", \
+                  "4154.21, 4228.83, 4346.77, 4525.11, 4798.86, 5250.78, 6075.28", \
+                  "4637.41, 4711.96, 4829.87, 5008.2, 5281.98, 5733.94, 6558.49", \
+                  "5793.84, 5868.11, 5985.07, 6163.45, 6437.54, 6889.79, 7714.54", \
+                  "8429.4, 8503.9, 8620.64, 8798.35, 9073.1, 9525.93, 10351.1", \
+                  "13493.3, 13566.9, 13682.7, 13859.6, 14134, 14586.7, 15411.9");
         }
         fall_transition ("delay_7x7") {
           index_1 ("80, 200, 500, 1200, 3000, 7000, 15000");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("478.893, 516.234, 585.059, 718.212, 988.131, 1547.68, 2724.56", \
-                  "479.035, 515.957, 584.757, 718.221, 988.071, 1547.64, 2724.54", \
-                  "478.919, 515.49, 584.724, 718.184, 987.435, 1547.56, 2724.48", \
-                  "479.408, 516.056, 584.676, 718.013, 987.723, 1547.47, 2724.44", \
-                  "480.033, 517.537, 586.906, 718.375, 987.131, 1547.34, 2724.44", \
-                  "479.364, 518.035, 587.628, 719.886, 984.868, 1546.35, 2724.12", \
-                  "526.552, 560.739, 626.034, 752.858, 1010.28, 1559.62, 2727.98");
+          values ("479.064, 516.422, 585.236, 718.286, 988.241, 1547.75, 2724.55", \
+                  "479.037, 516.149, 584.871, 718.21, 988.074, 1547.75, 2724.57", \
+                  "478.787, 515.984, 584.616, 718.136, 987.698, 1547.63, 2724.53", \
+                  "479.136, 516.336, 585.162, 718.245, 987.862, 1547.57, 2724.48", \
+                  "480.269, 518.013, 587.247, 718.839, 987.625, 1547.41, 2724.43", \
+                  "479.295, 518.293, 587.499, 719.862, 985.013, 1546.42, 2724.17", \
+                  "526.418, 561.191, 625.888, 753.166, 1010.62, 1559.75, 2728.04");
         }
       }
       timing () {
@@ -448,46 +448,46 @@ library ("detrak__ss_n40C_0v60") {
         cell_rise ("delay_7x7") {
           index_1 ("80, 200, 500, 1200, 3000, 7000, 15000");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("3958.03, 4083.23, 4332.24, 4826.28, 5805.55, 7762.58, 11674.4", \
-                  "4038.73, 4163.45, 4412.49, 4906.51, 5885.79, 7842.87, 11754.9", \
-                  "4240.03, 4365.19, 4614.19, 5108.23, 6087.49, 8044.55, 11956.3", \
-                  "4712.15, 4837.25, 5086.24, 5580.29, 6559.55, 8516.6, 12428.3", \
-                  "5931.93, 6056.68, 6305.69, 6799.75, 7779.01, 9736.05, 13648", \
-                  "8649.98, 8774.72, 9023.73, 9517.77, 10497, 12454, 16365.9", \
-                  "14064.9, 14190.4, 14439.4, 14933.4, 15912.5, 17869.3, 21780.8");
+          values ("3958.53, 4083.7, 4332.71, 4826.76, 5806.03, 7763.07, 11675.1", \
+                  "4039.2, 4163.94, 4412.96, 4906.99, 5886.28, 7843.3, 11755.1", \
+                  "4240.5, 4365.67, 4614.66, 5108.7, 6087.96, 8044.99, 11956.8", \
+                  "4712.65, 4837.64, 5086.75, 5580.76, 6560.02, 8517.06, 12429.1", \
+                  "5932.41, 6057.16, 6306.17, 6800.22, 7779.49, 9736.52, 13648.5", \
+                  "8650.47, 8775.2, 9024.22, 9518.25, 10497.5, 12454.5, 16366.4", \
+                  "14065.4, 14190.9, 14439.9, 14933.8, 15912.9, 17869.8, 21781.3");
         }
         rise_transition ("delay_7x7") {
           index_1 ("80, 200, 500, 1200, 3000, 7000, 15000");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("605.323, 799.012, 1189.16, 1961.47, 3508.02, 6604.15, 12818", \
-                  "605.277, 798.979, 1189.05, 1961.26, 3507.97, 6604.1, 12818.1", \
-                  "605.249, 798.96, 1189.02, 1961.34, 3507.93, 6604.12, 12818", \
-                  "605.411, 799.209, 1189.25, 1961.68, 3508.08, 6604.17, 12818.1", \
-                  "605.691, 799.258, 1189.64, 1962.28, 3508.62, 6604.44, 12817.9", \
-                  "606.082, 799.549, 1190.05, 1962.88, 3508.85, 6604.53, 12818.2", \
-                  "618.179, 806.967, 1192.15, 1961.94, 3507.57, 6603.99, 12818.1");
+          values ("605.363, 799.016, 1189.13, 1961.35, 3508.02, 6604.8, 12817.4", \
+                  "605.333, 798.975, 1189.04, 1961.33, 3507.92, 6604.12, 12818", \
+                  "605.303, 798.96, 1189.03, 1961.31, 3507.9, 6604.11, 12818", \
+                  "605.475, 799.23, 1189.25, 1961.67, 3508.05, 6604.16, 12818.1", \
+                  "605.716, 799.268, 1189.63, 1962.27, 3508.6, 6604.43, 12817.9", \
+                  "606.08, 799.56, 1189.99, 1962.98, 3509.23, 6604.66, 12818", \
+                  "618.174, 806.954, 1192.14, 1961.92, 3507.25, 6603.87, 12818.1");
         }
         cell_fall ("delay_7x7") {
           index_1 ("80, 200, 500, 1200, 3000, 7000, 15000");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("5505.7, 5580.97, 5699.14, 5877.6, 6151.32, 6602.75, 7426.31", \
-                  "5593.6, 5668.87, 5787.15, 5965.56, 6239.28, 6690.7, 7514.27", \
-                  "5813.77, 5889.04, 6007.22, 6185.68, 6459.4, 6910.8, 7734.37", \
-                  "6329.1, 6404.35, 6522.59, 6701.04, 6974.74, 7426.12, 8249.69", \
-                  "7663.12, 7738.38, 7856.55, 8035.02, 8308.71, 8760.14, 9583.72", \
-                  "10557.3, 10632.6, 10750.8, 10929.2, 11202.9, 11654.5, 12478.3", \
-                  "15880.3, 15955.6, 16073.8, 16252.1, 16525.8, 16977.6, 17801.7");
+          values ("5507.37, 5582.66, 5700.9, 5879.4, 6153.17, 6604.63, 7428.22", \
+                  "5595.28, 5670.58, 5788.88, 5967.34, 6241.12, 6692.58, 7516.17", \
+                  "5815.43, 5890.73, 6008.97, 6187.49, 6461.25, 6912.69, 7736.28", \
+                  "6330.8, 6406.11, 6524.29, 6702.79, 6976.55, 7427.99, 8251.58", \
+                  "7664.77, 7740.06, 7858.29, 8036.8, 8310.54, 8762.01, 9585.63", \
+                  "10559, 10634.3, 10752.6, 10931, 11204.8, 11656.4, 12480.2", \
+                  "15882.1, 15957.3, 16075.5, 16253.9, 16527.7, 16979.5, 17803.6");
         }
         fall_transition ("delay_7x7") {
           index_1 ("80, 200, 500, 1200, 3000, 7000, 15000");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("480.502, 517.127, 586.556, 719.223, 987.825, 1547.31, 2724.38", \
-                  "480.354, 517.099, 586.515, 719.21, 987.808, 1547.31, 2724.39", \
-                  "480.5, 517.123, 586.553, 719.233, 987.792, 1547.3, 2724.34", \
-                  "480.56, 517.084, 586.372, 719.313, 987.842, 1547.31, 2724.4", \
-                  "480.545, 517.143, 586.564, 719.495, 988.029, 1547.38, 2724.41", \
-                  "480.184, 517.112, 586.607, 719.53, 988.415, 1547.55, 2724.45", \
-                  "480.654, 517.298, 586.751, 720.875, 988.577, 1547.81, 2724.48");
+          values ("480.641, 517.292, 586.738, 719.381, 987.961, 1547.41, 2724.39", \
+                  "480.504, 517.268, 586.652, 719.367, 987.945, 1547.38, 2724.38", \
+                  "480.682, 517.306, 586.741, 719.393, 987.923, 1547.39, 2724.44", \
+                  "480.883, 517.389, 586.713, 719.473, 987.975, 1547.41, 2724.4", \
+                  "480.676, 517.307, 586.748, 719.661, 988.147, 1547.44, 2724.46", \
+                  "480.244, 517.259, 586.772, 719.702, 988.549, 1547.65, 2724.49", \
+                  "480.959, 517.423, 586.73, 721.023, 988.69, 1547.9, 2724.52");
         }
       }
       internal_power () {
@@ -495,24 +495,24 @@ library ("detrak__ss_n40C_0v60") {
         rise_power ("energy_7x7") {
           index_1 ("80, 200, 500, 1200, 3000, 7000, 15000");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("0.00192592, 0.00201872, 0.00220215, 0.00256607, 0.00328702, 0.00472666, 0.00760564", \
-                  "0.00192513, 0.00201787, 0.00220128, 0.00256523, 0.00328624, 0.00472767, 0.0076068", \
-                  "0.00192408, 0.00201666, 0.00219971, 0.00256347, 0.0032845, 0.00472636, 0.00760555", \
-                  "0.00191796, 0.00201006, 0.00219269, 0.00255624, 0.00327744, 0.00471981, 0.00759976", \
-                  "0.00190983, 0.00200178, 0.00218428, 0.00254788, 0.0032693, 0.00471156, 0.0075915", \
-                  "0.00190123, 0.00199305, 0.00217556, 0.00253903, 0.00326009, 0.00470271, 0.0075878", \
-                  "0.00189065, 0.00198265, 0.00216477, 0.00252843, 0.00324966, 0.00469219, 0.00757291");
+          values ("0.00192622, 0.00201902, 0.00220247, 0.00256639, 0.00328731, 0.00472696, 0.00760596", \
+                  "0.00192545, 0.0020182, 0.0022016, 0.00256561, 0.00328659, 0.0047275, 0.00760615", \
+                  "0.00192446, 0.00201701, 0.00220005, 0.0025639, 0.00328489, 0.00472621, 0.00760508", \
+                  "0.00191833, 0.00201042, 0.00219321, 0.00255647, 0.00327795, 0.00472027, 0.00760209", \
+                  "0.00191025, 0.0020022, 0.00218469, 0.00254828, 0.0032697, 0.004712, 0.007592", \
+                  "0.00190167, 0.0019935, 0.00217598, 0.00253941, 0.00326067, 0.00470365, 0.00758539", \
+                  "0.00189114, 0.00198318, 0.00216531, 0.00252885, 0.00325054, 0.00469185, 0.00757484");
         }
         fall_power ("energy_7x7") {
           index_1 ("80, 200, 500, 1200, 3000, 7000, 15000");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("0.002223, 0.00213631, 0.00196145, 0.00160714, 0.000892189, -0.000546676, -0.00342672", \
-                  "0.00223381, 0.00214682, 0.00197137, 0.00161648, 0.000901516, -0.000536794, -0.00341575", \
-                  "0.00223263, 0.00214558, 0.00196995, 0.00161481, 0.000899768, -0.000538125, -0.00341719", \
-                  "0.00222723, 0.00214016, 0.00196452, 0.00160927, 0.000894162, -0.000543495, -0.00342231", \
-                  "0.00222059, 0.00213307, 0.00195694, 0.00160091, 0.000885073, -0.000552439, -0.00342991", \
-                  "0.00221019, 0.00212246, 0.00194576, 0.00158973, 0.000873617, -0.000563645, -0.00343968", \
-                  "0.00219612, 0.00210833, 0.0019313, 0.0015751, 0.000858863, -0.000578716, -0.00345387");
+          values ("0.00222222, 0.00213552, 0.00196066, 0.00160636, 0.000891402, -0.000547482, -0.00342751", \
+                  "0.00223294, 0.00214595, 0.00197051, 0.00161563, 0.000900674, -0.000538292, -0.00341745", \
+                  "0.00223185, 0.00214482, 0.00196917, 0.00161402, 0.000898989, -0.000539086, -0.0034177", \
+                  "0.00222647, 0.00213939, 0.00196377, 0.00160852, 0.000893415, -0.000544329, -0.00342226", \
+                  "0.00221989, 0.00213237, 0.00195624, 0.0016002, 0.00088437, -0.000553097, -0.00343154", \
+                  "0.00220947, 0.00212174, 0.00194505, 0.00158902, 0.000872932, -0.000564761, -0.00344098", \
+                  "0.00219554, 0.00210771, 0.00193071, 0.0015745, 0.00085823, -0.000579158, -0.00345471");
         }
       }
       internal_power () {
@@ -520,24 +520,24 @@ library ("detrak__ss_n40C_0v60") {
         rise_power ("energy_7x7") {
           index_1 ("80, 200, 500, 1200, 3000, 7000, 15000");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("0.00319154, 0.00328483, 0.00346955, 0.00383596, 0.00456124, 0.00600416, 0.00888473", \
-                  "0.00318832, 0.00328167, 0.00346633, 0.00383276, 0.00455822, 0.00600106, 0.00888154", \
-                  "0.00318284, 0.00327625, 0.00346102, 0.00382743, 0.00455266, 0.00599572, 0.00887652", \
-                  "0.00317358, 0.00326706, 0.00345186, 0.00381801, 0.00454278, 0.00598556, 0.00886636", \
-                  "0.00315944, 0.00325273, 0.00343715, 0.00380263, 0.00452676, 0.00596926, 0.00885145", \
-                  "0.00313815, 0.0032312, 0.00341538, 0.00378033, 0.00450466, 0.00594672, 0.00882679", \
-                  "0.00311216, 0.00320513, 0.0033891, 0.00375403, 0.00447775, 0.00592001, 0.00880047");
+          values ("0.00319235, 0.00328566, 0.00347031, 0.00383673, 0.00456232, 0.00600445, 0.00888594", \
+                  "0.00318916, 0.00328248, 0.0034672, 0.00383362, 0.00455899, 0.00600209, 0.00888275", \
+                  "0.00318366, 0.00327703, 0.00346182, 0.00382823, 0.00455349, 0.00599656, 0.00887735", \
+                  "0.0031744, 0.00326787, 0.00345267, 0.00381883, 0.00454359, 0.00598619, 0.00886671", \
+                  "0.00316025, 0.00325353, 0.00343795, 0.00380343, 0.00452753, 0.00596979, 0.00885077", \
+                  "0.00313896, 0.00323202, 0.00341623, 0.00378139, 0.00450532, 0.00594722, 0.00882954", \
+                  "0.00311298, 0.00320594, 0.00338989, 0.00375483, 0.00447865, 0.00592079, 0.00880114");
         }
         fall_power ("energy_7x7") {
           index_1 ("80, 200, 500, 1200, 3000, 7000, 15000");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("0.00299841, 0.00291203, 0.00273752, 0.00238508, 0.00167352, 0.000238145, -0.00263895", \
-                  "0.00299704, 0.00291069, 0.00273618, 0.00238377, 0.0016723, 0.000236714, -0.002641", \
-                  "0.00299214, 0.00290575, 0.00273123, 0.00237881, 0.00166733, 0.000231974, -0.00264518", \
-                  "0.00298337, 0.00289697, 0.00272237, 0.00236978, 0.0016582, 0.000222938, -0.00265406", \
-                  "0.00296939, 0.00288289, 0.00270804, 0.00235505, 0.00164313, 0.00020793, -0.00266863", \
-                  "0.00295001, 0.00286331, 0.002688, 0.00233426, 0.0016218, 0.000186799, -0.00268906", \
-                  "0.00292506, 0.00283792, 0.002662, 0.00230757, 0.00159458, 0.000159724, -0.00271659");
+          values ("0.00299842, 0.00291203, 0.00273752, 0.00238508, 0.00167352, 0.000238157, -0.00263893", \
+                  "0.00299703, 0.00291068, 0.00273617, 0.00238376, 0.00167232, 0.000237021, -0.00264075", \
+                  "0.00299214, 0.00290575, 0.00273123, 0.0023788, 0.00166735, 0.000232024, -0.0026451", \
+                  "0.00298337, 0.00289695, 0.00272235, 0.00236977, 0.00165824, 0.000222801, -0.00265457", \
+                  "0.00296938, 0.00288288, 0.00270804, 0.00235502, 0.0016431, 0.000207963, -0.00266858", \
+                  "0.00295001, 0.0028633, 0.002688, 0.00233426, 0.00162178, 0.000186737, -0.00268967", \
+                  "0.00292506, 0.00283791, 0.00266199, 0.00230756, 0.00159454, 0.00015969, -0.00271526");
         }
       }
     }

@@ -217,18 +217,18 @@ library ("detrak__tt_025C_0v60") {
       direction : "input";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
-      capacitance : 0.00746812;
-      rise_capacitance : 0.0074625;
-      fall_capacitance : 0.00747373;
+      capacitance : 0.00746162;
+      rise_capacitance : 0.00745606;
+      fall_capacitance : 0.00746718;
       max_transition : 180;
     }
     pin ("B") {
       direction : "input";
       related_ground_pin : "VGND";
       related_power_pin : "VPWR";
-      capacitance : 0.00252642;
-      rise_capacitance : 0.00252819;
-      fall_capacitance : 0.00252465;
+      capacitance : 0.0025267;
+      rise_capacitance : 0.00252848;
+      fall_capacitance : 0.00252492;
       max_transition : 180;
     }
     pin ("COUT") {
@@ -244,46 +244,46 @@ library ("detrak__tt_025C_0v60") {
         cell_rise ("delay_7x7") {
           index_1 ("1, 2.5, 6, 15, 35, 80, 180");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("37.1493, 38.8759, 41.9445, 47.6776, 58.9123, 81.2145, 125.797", \
-                  "39.9129, 41.6244, 44.6868, 50.4157, 61.6513, 83.9618, 128.553", \
-                  "43.3561, 45.0626, 48.1195, 53.847, 65.0811, 87.4003, 131.999", \
-                  "48.2575, 49.9759, 53.0403, 58.7681, 70.0033, 92.3199, 136.919", \
-                  "57.1283, 58.8801, 61.9674, 67.698, 78.9369, 101.249, 145.841", \
-                  "79.0349, 80.8418, 83.9966, 89.7545, 100.986, 123.327, 167.906", \
-                  "135.615, 137.555, 140.866, 146.742, 157.984, 180.307, 224.86");
+          values ("37.1773, 38.9041, 41.9709, 47.7049, 58.9403, 81.2426, 125.826", \
+                  "39.9388, 41.651, 44.7133, 50.442, 61.6776, 83.9881, 128.58", \
+                  "43.3814, 45.0885, 48.1462, 53.8718, 65.1059, 87.4246, 132.023", \
+                  "48.2819, 49.9994, 53.0607, 58.7914, 70.0262, 92.3429, 136.942", \
+                  "57.1481, 58.9004, 61.9877, 67.718, 78.9571, 101.269, 145.861", \
+                  "79.0441, 80.8515, 84.0063, 89.7648, 100.995, 123.337, 167.916", \
+                  "135.613, 137.554, 140.866, 146.742, 157.984, 180.308, 224.861");
         }
         rise_transition ("delay_7x7") {
           index_1 ("1, 2.5, 6, 15, 35, 80, 180");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("9.14891, 10.9296, 14.8304, 23.2881, 41.0383, 77.1769, 149.694", \
-                  "9.09029, 10.8732, 14.7935, 23.2565, 41.0209, 77.1651, 149.692", \
-                  "9.05064, 10.852, 14.7697, 23.2426, 41.011, 77.1598, 149.69", \
-                  "9.12446, 10.9129, 14.8123, 23.274, 41.0273, 77.1703, 149.692", \
-                  "9.37432, 11.1255, 14.9793, 23.3866, 41.0826, 77.207, 149.699", \
-                  "9.70751, 11.464, 15.2689, 23.5812, 41.1998, 77.2645, 149.731", \
-                  "10.8487, 12.4831, 16.0853, 24.1168, 41.4633, 77.3361, 149.762");
+          values ("9.14602, 10.9303, 14.8307, 23.2879, 41.0385, 77.1767, 149.694", \
+                  "9.08832, 10.8766, 14.7915, 23.257, 41.021, 77.1652, 149.691", \
+                  "9.06657, 10.8576, 14.7716, 23.2422, 41.0124, 77.1591, 149.692", \
+                  "9.1252, 10.9121, 14.8171, 23.2724, 41.0284, 77.1695, 149.693", \
+                  "9.37555, 11.1228, 14.9799, 23.3868, 41.083, 77.2075, 149.699", \
+                  "9.70937, 11.4659, 15.2689, 23.582, 41.2, 77.2652, 149.732", \
+                  "10.8509, 12.4793, 16.0857, 24.1163, 41.4641, 77.3365, 149.762");
         }
         cell_fall ("delay_7x7") {
           index_1 ("1, 2.5, 6, 15, 35, 80, 180");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("20.145, 21.0978, 22.7959, 25.916, 31.9238, 43.7967, 67.4802", \
-                  "21.0951, 22.0492, 23.7493, 26.8719, 32.8803, 44.752, 68.4347", \
-                  "23.3198, 24.2727, 25.9733, 29.0992, 35.1126, 46.9867, 70.6689", \
-                  "29.0537, 30.0045, 31.7046, 34.8341, 40.8556, 52.7392, 76.4277", \
-                  "41.8529, 42.8058, 44.5089, 47.6423, 53.6713, 65.5667, 89.2669", \
-                  "70.5905, 71.555, 73.2678, 76.4074, 82.4415, 94.3457, 118.057", \
-                  "124.976, 126.465, 128.772, 132.388, 138.64, 150.57, 174.14");
+          values ("20.1447, 21.0979, 22.796, 25.9159, 31.9237, 43.7964, 67.4796", \
+                  "21.0953, 22.0493, 23.7493, 26.872, 32.8805, 44.7522, 68.4348", \
+                  "23.3199, 24.2727, 25.9733, 29.0993, 35.1126, 46.9869, 70.6686", \
+                  "29.0544, 30.0045, 31.7048, 34.8345, 40.8561, 52.7395, 76.4281", \
+                  "41.8525, 42.8055, 44.5083, 47.642, 53.6712, 65.5669, 89.2665", \
+                  "70.5867, 71.5536, 73.2665, 76.406, 82.4401, 94.3443, 118.056", \
+                  "124.976, 126.465, 128.773, 132.388, 138.641, 150.57, 174.14");
         }
         fall_transition ("delay_7x7") {
           index_1 ("1, 2.5, 6, 15, 35, 80, 180");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("4.69708, 5.63149, 7.55759, 11.5711, 19.8603, 36.7146, 70.5559", \
-                  "4.69826, 5.63267, 7.55956, 11.5704, 19.8602, 36.7152, 70.5578", \
-                  "4.70353, 5.63656, 7.56172, 11.5717, 19.8601, 36.715, 70.5572", \
-                  "4.71292, 5.64793, 7.57125, 11.5739, 19.861, 36.7151, 70.5578", \
-                  "4.74488, 5.67359, 7.58624, 11.5822, 19.8625, 36.7153, 70.5578", \
-                  "4.87268, 5.76744, 7.63997, 11.6028, 19.8676, 36.7158, 70.558", \
-                  "8.73089, 9.31195, 10.6261, 13.7495, 21.0891, 37.1783, 70.6762");
+          values ("4.69791, 5.63252, 7.55955, 11.5712, 19.8601, 36.7142, 70.5579", \
+                  "4.69752, 5.63253, 7.56022, 11.5698, 19.8602, 36.7152, 70.5578", \
+                  "4.70343, 5.63652, 7.5617, 11.5716, 19.8599, 36.7143, 70.5551", \
+                  "4.71006, 5.64394, 7.57098, 11.5742, 19.8611, 36.7152, 70.5578", \
+                  "4.74338, 5.67365, 7.58608, 11.5816, 19.8625, 36.7148, 70.5545", \
+                  "4.87167, 5.76662, 7.63979, 11.6024, 19.8675, 36.7157, 70.5568", \
+                  "8.73138, 9.3123, 10.626, 13.7498, 21.0889, 37.178, 70.6763");
         }
       }
       timing () {
@@ -293,46 +293,46 @@ library ("detrak__tt_025C_0v60") {
         cell_rise ("delay_7x7") {
           index_1 ("1, 2.5, 6, 15, 35, 80, 180");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("75.9061, 77.5163, 80.4626, 86.1145, 97.3053, 119.639, 164.267", \
-                  "76.9604, 78.5723, 81.5172, 87.1685, 98.3596, 120.693, 165.322", \
-                  "79.3931, 81.0034, 83.9488, 89.6003, 100.792, 123.125, 167.755", \
-                  "85.6485, 87.2584, 90.2043, 95.8564, 107.047, 129.381, 174.011", \
-                  "99.6304, 101.242, 104.187, 109.838, 121.029, 143.363, 187.992", \
-                  "131.159, 132.771, 135.715, 141.367, 152.558, 174.892, 219.521", \
-                  "196.25, 197.862, 200.808, 206.459, 217.65, 239.983, 284.611");
+          values ("75.9146, 77.5264, 80.4717, 86.1233, 97.3142, 119.647, 164.278", \
+                  "76.9649, 78.577, 81.5221, 87.1735, 98.3647, 120.699, 165.328", \
+                  "79.3974, 81.008, 83.9534, 89.6053, 100.796, 123.131, 167.76", \
+                  "85.6527, 87.2645, 90.2095, 95.861, 107.052, 129.386, 174.015", \
+                  "99.6346, 101.246, 104.191, 109.843, 121.034, 143.368, 187.997", \
+                  "131.164, 132.775, 135.72, 141.372, 152.563, 174.897, 219.526", \
+                  "196.254, 197.867, 200.812, 206.465, 217.655, 239.989, 284.617");
         }
         rise_transition ("delay_7x7") {
           index_1 ("1, 2.5, 6, 15, 35, 80, 180");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("8.43772, 10.2958, 14.3176, 22.9478, 40.8747, 77.1102, 149.687", \
-                  "8.43838, 10.2913, 14.3203, 22.948, 40.875, 77.11, 149.686", \
-                  "8.43939, 10.2967, 14.3201, 22.9471, 40.8746, 77.1096, 149.687", \
-                  "8.43903, 10.2966, 14.3183, 22.9477, 40.8752, 77.1092, 149.688", \
-                  "8.43861, 10.2915, 14.3204, 22.948, 40.8749, 77.1099, 149.686", \
-                  "8.43875, 10.2916, 14.3205, 22.9481, 40.875, 77.11, 149.686", \
-                  "8.43772, 10.292, 14.3207, 22.9487, 40.8754, 77.1104, 149.687");
+          values ("8.43608, 10.293, 14.3202, 22.9486, 40.8743, 77.1078, 149.689", \
+                  "8.43924, 10.2919, 14.321, 22.9483, 40.8753, 77.1099, 149.687", \
+                  "8.44044, 10.2975, 14.3208, 22.9469, 40.8757, 77.1086, 149.688", \
+                  "8.4396, 10.2923, 14.3211, 22.9483, 40.8751, 77.1101, 149.687", \
+                  "8.43942, 10.2921, 14.3211, 22.9484, 40.8753, 77.1098, 149.687", \
+                  "8.43954, 10.2922, 14.3212, 22.9484, 40.8753, 77.1099, 149.687", \
+                  "8.43906, 10.2924, 14.3216, 22.9491, 40.8759, 77.1089, 149.688");
         }
         cell_fall ("delay_7x7") {
           index_1 ("1, 2.5, 6, 15, 35, 80, 180");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("67.5708, 68.5381, 70.2523, 73.3895, 79.4153, 91.3229, 115.053", \
-                  "68.528, 69.4953, 71.2091, 74.3463, 80.3721, 92.2797, 116.01", \
-                  "70.7531, 71.7203, 73.4341, 76.5713, 82.5969, 94.5044, 118.235", \
-                  "76.4737, 77.441, 79.1552, 82.2924, 88.3181, 100.226, 123.956", \
-                  "89.228, 90.1953, 91.9094, 95.0465, 101.072, 112.98, 136.71", \
-                  "118.018, 118.985, 120.699, 123.837, 129.862, 141.77, 165.5", \
-                  "179.333, 180.3, 182.013, 185.148, 191.173, 203.081, 226.812");
+          values ("67.575, 68.5423, 70.2566, 73.3939, 79.4197, 91.3273, 115.057", \
+                  "68.5322, 69.4995, 71.2134, 74.3506, 80.3764, 92.284, 116.014", \
+                  "70.7573, 71.7246, 73.4385, 76.5757, 82.6013, 94.5086, 118.24", \
+                  "76.4778, 77.4452, 79.1595, 82.2967, 88.3225, 100.23, 123.96", \
+                  "89.2321, 90.1995, 91.9137, 95.0509, 101.077, 112.984, 136.714", \
+                  "118.022, 118.99, 120.704, 123.841, 129.867, 141.774, 165.504", \
+                  "179.338, 180.304, 182.017, 185.153, 191.178, 203.085, 226.816");
         }
         fall_transition ("delay_7x7") {
           index_1 ("1, 2.5, 6, 15, 35, 80, 180");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("5.05043, 5.92746, 7.77467, 11.7128, 19.9717, 36.8434, 70.7199", \
-                  "5.05015, 5.927, 7.77608, 11.712, 19.9715, 36.8433, 70.7198", \
-                  "5.04985, 5.92682, 7.77519, 11.7119, 19.9716, 36.8437, 70.7197", \
-                  "5.05047, 5.92751, 7.77475, 11.7128, 19.9717, 36.8434, 70.7199", \
-                  "5.05075, 5.92737, 7.77421, 11.7127, 19.972, 36.842, 70.7188", \
-                  "5.05076, 5.92741, 7.77421, 11.7127, 19.972, 36.8417, 70.7166", \
-                  "5.04918, 5.92599, 7.77641, 11.713, 19.9715, 36.8428, 70.7177");
+          values ("5.05071, 5.92777, 7.77477, 11.7128, 19.9719, 36.8432, 70.7198", \
+                  "5.05045, 5.92727, 7.7758, 11.7121, 19.9717, 36.8434, 70.7199", \
+                  "5.0503, 5.92721, 7.77503, 11.712, 19.9719, 36.8438, 70.7195", \
+                  "5.05075, 5.92783, 7.77476, 11.7129, 19.972, 36.8418, 70.7166", \
+                  "5.05089, 5.92784, 7.77491, 11.7129, 19.9719, 36.843, 70.7197", \
+                  "5.05091, 5.92781, 7.77483, 11.7129, 19.9719, 36.843, 70.7197", \
+                  "5.04571, 5.92422, 7.77613, 11.7124, 19.9714, 36.8434, 70.7198");
         }
       }
       internal_power () {
@@ -340,24 +340,24 @@ library ("detrak__tt_025C_0v60") {
         rise_power ("energy_7x7") {
           index_1 ("1, 2.5, 6, 15, 35, 80, 180");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("0.00128764, 0.00129314, 0.00130122, 0.00131073, 0.00131963, 0.00132691, 0.00131988", \
-                  "0.0013074, 0.00131274, 0.00132026, 0.0013295, 0.00133901, 0.00134717, 0.00134072", \
-                  "0.00132153, 0.00132677, 0.00133406, 0.00134304, 0.00135258, 0.0013614, 0.00135524", \
-                  "0.00132379, 0.00132915, 0.00133672, 0.0013456, 0.00135446, 0.00136274, 0.00135698", \
-                  "0.00132748, 0.00133251, 0.00134014, 0.00134795, 0.00135555, 0.00136302, 0.00135756", \
-                  "0.00133291, 0.00133732, 0.00134353, 0.00135086, 0.00135799, 0.00136432, 0.00135824", \
-                  "0.00134361, 0.00134751, 0.00135256, 0.00135942, 0.00136587, 0.00137165, 0.00136643");
+          values ("0.001289, 0.00129455, 0.0013026, 0.0013121, 0.00132094, 0.00132828, 0.00132118", \
+                  "0.00130877, 0.00131411, 0.00132164, 0.00133088, 0.00134039, 0.00134855, 0.00134196", \
+                  "0.00132287, 0.00132806, 0.00133533, 0.0013443, 0.00135379, 0.00136271, 0.00135672", \
+                  "0.00132517, 0.00133049, 0.00133807, 0.00134692, 0.00135572, 0.00136419, 0.00135834", \
+                  "0.00132882, 0.00133387, 0.00134146, 0.00134931, 0.00135695, 0.0013645, 0.00135822", \
+                  "0.00133434, 0.00133874, 0.00134494, 0.00135228, 0.00135938, 0.00136581, 0.00136011", \
+                  "0.00134505, 0.00134894, 0.00135399, 0.00136088, 0.00136734, 0.00137307, 0.00136745");
         }
         fall_power ("energy_7x7") {
           index_1 ("1, 2.5, 6, 15, 35, 80, 180");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("0.00267981, 0.00268499, 0.00269072, 0.00269684, 0.00269979, 0.00270423, 0.00270059", \
-                  "0.0026884, 0.00269368, 0.00269963, 0.0027062, 0.00270887, 0.00271315, 0.00271106", \
-                  "0.002699, 0.00270404, 0.00270999, 0.00271674, 0.00272006, 0.00272441, 0.00272092", \
-                  "0.0027121, 0.00271658, 0.00272206, 0.00272923, 0.00273335, 0.0027388, 0.0027361", \
-                  "0.0027304, 0.00273444, 0.00273959, 0.00274684, 0.00275182, 0.00275886, 0.00275777", \
-                  "0.0027572, 0.00276098, 0.00276582, 0.00277267, 0.00277808, 0.00278623, 0.00278626", \
-                  "0.00279899, 0.00280239, 0.00280673, 0.00281351, 0.00281843, 0.00282683, 0.00282879");
+          values ("0.00268035, 0.00268556, 0.00269129, 0.00269744, 0.00270028, 0.00270482, 0.00270164", \
+                  "0.00268899, 0.00269426, 0.00270022, 0.00270679, 0.00270944, 0.00271372, 0.00271137", \
+                  "0.00269955, 0.00270461, 0.00271056, 0.00271734, 0.0027206, 0.00272495, 0.00272101", \
+                  "0.00271263, 0.00271711, 0.00272258, 0.00272975, 0.00273387, 0.00273932, 0.00273777", \
+                  "0.00273061, 0.00273466, 0.00273985, 0.00274696, 0.00275211, 0.00275912, 0.00275748", \
+                  "0.00275743, 0.00276129, 0.00276613, 0.002773, 0.00277844, 0.00278652, 0.002787", \
+                  "0.00279959, 0.00280299, 0.00280733, 0.00281412, 0.00281902, 0.00282741, 0.0028297");
         }
       }
       internal_power () {
@@ -365,24 +365,24 @@ library ("detrak__tt_025C_0v60") {
         rise_power ("energy_7x7") {
           index_1 ("1, 2.5, 6, 15, 35, 80, 180");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("0.00245649, 0.00246112, 0.00246784, 0.002477, 0.00248783, 0.0024964, 0.00248977", \
-                  "0.0024549, 0.0024595, 0.00246624, 0.00247544, 0.00248619, 0.00249483, 0.0024883", \
-                  "0.00244995, 0.00245457, 0.0024613, 0.00247048, 0.00248121, 0.00249018, 0.00248331", \
-                  "0.00243797, 0.00244258, 0.00244929, 0.00245845, 0.00246916, 0.00247772, 0.00247072", \
-                  "0.0024203, 0.00242486, 0.00243155, 0.00244071, 0.00245134, 0.00245988, 0.00245336", \
-                  "0.00240199, 0.00240652, 0.00241317, 0.00242223, 0.00243279, 0.00244169, 0.00243565", \
-                  "0.00238429, 0.00238879, 0.00239528, 0.00240386, 0.00241393, 0.00242323, 0.00241826");
+          values ("0.00245701, 0.00246162, 0.00246834, 0.00247755, 0.00248824, 0.00249695, 0.00249022", \
+                  "0.00245543, 0.00246003, 0.00246678, 0.00247594, 0.00248669, 0.00249571, 0.00248897", \
+                  "0.00245047, 0.00245509, 0.00246183, 0.00247098, 0.0024817, 0.00249045, 0.00248384", \
+                  "0.0024385, 0.00244308, 0.0024498, 0.00245899, 0.00246968, 0.00247823, 0.00247164", \
+                  "0.00242082, 0.00242539, 0.00243208, 0.0024412, 0.00245183, 0.00246076, 0.00245404", \
+                  "0.00240252, 0.00240705, 0.00241371, 0.00242272, 0.00243329, 0.00244257, 0.00243632", \
+                  "0.00238482, 0.00238932, 0.00239581, 0.00240439, 0.00241443, 0.00242383, 0.00241891");
         }
         fall_power ("energy_7x7") {
           index_1 ("1, 2.5, 6, 15, 35, 80, 180");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("0.00302486, 0.00303008, 0.00303749, 0.00304654, 0.00305529, 0.00306138, 0.00305459", \
-                  "0.0030245, 0.0030297, 0.00303706, 0.00304609, 0.00305484, 0.00306093, 0.00305421", \
-                  "0.00302194, 0.00302713, 0.0030345, 0.0030435, 0.00305232, 0.00305834, 0.00305162", \
-                  "0.00301384, 0.00301907, 0.00302647, 0.00303552, 0.00304424, 0.0030503, 0.00304346", \
-                  "0.00299881, 0.00300403, 0.00301143, 0.00302047, 0.00302911, 0.00303532, 0.00302736", \
-                  "0.00298004, 0.00298526, 0.00299265, 0.00300166, 0.00301024, 0.00301614, 0.00300882", \
-                  "0.00295931, 0.00296437, 0.00297151, 0.00298006, 0.00298827, 0.00299389, 0.00298597");
+          values ("0.00302488, 0.0030301, 0.00303751, 0.00304657, 0.00305531, 0.00306138, 0.00305467", \
+                  "0.00302453, 0.00302972, 0.00303708, 0.00304612, 0.00305486, 0.00306096, 0.00305419", \
+                  "0.00302196, 0.00302715, 0.00303452, 0.00304353, 0.00305233, 0.0030584, 0.00305161", \
+                  "0.00301386, 0.00301908, 0.00302649, 0.00303554, 0.00304423, 0.00305036, 0.00304327", \
+                  "0.00299883, 0.00300405, 0.00301145, 0.00302049, 0.00302917, 0.00303512, 0.00302813", \
+                  "0.00298006, 0.00298528, 0.00299267, 0.00300168, 0.00301029, 0.0030161, 0.00300904", \
+                  "0.00295925, 0.00296424, 0.00297136, 0.00297989, 0.00298805, 0.00299367, 0.00298694");
         }
       }
     }
@@ -399,46 +399,46 @@ library ("detrak__tt_025C_0v60") {
         cell_rise ("delay_7x7") {
           index_1 ("1, 2.5, 6, 15, 35, 80, 180");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("39.8891, 41.4655, 44.4161, 50.0862, 61.2936, 83.6372, 128.272", \
-                  "40.8377, 42.4144, 45.3624, 51.0336, 62.2383, 84.5816, 129.223", \
-                  "43.0618, 44.6386, 47.5888, 53.258, 64.4605, 86.8, 131.44", \
-                  "48.8216, 50.3986, 53.3474, 59.0187, 70.2207, 92.5581, 137.196", \
-                  "61.6799, 63.2568, 66.2056, 71.8756, 83.0767, 105.413, 150.05", \
-                  "90.5501, 92.125, 95.0734, 100.737, 111.935, 134.269, 178.909", \
-                  "148.511, 150.082, 153.026, 158.684, 169.875, 192.207, 236.845");
+          values ("39.9176, 41.4946, 44.4444, 50.1152, 61.3217, 83.6667, 128.308", \
+                  "40.8663, 42.4434, 45.3919, 51.063, 62.2678, 84.6107, 129.252", \
+                  "43.0908, 44.6671, 47.6188, 53.2867, 64.49, 86.831, 131.469", \
+                  "48.8488, 50.4262, 53.375, 59.0469, 70.249, 92.5866, 137.225", \
+                  "61.7095, 63.286, 66.2372, 71.9045, 83.1064, 105.444, 150.077", \
+                  "90.5766, 92.1521, 95.1006, 100.764, 111.962, 134.297, 178.932", \
+                  "148.552, 150.124, 153.068, 158.726, 169.917, 192.248, 236.887");
         }
         rise_transition ("delay_7x7") {
           index_1 ("1, 2.5, 6, 15, 35, 80, 180");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("8.33294, 10.2955, 14.4354, 23.1593, 41.1039, 77.3531, 149.942", \
-                  "8.34274, 10.2965, 14.435, 23.1578, 41.1049, 77.3486, 149.946", \
-                  "8.34309, 10.2933, 14.4356, 23.1581, 41.1046, 77.347, 149.941", \
-                  "8.35327, 10.3074, 14.4432, 23.1577, 41.1051, 77.3473, 149.947", \
-                  "8.39312, 10.3358, 14.4624, 23.1583, 41.1052, 77.3473, 149.947", \
-                  "8.43091, 10.3712, 14.4856, 23.1606, 41.1049, 77.349, 149.944", \
-                  "10.386, 11.9741, 15.6054, 23.7275, 41.2523, 77.3582, 149.931");
+          values ("8.33967, 10.2966, 14.4352, 23.1609, 41.105, 77.3514, 149.939", \
+                  "8.34422, 10.2949, 14.4367, 23.1585, 41.1053, 77.3475, 149.947", \
+                  "8.34512, 10.2947, 14.4362, 23.1604, 41.1032, 77.3583, 149.943", \
+                  "8.35598, 10.3082, 14.4447, 23.1581, 41.1052, 77.3484, 149.946", \
+                  "8.39091, 10.34, 14.4651, 23.1604, 41.1032, 77.3577, 149.942", \
+                  "8.43162, 10.3715, 14.4868, 23.1616, 41.1042, 77.351, 149.933", \
+                  "10.39, 11.9737, 15.6035, 23.7291, 41.2534, 77.3583, 149.934");
         }
         cell_fall ("delay_7x7") {
           index_1 ("1, 2.5, 6, 15, 35, 80, 180");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("49.0867, 50.6075, 53.1137, 57.1669, 63.9587, 76.2503, 100.091", \
-                  "50.5259, 52.0482, 54.5562, 58.6094, 65.4008, 77.6923, 101.533", \
-                  "53.2768, 54.8013, 57.3102, 61.3642, 68.1548, 80.4459, 104.288", \
-                  "59.4205, 60.9425, 63.4509, 67.5039, 74.2935, 86.5834, 110.425", \
-                  "72.615, 74.1262, 76.627, 80.6772, 87.4669, 99.7587, 123.601", \
-                  "102.457, 103.96, 106.442, 110.481, 117.273, 129.57, 153.42", \
-                  "163.576, 165.064, 167.531, 171.551, 178.337, 190.633, 214.485");
+          values ("49.1285, 50.6496, 53.1551, 57.2086, 64.0007, 76.2927, 100.135", \
+                  "50.5646, 52.0875, 54.5964, 58.6505, 65.4425, 77.7345, 101.576", \
+                  "53.3172, 54.8429, 57.352, 61.4068, 68.1982, 80.4895, 104.332", \
+                  "59.4612, 60.9847, 63.4921, 67.5459, 74.3359, 86.6263, 110.468", \
+                  "72.6545, 74.1656, 76.6659, 80.7172, 87.5076, 99.7999, 123.643", \
+                  "102.494, 103.998, 106.481, 110.521, 117.314, 129.611, 153.46", \
+                  "163.617, 165.106, 167.573, 171.594, 178.381, 190.677, 214.529");
         }
         fall_transition ("delay_7x7") {
           index_1 ("1, 2.5, 6, 15, 35, 80, 180");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("7.98384, 8.96926, 10.8692, 14.5965, 22.2323, 38.3926, 71.8095", \
-                  "7.99152, 8.98177, 10.8805, 14.6042, 22.2303, 38.3914, 71.8092", \
-                  "8.00422, 8.99, 10.8888, 14.609, 22.2262, 38.3906, 71.8114", \
-                  "7.98872, 8.97658, 10.8766, 14.6005, 22.2268, 38.3897, 71.8107", \
-                  "7.96713, 8.96323, 10.8603, 14.5864, 22.2246, 38.3873, 71.8103", \
-                  "7.96076, 8.9708, 10.882, 14.5882, 22.2013, 38.378, 71.8081", \
-                  "9.89789, 10.7213, 12.3993, 15.9262, 23.282, 38.9653, 71.9447");
+          values ("7.98, 8.97375, 10.8719, 14.5973, 22.2351, 38.3933, 71.81", \
+                  "7.99433, 8.98459, 10.8831, 14.6063, 22.2311, 38.3927, 71.8115", \
+                  "8.00924, 8.99237, 10.89, 14.6109, 22.2277, 38.3914, 71.8116", \
+                  "7.98942, 8.97819, 10.8772, 14.5997, 22.2276, 38.3897, 71.8112", \
+                  "7.97004, 8.9655, 10.8614, 14.5842, 22.226, 38.3891, 71.8101", \
+                  "7.96748, 8.97845, 10.8826, 14.5892, 22.2031, 38.3783, 71.8078", \
+                  "9.90112, 10.7246, 12.3931, 15.9233, 23.2841, 38.9675, 71.945");
         }
       }
       timing () {
@@ -448,46 +448,46 @@ library ("detrak__tt_025C_0v60") {
         cell_rise ("delay_7x7") {
           index_1 ("1, 2.5, 6, 15, 35, 80, 180");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("61.6917, 63.332, 66.3709, 72.1251, 83.3515, 105.702, 150.336", \
-                  "62.6455, 64.2865, 67.3265, 73.0802, 84.3068, 106.657, 151.292", \
-                  "64.8708, 66.5117, 69.5517, 75.3055, 86.5317, 108.883, 153.518", \
-                  "70.596, 72.2362, 75.2751, 81.0293, 92.2555, 114.605, 159.239", \
-                  "83.3491, 84.9892, 88.0282, 93.7821, 105.008, 127.357, 171.99", \
-                  "112.137, 113.777, 116.816, 122.57, 133.795, 156.142, 200.775", \
-                  "173.404, 175.043, 178.08, 183.832, 195.053, 217.397, 262.034");
+          values ("61.7022, 63.3426, 66.3817, 72.1359, 83.362, 105.712, 150.347", \
+                  "62.6558, 64.297, 67.3371, 73.0909, 84.3175, 106.668, 151.303", \
+                  "64.8812, 66.5222, 69.5623, 75.3162, 86.5422, 108.893, 153.529", \
+                  "70.6064, 72.2469, 75.2859, 81.04, 92.266, 114.616, 159.251", \
+                  "83.3595, 84.9998, 88.0388, 93.7929, 105.018, 127.367, 172", \
+                  "112.148, 113.788, 116.827, 122.581, 133.806, 156.153, 200.785", \
+                  "173.411, 175.05, 178.088, 183.84, 195.061, 217.406, 262.041");
         }
         rise_transition ("delay_7x7") {
           index_1 ("1, 2.5, 6, 15, 35, 80, 180");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("8.55549, 10.61, 14.8607, 23.5424, 41.3469, 77.3845, 149.943", \
-                  "8.5578, 10.6138, 14.8631, 23.5412, 41.3457, 77.3863, 149.941", \
-                  "8.55622, 10.611, 14.8612, 23.5414, 41.3458, 77.3861, 149.941", \
-                  "8.55727, 10.6141, 14.8631, 23.5425, 41.3476, 77.385, 149.943", \
-                  "8.55798, 10.6128, 14.8668, 23.5506, 41.3529, 77.3864, 149.943", \
-                  "8.56995, 10.6296, 14.8875, 23.5701, 41.3678, 77.3915, 149.943", \
-                  "8.65157, 10.6835, 14.9078, 23.5659, 41.3565, 77.3884, 149.943");
+          values ("8.55729, 10.6108, 14.8609, 23.5423, 41.3464, 77.3843, 149.943", \
+                  "8.55972, 10.6156, 14.8639, 23.5411, 41.3454, 77.3862, 149.941", \
+                  "8.5582, 10.6118, 14.8618, 23.5414, 41.3454, 77.386, 149.941", \
+                  "8.55927, 10.6157, 14.8638, 23.5425, 41.3472, 77.3849, 149.943", \
+                  "8.55987, 10.6146, 14.8674, 23.5506, 41.3526, 77.3863, 149.943", \
+                  "8.57218, 10.631, 14.888, 23.5698, 41.3671, 77.3925, 149.943", \
+                  "8.65287, 10.6864, 14.9097, 23.5672, 41.3573, 77.3865, 149.943");
         }
         cell_fall ("delay_7x7") {
           index_1 ("1, 2.5, 6, 15, 35, 80, 180");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("73.8499, 75.4456, 78.0565, 82.2146, 89.0726, 101.376, 125.193", \
-                  "74.9051, 76.5016, 79.1108, 83.2694, 90.1276, 102.431, 126.248", \
-                  "77.338, 78.9327, 81.5424, 85.7009, 92.559, 104.862, 128.68", \
-                  "83.5924, 85.1878, 87.7986, 91.9565, 98.8141, 111.117, 134.934", \
-                  "97.5768, 99.1731, 101.782, 105.94, 112.797, 125.099, 148.917", \
-                  "129.108, 130.704, 133.313, 137.47, 144.327, 156.632, 180.453", \
-                  "194.229, 195.824, 198.431, 202.585, 209.439, 221.748, 245.578");
+          values ("73.8728, 75.4699, 78.0808, 82.2399, 89.0987, 101.402, 125.22", \
+                  "74.9264, 76.5232, 79.133, 83.2918, 90.1505, 102.454, 126.272", \
+                  "77.3598, 78.9547, 81.5645, 85.7234, 92.5819, 104.885, 128.703", \
+                  "83.614, 85.2107, 87.8202, 91.9789, 98.837, 111.14, 134.957", \
+                  "97.5978, 99.1944, 101.804, 105.962, 112.82, 125.122, 148.94", \
+                  "129.129, 130.726, 133.335, 137.492, 144.35, 156.655, 180.477", \
+                  "194.25, 195.846, 198.453, 202.607, 209.462, 221.771, 245.602");
         }
         fall_transition ("delay_7x7") {
           index_1 ("1, 2.5, 6, 15, 35, 80, 180");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("8.47442, 9.48207, 11.3611, 14.9725, 22.4084, 38.4091, 71.8124", \
-                  "8.47667, 9.48088, 11.3544, 14.9694, 22.4072, 38.4088, 71.8118", \
-                  "8.4762, 9.48151, 11.3599, 14.9693, 22.4072, 38.4094, 71.8138", \
-                  "8.4746, 9.48165, 11.3611, 14.9723, 22.4085, 38.4097, 71.8132", \
-                  "8.47663, 9.4808, 11.3545, 14.9696, 22.4077, 38.41, 71.8138", \
-                  "8.47648, 9.48075, 11.3544, 14.97, 22.408, 38.4161, 71.8147", \
-                  "8.47393, 9.48139, 11.3585, 14.9743, 22.4111, 38.4261, 71.8158");
+          values ("8.47913, 9.48608, 11.3632, 14.9735, 22.4095, 38.4107, 71.8132", \
+                  "8.47806, 9.48279, 11.356, 14.9709, 22.4082, 38.4106, 71.8133", \
+                  "8.47814, 9.48275, 11.3609, 14.9699, 22.4091, 38.4102, 71.8139", \
+                  "8.47831, 9.48269, 11.3555, 14.9708, 22.4084, 38.4096, 71.8115", \
+                  "8.478, 9.48272, 11.3559, 14.9711, 22.4087, 38.412, 71.8135", \
+                  "8.47782, 9.48267, 11.356, 14.9715, 22.409, 38.4173, 71.8144", \
+                  "8.47553, 9.48311, 11.3599, 14.9755, 22.412, 38.4276, 71.8159");
         }
       }
       internal_power () {
@@ -495,24 +495,24 @@ library ("detrak__tt_025C_0v60") {
         rise_power ("energy_7x7") {
           index_1 ("1, 2.5, 6, 15, 35, 80, 180");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("0.00196818, 0.00206337, 0.00224972, 0.0026161, 0.00333908, 0.00477987, 0.00765438", \
-                  "0.00196487, 0.00206002, 0.00224632, 0.0026133, 0.00333659, 0.00477793, 0.0076528", \
-                  "0.00195763, 0.00205255, 0.00223866, 0.00260548, 0.00332934, 0.00477154, 0.00764666", \
-                  "0.00194282, 0.00203713, 0.00222242, 0.00258888, 0.00331277, 0.00475587, 0.00763161", \
-                  "0.00192478, 0.00201846, 0.00220317, 0.00256932, 0.00329356, 0.00473773, 0.00761515", \
-                  "0.00191478, 0.00200821, 0.00219262, 0.00255844, 0.00328293, 0.00472794, 0.00760688", \
-                  "0.00192003, 0.00201324, 0.00219702, 0.00256233, 0.0032862, 0.00473162, 0.00761079");
+          values ("0.00196858, 0.00206376, 0.00225006, 0.0026165, 0.00333942, 0.00478027, 0.0076538", \
+                  "0.00196518, 0.00206031, 0.00224663, 0.00261363, 0.00333687, 0.00477812, 0.00765241", \
+                  "0.001958, 0.00205292, 0.00223903, 0.00260587, 0.00332969, 0.00477187, 0.00764685", \
+                  "0.00194328, 0.00203759, 0.00222288, 0.00258931, 0.00331323, 0.00475642, 0.00763319", \
+                  "0.00192522, 0.00201893, 0.00220369, 0.00256954, 0.00329406, 0.0047383, 0.00761518", \
+                  "0.00191517, 0.00200863, 0.00219305, 0.00255887, 0.00328339, 0.00472834, 0.00760779", \
+                  "0.00192061, 0.00201375, 0.00219753, 0.00256283, 0.00328676, 0.00473132, 0.00761106");
         }
         fall_power ("energy_7x7") {
           index_1 ("1, 2.5, 6, 15, 35, 80, 180");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("0.00230786, 0.0022244, 0.00205386, 0.00170443, 0.000992845, -0.000442067, -0.00332563", \
-                  "0.00231491, 0.00223144, 0.00206062, 0.00171107, 0.000999853, -0.000434639, -0.00331801", \
-                  "0.00231411, 0.00223052, 0.00205943, 0.00170959, 0.000998521, -0.000435406, -0.00331859", \
-                  "0.00230186, 0.0022179, 0.00204621, 0.00169569, 0.000984431, -0.000448901, -0.00333118", \
-                  "0.00228788, 0.00220308, 0.00203062, 0.00167899, 0.000967325, -0.000465239, -0.00334585", \
-                  "0.00227569, 0.00219024, 0.0020168, 0.00166481, 0.00095321, -0.000478958, -0.00335825", \
-                  "0.00227413, 0.00218817, 0.00201385, 0.00166143, 0.00094953, -0.000482425, -0.00336023");
+          values ("0.0023071, 0.00222366, 0.0020531, 0.00170365, 0.000992037, -0.000442858, -0.00332644", \
+                  "0.00231421, 0.00223071, 0.0020599, 0.00171033, 0.000999097, -0.000435402, -0.00331884", \
+                  "0.00231337, 0.00222976, 0.00205866, 0.0017088, 0.0009977, -0.000436179, -0.00331928", \
+                  "0.00230073, 0.00221673, 0.00204507, 0.00169453, 0.000983248, -0.000449992, -0.00333231", \
+                  "0.00228726, 0.00220247, 0.00202999, 0.00167838, 0.000966724, -0.000465819, -0.00334682", \
+                  "0.00227507, 0.00218962, 0.00201617, 0.00166419, 0.00095258, -0.00047953, -0.00335864", \
+                  "0.00227363, 0.00218765, 0.00201333, 0.00166092, 0.000949028, -0.000482945, -0.00336096");
         }
       }
       internal_power () {
@@ -520,24 +520,24 @@ library ("detrak__tt_025C_0v60") {
         rise_power ("energy_7x7") {
           index_1 ("1, 2.5, 6, 15, 35, 80, 180");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("0.00329815, 0.00339322, 0.00358058, 0.00394992, 0.00467882, 0.00612436, 0.00900051", \
-                  "0.00329548, 0.00339051, 0.0035779, 0.00394719, 0.00467626, 0.00612188, 0.00899741", \
-                  "0.00329001, 0.00338505, 0.00357247, 0.00394175, 0.00467092, 0.00611666, 0.00899266", \
-                  "0.00327829, 0.00337343, 0.0035608, 0.00393008, 0.00465899, 0.00610481, 0.0089814", \
-                  "0.00325911, 0.00335426, 0.0035416, 0.00391033, 0.00463866, 0.00608429, 0.00896032", \
-                  "0.00323536, 0.00333015, 0.00351694, 0.00388497, 0.00461271, 0.00605801, 0.00893465", \
-                  "0.0032117, 0.00330601, 0.0034922, 0.00385958, 0.00458685, 0.00603195, 0.00890872");
+          values ("0.00329891, 0.00339397, 0.00358133, 0.00395068, 0.00467958, 0.00612511, 0.00900129", \
+                  "0.00329629, 0.00339132, 0.0035787, 0.003948, 0.00467707, 0.00612269, 0.00899813", \
+                  "0.00329082, 0.00338586, 0.00357328, 0.00394256, 0.00467172, 0.00611749, 0.00899337", \
+                  "0.00327909, 0.00337424, 0.00356161, 0.00393089, 0.00465978, 0.00610563, 0.00898211", \
+                  "0.00325992, 0.00335507, 0.00354241, 0.00391114, 0.00463949, 0.00608499, 0.00896151", \
+                  "0.00323617, 0.00333097, 0.00351773, 0.00388578, 0.00461355, 0.00605877, 0.00893577", \
+                  "0.00321248, 0.00330678, 0.00349295, 0.0038603, 0.00458753, 0.00603265, 0.00890991");
         }
         fall_power ("energy_7x7") {
           index_1 ("1, 2.5, 6, 15, 35, 80, 180");
           index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("0.0031128, 0.00302833, 0.00285712, 0.00250956, 0.00180375, 0.000375267, -0.00250336", \
-                  "0.00311183, 0.00302737, 0.00285615, 0.00250866, 0.00180287, 0.000374436, -0.00250417", \
-                  "0.00310707, 0.0030226, 0.00285137, 0.00250384, 0.00179809, 0.000369898, -0.00250887", \
-                  "0.00309622, 0.00301171, 0.00284038, 0.00249261, 0.0017867, 0.000358432, -0.00252019", \
-                  "0.00307833, 0.00299373, 0.00282211, 0.00247371, 0.00176712, 0.000338822, -0.00253907", \
-                  "0.00305546, 0.00297051, 0.00279817, 0.0024486, 0.0017409, 0.000312491, -0.00256443", \
-                  "0.00302969, 0.00294414, 0.00277074, 0.00241981, 0.00171094, 0.000282508, -0.00259318");
+          values ("0.0031128, 0.00302831, 0.00285711, 0.00250958, 0.00180369, 0.000375276, -0.00250338", \
+                  "0.00311183, 0.00302738, 0.00285616, 0.00250865, 0.00180285, 0.000374616, -0.00250408", \
+                  "0.00310707, 0.0030226, 0.00285137, 0.00250383, 0.00179807, 0.000369774, -0.00250886", \
+                  "0.00309623, 0.0030117, 0.00284037, 0.00249262, 0.0017867, 0.000358439, -0.00251999", \
+                  "0.00307834, 0.00299373, 0.00282211, 0.0024737, 0.00176711, 0.000338987, -0.00253898", \
+                  "0.00305546, 0.00297052, 0.00279818, 0.00244859, 0.00174089, 0.000312668, -0.00256437", \
+                  "0.0030297, 0.00294413, 0.00277075, 0.0024198, 0.00171092, 0.000282534, -0.00259312");
         }
       }
     }

@@ -15,9 +15,9 @@ module detrak__ha_1 (A, B, COUT, SUM, VGND, VNB, VPB, VPWR);
   assign SUM = (A^B);
 
   specify
-    (A => COUT) = (58.768, 34.834);
-    (A => SUM) = (59.019, 67.504);
-    (B => COUT) = (95.856, 82.292);
-    (B => SUM) = (81.029, 91.957);
+    (A => COUT) = (58.791, 34.834);
+    (A => SUM) = (59.047, 67.546);
+    (B => COUT) = (95.861, 82.297);
+    (B => SUM) = (81.040, 91.979);
   endspecify
 endmodule

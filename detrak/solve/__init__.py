@@ -47,30 +47,28 @@ def run(model, limit, make=None):
 
 def route_twice(router, limit):
     """Two solves of one routing model: a feasible wiring without the objective, then
-    the objective from that wiring as a complete hint. Returns the second solve (or the
-    first, if it found nothing) and the first one's summary."""
+    the objective from that wiring as a complete hint. Returns the engine whose wiring
+    stands, its status, and the summaries of both solves."""
     model = router.model
     model.ClearObjective()
     engine, status = run(model, limit, route_solver)
     first = summary(engine, status)
     if status not in ACCEPTED:
-        return engine, status, first
+        return engine, status, first, None
     model.Minimize(router.objective)
     for index in range(len(model.Proto().variables)):
         variable = model.GetIntVarFromProtoIndex(index)
         model.AddHint(variable, engine.Value(variable))
     polished, polish_status = run(model, POLISH_LIMIT, route_solver)
-    if polish_status not in ACCEPTED:
-        # the wiring of the first solve stands
-        first["polish"] = polish_status
-        return engine, "FEASIBLE_UNPOLISHED", first
-    return polished, polish_status, first
+    if polish_status in ACCEPTED:
+        return polished, polish_status, first, summary(polished, polish_status)
+    # the wiring of the first solve stands
+    first["polish"] = polish_status
+    return engine, "FEASIBLE", first, {"status": "FEASIBLE", "deterministic_time": first["deterministic_time"],
+                                       "objective": None, "bound": None, "polished": False}
 
 
 def summary(engine, status):
-    if status == "FEASIBLE_UNPOLISHED":
-        return {"status": "FEASIBLE", "deterministic_time": round(engine.deterministic_time, 3),
-                "objective": None, "bound": None, "polished": False}
     out = {"status": status, "deterministic_time": round(engine.deterministic_time, 3)}
     if status in ACCEPTED:
         out["objective"] = engine.objective_value
@@ -79,7 +77,7 @@ def summary(engine, status):
 
 
 def solve(netlist, template, pins, max_sites=None, place_limit=PLACE_LIMIT,
-          route_limit=ROUTE_LIMIT, attempts=ATTEMPTS, verbose=False):
+          route_limit=ROUTE_LIMIT, attempts=ATTEMPTS):
     """Place and route one cell; returns the solve report, raises SolveError."""
     name = netlist.name
     finger_list = fingers(netlist, template)
@@ -95,8 +93,8 @@ def solve(netlist, template, pins, max_sites=None, place_limit=PLACE_LIMIT,
         placement = placer.result(engine)
         place_summary = summary(engine, status)
         router = RouteModel(name, placement, template, pins)
-        route_engine, route_status, polish = route_twice(router, route_limit)
-        if route_status in ACCEPTED + ("FEASIBLE_UNPOLISHED",):
+        route_engine, route_status, first, second = route_twice(router, route_limit)
+        if route_status in ACCEPTED:
             return {
                 "cell": name,
                 "ortools": ortools.__version__,
@@ -104,8 +102,8 @@ def solve(netlist, template, pins, max_sites=None, place_limit=PLACE_LIMIT,
                 "limits": {"place": place_limit, "route": route_limit, "polish": POLISH_LIMIT,
                            "attempts": attempts},
                 "placement_solve": place_summary,
-                "routing_solve": summary(route_engine, route_status),
-                "routing_feasibility": polish,
+                "routing_solve": second,
+                "routing_feasibility": first,
                 "attempts": len(tried) + 1,
                 "failed_attempts": tried,
                 "rules": {**placer.rule_counts, **router.rule_counts},
@@ -117,10 +115,7 @@ def solve(netlist, template, pins, max_sites=None, place_limit=PLACE_LIMIT,
             raise SolveError(f"{name}: routing {route_status}")
         # a placement whose routing is proven impossible, or not found within the
         # routing limit, is excluded and the next placement is tried
-        tried.append(summary(route_engine, route_status))
-        if verbose:
-            print(f"{name}: placement {attempt + 1} of {placement['columns']} columns: routing {route_status}",
-                  flush=True)
+        tried.append(first)
         placer.exclude(placement)
         width = placement["columns"]
         failed_widths[width] = failed_widths.get(width, 0) + 1

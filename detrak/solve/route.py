@@ -66,29 +66,6 @@ def pad_options(gates):
     return options, required
 
 
-def forest(along, across):
-    """One spanning tree of each met1 piece: edges along and across the tracks (given by
-    their lower-left node) that close a ring are left out, so that met1 holds no hole
-    (m1.7) and stays connected."""
-    parent = {}
-
-    def find(node):
-        parent.setdefault(node, node)
-        while parent[node] != node:
-            parent[node] = parent[parent[node]]
-            node = parent[node]
-        return node
-
-    kept = {"along": [], "across": []}
-    edges = [((l, t), (l + 1, t), "along") for l, t in along] + [((l, t), (l, t + 1), "across") for l, t in across]
-    for a, b, kind in sorted(edges):
-        ra, rb = find(a), find(b)
-        if ra != rb:
-            parent[ra] = rb
-            kept[kind].append(list(a))
-    return sorted(kept["along"]), sorted(kept["across"])
-
-
 class RouteModel:
     def __init__(self, name, placement, template, pins):
         self.name = name
@@ -115,7 +92,7 @@ class RouteModel:
         self.rule_counts = {rule.__name__: rule(self) for rule in conflicts.ROUTING}
         self._links()
         self._access()
-        self._flows()
+        self._connections()
         self._objective()
 
     # drawn li1 that the routing must respect
@@ -282,8 +259,6 @@ class RouteModel:
                 self.links[net].append((("li", (line, track)), ("m1", (line, track)),
                                         self.via[(line, track), net]))
         for index, (net, shapes) in enumerate(self.terminals):
-            if net not in self.links:
-                continue
             for shape in shapes:
                 for node in sorted(self.window[net]):
                     kind = relation(shape.rect, t.node(*node), t.li_s, t.li_w)
@@ -342,7 +317,7 @@ class RouteModel:
                 m.AddBoolOr([self.access[node, net].Not()]
                             + [self.sinks[net, index][node] for index in range(need)])
 
-    def _flows(self):
+    def _connections(self):
         """Connectivity as paths. Each net's terminals, taken in order of their left
         edge, are joined by a chain of two-ended connections, and each access point by
         a connection from the net's first terminal. A connection is a path: its two
@@ -353,7 +328,6 @@ class RouteModel:
         to their span and SPAN lines on each side.
         """
         m = self.model
-        self.flow_vars = 0
         self.connections = {}
         for net in self.nets:
             owned = [i for i, (n, _) in enumerate(self.terminals) if n == net]
@@ -392,7 +366,6 @@ class RouteModel:
                     incident[a].append(arc)
                     incident[b].append(arc)
                     taken.append((a, b, arc))
-                    self.flow_vars += 1
                 sinks = self.sinks[net, sink_index] if sink_index is not None else {}
                 for v, literal in here.items():
                     if v == start or v == ("t", last):
@@ -456,7 +429,6 @@ class RouteModel:
                                          if (n, net) in self.m1_vertical and value(self.m1_vertical[n, net])
                                          and n in m1 and (n[0], n[1] + 1) in m1]
             out["mcon"][net] = [list(n) for n in self.nodes if value(self.via[n, net]) and n in li and n in m1]
-            out["met1"][net], out["met1_vertical"][net] = forest(out["met1"][net], out["met1_vertical"][net])
         out["dropped_nodes"] = dropped
         for (node, net), literal in sorted(self.access.items()):
             if value(literal):

@@ -4,12 +4,13 @@ Every conflict is derived from the shapes of the row template, so a changed rule
 in the rule table changes the constraints without a change here.
 """
 
-from .geometry import Rect, relation
+from .geometry import relation
 
 
 def gate_pad_spacing(ctx):
-    """poly.2: the two pads of a cut column, pads of neighbouring columns in any row and
-    variant, and a pad next to the gate line of a neighbouring column."""
+    """poly.2: the two pads of a cut column, and pads of neighbouring columns in any row
+    and variant. A pad next to the gate line of a neighbouring column is kept apart by
+    the template itself, which the rule table checks when it is read."""
     t = ctx.template
     rows = ("lower", "upper")
     added = 0
@@ -37,16 +38,6 @@ def gate_pad_spacing(ctx):
                             if not apart(t.pad_poly(line, row_a, a), t.pad_poly(right, row_b, b)):
                                 exclude(ctx.pad_variant[column, row_a, a],
                                         ctx.pad_variant[column + 1, row_b, b])
-        # taken as crossing the whole channel, which a straight gate does
-        for neighbour in (column - 1, column + 1):
-            if not 0 <= neighbour < ctx.columns:
-                continue
-            x0, x1 = t.gate_poly(t.gate_line(neighbour))
-            gate = Rect(x0, t.n_strip[1], x1, t.p_strip[0])
-            for row in rows:
-                for a in t.PAD_VARIANTS:
-                    if not apart(t.pad_poly(line, row, a), gate):
-                        exclude(ctx.pad_variant[column, row, a])
     return added
 
 
