@@ -10,7 +10,7 @@ SIGNOFF ?= signoff
 
 CELLS = $(shell $(PY) -m detrak.library cells)
 
-.PHONY: all venv cells structures extract lib verilog block pictures views doc check test signoff clean
+.PHONY: all venv cells structures extract lib verilog block pictures views doc check test own signoff clean
 
 all: verilog structures block
 
@@ -71,11 +71,17 @@ test: $(STAMP)
 signoff:
 	$(SIGNOFF) run signoff/template.toml
 	$(SIGNOFF) run signoff/detrak.toml
+
+# figures that signoff cannot simulate: pin access on the built and the committed LEF,
+# and the routed block's pin access and utilisation
+own:
+	$(PY) -m detrak.pinaccess $(addprefix build/lef/,$(addsuffix .lef,$(CELLS)))
 	$(PY) -m detrak.pinaccess $(addprefix lef/,$(addsuffix .lef,$(CELLS)))
-	$(PY) -m detrak.blockbench --dir build/block
+	$(PY) -m detrak.blockbench --dir build/block --pending signoff/pending
 
 check: $(STAMP)
 	$(MAKE) test
+	$(MAKE) own
 	$(MAKE) signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending

@@ -56,7 +56,10 @@ def main(argv):
     if missing:
         print(f"error: cells without layout: {' '.join(sorted(missing))}", file=sys.stderr)
         return 1
-    merged.write(target)
+    # no clock time in the library header, so that two runs give the same bytes
+    saving = db.SaveLayoutOptions()
+    saving.gds2_write_timestamps = False
+    merged.write(target, saving)
     print(f"wrote {target}: top cell {tops[0].name}")
     return 0
 

@@ -8,6 +8,7 @@ set utilisation [expr {[info exists ::env(UTILISATION)] ? $::env(UTILISATION) : 
 set seed [expr {[info exists ::env(SEED)] ? $::env(SEED) : 1}]
 set route_iterations [expr {[info exists ::env(ROUTE_ITERATIONS)] ? $::env(ROUTE_ITERATIONS) : 64}]
 source $out/rules.tcl
+source block/utilisation.tcl
 
 # views
 read_lef $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
@@ -49,7 +50,7 @@ set_routing_layers -signal met1-met5
 global_placement -density [expr {$utilisation / 100.0 + 0.05}]
 detailed_placement
 check_placement -verbose
-tee -file $out/utilisation.txt {report_design_area}
+detrak_utilisation $out/utilisation.txt
 filler_placement detrak__fill_1
 check_placement -verbose
 

@@ -1,13 +1,21 @@
-"""Figures of the routed block, read from the reports of its OpenROAD flow.
+"""Checks of the routed block, read from the reports of its OpenROAD flow.
 
-utilisation_pct is the percentage in OpenROAD's own report_design_area line in
-utilisation.txt (Design area 366 um^2 80% utilization.). It is the area of every
-placed instance over the core area, taken before filler placement, so taps count
-and fillers do not. It is read as printed and never recomputed. OpenROAD rounds it
-to a whole percent, so a core at 69.6% is printed as 70.
+utilisation_pct is the area of every placed instance over the core area, taken before
+filler placement, so taps count and fillers do not. The flow writes two lines into
+utilisation.txt: OpenROAD's own report_design_area line (Design area 366 um^2 80%
+utilization.), which is rounded to a whole percent, and the two areas it sums from the
+database (Instance area 366.2208 um^2 in core area 457.9264 um^2.). The figure is the
+quotient of the areas, cut down to 0.1%, so that 69.96% is printed as 69.9 and never
+as 70. OpenROAD's whole percent must lie within half a percent of it, or the report
+fails as inconsistent.
+
+A utilisation under 70% is a miss, not a failure, when signoff/pending holds the row
+block:utilisation and its reason names the figure reached (69.9%). The check fails
+when the block is under 70% and the row is missing or names another figure, and when
+the row stands while the block reaches 70%.
 
 pin_access_errors is the number of pin-access warnings and errors that the detailed
-router wrote to 5_route.log. These message codes count:
+router wrote to 5_route.log, and the check fails on any. These message codes count:
 
 | code | message |
 |---|---|
@@ -30,16 +38,14 @@ spans (DRT-0085 lists its instances on the lines below it).
 The log must show that pin access completed (DRT-0166) and after it that detailed
 routing completed (DRT-0198). Most of these messages are errors that stop the
 router, so a log that ends at one of them holds a lower bound: the figures are
-printed and the bench exits 1. The same holds when OpenROAD stopped printing a
+printed and the check fails. The same holds when OpenROAD stopped printing a
 counted message at its message limit. Any other error, a log that does not show
 both steps completed, and a line in brackets that is not an OpenROAD message fail
 without figures.
-
-error_table_mismatches needs the Icarus error table of the multiplier, which is not
-built yet. Nothing is printed for it, and stderr says so.
 """
 
 import argparse
+import math
 import re
 import sys
 from dataclasses import dataclass
@@ -48,6 +54,9 @@ from pathlib import Path
 DIRECTORY = "build/block"
 LOG = "5_route.log"
 REPORT = "utilisation.txt"
+PENDING = "signoff/pending"
+FLOOR = 70
+ROW = "block:utilisation"
 
 PIN_ACCESS_CODES = frozenset({73, 74, 85, 86, 87, 90, 91, 276, 277, 278, 300, 1231})
 PIN_ACCESS_WORDS = re.compile(r"access points?\b|access patterns?\b|pin access|valid ap\b", re.IGNORECASE)
@@ -60,8 +69,7 @@ DEBUG = re.compile(r"\[DEBUG [A-Z][A-Z0-9]{1,4}-\w+\].*")
 LIMIT = re.compile(r"\s*message limit \(\d+\) reached\. This message will no longer print\.")
 NUMBER = r"(\d+(?:\.\d+)?)"
 AREA_LINE = re.compile(rf"Design area {NUMBER} um\^2 {NUMBER}% utilization\.")
-
-UNMEASURED = "error_table_mismatches is not measured: the multiplier and its Icarus error table are not built yet"
+SUM_LINE = re.compile(rf"Instance area {NUMBER} um\^2 in core area {NUMBER} um\^2\.")
 
 
 class BenchError(Exception):
@@ -105,22 +113,64 @@ def read_text(path, what):
 # utilisation
 
 def read_utilisation(path):
+    """Percentage of the core under instances, cut down to 0.1%."""
     text = read_text(path, "utilisation report")
-    found = []
+    reported, sums = [], []
     for number, raw in enumerate(text.splitlines(), 1):
         line = raw.strip()
         if not line:
             continue
-        match = AREA_LINE.fullmatch(line)
-        if not match:
-            raise BenchError(f"{path}:{number}: not a report_design_area line: {line}")
-        found.append(float(match.group(2)))
-    if len(found) != 1:
-        raise BenchError(f"{path}: {len(found)} report_design_area lines where exactly one is needed")
-    value = found[0]
-    if not 0 < value <= 100:
-        raise BenchError(f"{path}: utilisation {value:g}% is outside 0 to 100%")
-    return value
+        area, summed = AREA_LINE.fullmatch(line), SUM_LINE.fullmatch(line)
+        if area:
+            reported.append(float(area.group(2)))
+        elif summed:
+            sums.append((float(summed.group(1)), float(summed.group(2))))
+        else:
+            raise BenchError(f"{path}:{number}: neither a report_design_area line nor the summed areas: {line}")
+    if len(reported) != 1 or len(sums) != 1:
+        raise BenchError(f"{path}: {len(reported)} report_design_area lines and {len(sums)} lines of summed "
+                         "areas where exactly one of each is needed")
+    instances, core = sums[0]
+    if not 0 < instances <= core:
+        raise BenchError(f"{path}: instance area {instances:g} um^2 is not within the core area {core:g} um^2")
+    exact = 100 * instances / core
+    if abs(reported[0] - exact) > 0.5 + 1e-9:
+        raise BenchError(f"{path}: OpenROAD reports {reported[0]:g}% where the summed areas give {exact:.2f}%")
+    # rounded to 1e-6 first, so that a quotient such as 79.99999999999999 is read as 80
+    return math.floor(round(exact, 6) * 10) / 10
+
+
+# pending row of a utilisation miss
+
+def read_pending(path):
+    """{key: reason} of the pending list."""
+    text = read_text(path, "pending list")
+    rows = {}
+    for number, raw in enumerate(text.splitlines(), 1):
+        if not raw.strip():
+            continue
+        words = raw.split(None, 1)
+        if len(words) != 2:
+            raise BenchError(f"{path}:{number}: a row needs a key and its reason: {raw.strip()}")
+        if words[0] in rows:
+            raise BenchError(f"{path}:{number}: {words[0]} stands twice")
+        rows[words[0]] = words[1].strip()
+    return rows
+
+
+def utilisation_verdict(utilisation, rows):
+    """(passed, message) for the utilisation and the pending rows."""
+    figure = f"{utilisation:.1f}%"
+    if utilisation >= FLOOR:
+        if ROW in rows:
+            return False, f"{ROW} stands on the pending list while the block reaches {figure}"
+        return True, ""
+    if ROW not in rows:
+        return False, f"utilisation {figure} is under {FLOOR}% and the pending list has no {ROW} row"
+    named = re.findall(r"(\d+(?:\.\d+)?)\s*%", rows[ROW])
+    if figure not in [f"{float(value):.1f}%" for value in named]:
+        return False, f"the pending row {ROW} does not name the figure reached, {figure}"
+    return True, f"utilisation {figure} is under {FLOOR}%, a miss listed as {ROW}"
 
 
 # detailed router log
@@ -191,29 +241,39 @@ def count_pin_access(path):
     return PinAccess(tuple(counted), True, "")
 
 
-# bench
+# check
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m detrak.blockbench", description=__doc__.splitlines()[0])
     parser.add_argument("--dir", default=DIRECTORY, help=f"block run folder; default {DIRECTORY}")
+    parser.add_argument("--pending", default=PENDING, help=f"pending list; default {PENDING}")
     args = parser.parse_args(argv)
     folder = Path(args.dir)
     try:
         utilisation = read_utilisation(folder / REPORT)
         access = count_pin_access(folder / LOG)
+        rows = read_pending(args.pending)
     except BenchError as err:
         print(f"blockbench: {err}", file=sys.stderr)
         return 2
 
     for message in access.errors:
         print(f"blockbench: line {message.line}: [{message.level} {message.name}] {message.text}", file=sys.stderr)
-    print(f"utilisation_pct = {utilisation:g}")
+    print(f"utilisation_pct = {utilisation:.1f}")
     print(f"pin_access_errors = {access.count}")
-    print(f"blockbench: {UNMEASURED}", file=sys.stderr)
+    status = 0
+    passed, why = utilisation_verdict(utilisation, rows)
+    if why:
+        print(f"blockbench: {why}", file=sys.stderr)
+    if not passed:
+        status = 1
     if not access.complete:
         print(f"blockbench: pin_access_errors is a lower bound: {access.why}", file=sys.stderr)
-        return 1
-    return 0
+        status = 1
+    elif access.count:
+        print(f"blockbench: the detailed router reports {access.count} pin-access messages", file=sys.stderr)
+        status = 1
+    return status
 
 
 if __name__ == "__main__":

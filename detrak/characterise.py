@@ -397,14 +397,27 @@ def simulate(benches, corner, folder, rows=None, leakage=True, index=None):
 
 # tables
 
-def arc_tables(cell, cases_run, session, output, pin, rows):
-    """Delay, slew and energy tables of one arc over the rows; delays and slews of the slowest side state."""
+def same_sense(case, output, sense):
+    """Whether the case moves the output as the sense says; any sense when it is None."""
+    if sense is None:
+        return True
+    edge = dict(case.switching)[output]
+    return (case.edge == edge) == (sense == "positive_unate")
+
+
+def arc_tables(cell, cases_run, session, output, pin, rows, sense=None):
+    """Delay, slew and energy tables of one arc over the rows; delays and slews of the slowest side state.
+
+    With a sense, only the side states in which the arc has that sense are taken.
+    """
     name = cell.name
     tables, energy = {}, {}
     for edge, word in ((1, "rise"), (0, "fall")):
-        chosen = [case for case in cases_run if case.pin == pin and (output, edge) in case.switching]
+        chosen = [case for case in cases_run if case.pin == pin and (output, edge) in case.switching
+                  and same_sense(case, output, sense)]
         if not chosen:
-            raise CharacteriseError(f"{name}: no change of {pin} makes {output} {word}")
+            raise CharacteriseError(f"{name}: no change of {pin} makes {output} {word}"
+                                    + (f" as {sense}" if sense else ""))
         missing = [(case, row) for case in chosen for row in rows if (name, case, row) not in session.measures]
         if missing:
             raise CharacteriseError(f"{name}: {missing[0][0]} was not simulated at row {missing[0][1]}")
@@ -451,9 +464,17 @@ def view(cell, cases_run, session, corner, index, area_um2):
     for output in cell.outputs:
         for pin in cell.inputs:
             sense = cells.unate(cell, output, pin)
-            if sense is not None:
-                tables, energy = arc_tables(cell, cases_run, session, output, pin, rows)
-                result.timing.append(liberty.Timing(output, pin, sense, tables, energy))
+            if sense is None:
+                continue
+            tables, energy = arc_tables(cell, cases_run, session, output, pin, rows)
+            result.power.append(liberty.Power(output, pin, energy))
+            if sense != "non_unate":
+                result.timing.append(liberty.Timing(output, pin, sense, tables))
+                continue
+            # one group a sense, each from its slowest side state, as the kit writes an XOR
+            for one in ("positive_unate", "negative_unate"):
+                tables, _ = arc_tables(cell, cases_run, session, output, pin, rows, one)
+                result.timing.append(liberty.Timing(output, pin, one, tables))
     result.leakage = list(session.leakage.get(cell.name, []))
     if not result.leakage:
         raise CharacteriseError(f"{cell.name}: no leakage was simulated")

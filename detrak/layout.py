@@ -1,5 +1,6 @@
 """Layout of a solved cell as shapes on the kit's layers, and its GDS through gdstk."""
 
+import datetime
 from dataclasses import dataclass, field
 
 import gdstk
@@ -7,6 +8,9 @@ import gdstk
 from .solve.geometry import Rect, filler, relation
 from .solve.place import SUPPLY_NETS
 from .solve.route import contact_stacks, gate_columns
+
+# a fixed library date, so that two builds of a cell give the same bytes
+STAMP = datetime.datetime(1970, 1, 1)
 
 
 @dataclass
@@ -301,4 +305,4 @@ def write_gds(layout, rules, path):
     for layer, text, x, y in layout.labels:
         number, datatype = rules.gds(layer)
         top.add(gdstk.Label(text, (x / 1000, y / 1000), layer=number, texttype=datatype))
-    library.write_gds(str(path))
+    library.write_gds(str(path), timestamp=STAMP)

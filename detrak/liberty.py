@@ -24,6 +24,12 @@ class Timing:
     related: str
     sense: str
     tables: dict                 # DELAY_TABLES name -> rows of seconds
+
+
+@dataclass
+class Power:
+    pin: str
+    related: str
     energy: dict                 # ENERGY_TABLES name -> rows of joules
 
 
@@ -36,6 +42,7 @@ class View:
     outputs: dict = field(default_factory=dict)     # pin -> Liberty function
     timing: list = field(default_factory=list)
     leakage: list = field(default_factory=list)     # (when, watts), when empty for a cell without inputs
+    power: list = field(default_factory=list)       # one Power an output and related pin
 
 
 # numbers
@@ -166,10 +173,13 @@ def _cell(view, slews, loads):
             for kind in DELAY_TABLES:
                 _table(lines, kind, delay, slews, loads, timing.tables[kind], TIME, 8)
             lines.append("      }")
-        for timing in (t for t in view.timing if t.pin == pin):
-            lines += ["      internal_power () {", f'        related_pin : "{timing.related}";']
+        related = [p.related for p in view.power if p.pin == pin]
+        if len(set(related)) != len(related):
+            raise LibertyError(f"{view.name} {pin}: two internal_power groups from one related pin")
+        for power in (p for p in view.power if p.pin == pin):
+            lines += ["      internal_power () {", f'        related_pin : "{power.related}";']
             for kind in ENERGY_TABLES:
-                _table(lines, kind, energy, slews, loads, timing.energy[kind], ENERGY, 8)
+                _table(lines, kind, energy, slews, loads, power.energy[kind], ENERGY, 8)
             lines.append("      }")
         lines.append("    }")
     lines.append("  }")

@@ -39,6 +39,15 @@ def _number(table, key, where):
     return float(value)
 
 
+def _text(table, key, where):
+    if key not in table:
+        raise RuleError(f"rule table: missing key {where}.{key}")
+    value = table[key]
+    if not isinstance(value, str) or not value.strip():
+        raise RuleError(f"rule table: {where}.{key} is not a name: {value!r}")
+    return value
+
+
 def _pair(table, key, where):
     if key not in table:
         raise RuleError(f"rule table: missing key {where}.{key}")
@@ -141,6 +150,9 @@ def load(path=None):
     for section in ("kit", "layers", "devices", "rules", "template", "block"):
         if not isinstance(data.get(section), dict):
             raise RuleError(f"rule table: missing section [{section}]")
+    unknown = sorted(set(data) - {"kit", "layers", "devices", "rules", "template", "block"})
+    if unknown:
+        raise RuleError(f"rule table: unknown section [{unknown[0]}]")
 
     layers = {}
     for name in LAYERS:
@@ -156,19 +168,21 @@ def load(path=None):
         if key in ("n_strip", "p_strip"):
             values[key] = _pair(template, key, "template")
         elif key == "site":
-            if not isinstance(template.get(key), str):
-                raise RuleError("rule table: missing key template.site")
-            values[key] = template[key]
+            values[key] = _text(template, key, "template")
         elif key in ("tracks", "max_solve_sites", "stack_contacts"):
-            values[key] = int(_number(template, key, "template"))
+            number = _number(template, key, "template")
+            if number != int(number) or number < 1:
+                raise RuleError(f"rule table: template.{key} is not a whole number above zero: {number!r}")
+            values[key] = int(number)
         else:
             values[key] = _number(template, key, "template")
-    for key in ("name", "models", "tech_lef", "grid"):
-        if key not in data["kit"]:
-            raise RuleError(f"rule table: missing key kit.{key}")
-    for key in ("nfet", "pfet", "min_width", "length"):
-        if key not in data["devices"]:
-            raise RuleError(f"rule table: missing key devices.{key}")
+    kit = {key: _text(data["kit"], key, "kit") for key in ("name", "models", "tech_lef")}
+    kit["grid"] = _number(data["kit"], "grid", "kit")
+    devices = {key: _text(data["devices"], key, "devices") for key in ("nfet", "pfet")}
+    for key in ("min_width", "length"):
+        devices[key] = _number(data["devices"], key, "devices")
+        if devices[key] <= 0:
+            raise RuleError(f"rule table: devices.{key} must be above zero")
 
     block = {}
     for layer in BLOCK_TRACKS:
@@ -185,8 +199,15 @@ def load(path=None):
         raise RuleError("rule table: block.strap_layer must name a layer above met1")
     block["strap_layer"] = data["block"]["strap_layer"]
 
-    rules = Rules(path=str(path), kit=dict(data["kit"]), layers=layers,
-                  devices=dict(data["devices"]), rule=rule, block=block, **values)
+    known = {"kit": ("name", "models", "tech_lef", "grid"), "devices": ("nfet", "pfet", "min_width", "length"),
+             "layers": LAYERS, "rules": RULES, "template": TEMPLATE,
+             "block": BLOCK_TRACKS + ("strap_layer", "strap_width", "strap_pitch")}
+    for section, keys in known.items():
+        unknown = sorted(set(data[section]) - set(keys))
+        if unknown:
+            raise RuleError(f"rule table: unknown key {section}.{unknown[0]}")
+
+    rules = Rules(path=str(path), kit=kit, layers=layers, devices=devices, rule=rule, block=block, **values)
     check(rules)
     return rules
 

@@ -2,7 +2,8 @@
 
 Each path delay of a specify block is the typical Liberty's cell_rise or cell_fall of
 that arc at the middle entry of its table (the fourth slew and the fourth load of a
-7 by 7 table), rounded to 1 ps.
+7 by 7 table), rounded to 1 ps. A non-unate arc has a positive_unate and a
+negative_unate timing group, and each edge takes the slower of the two.
 """
 
 import argparse
@@ -43,7 +44,8 @@ def path_delays(cell, library):
                 if len(tables) != 1:
                     raise VerilogError(f"{cell.name} {related} to {output}: {len(tables)} {kind} tables")
                 edges.append(middle(tables[0], library) * scale)
-            found[related, output] = tuple(edges)
+            before = found.get((related, output), edges)
+            found[related, output] = tuple(max(pair) for pair in zip(before, edges))
     for output in cell.outputs:
         for pin in cells.pins_of(cell.outputs[output]):
             if (pin, output) not in found:

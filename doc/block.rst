@@ -62,5 +62,19 @@ Figures
 -------
 
 OpenROAD snaps the requested core to whole rows and sites, so the block comes out denser
-than asked. Its own report, ``build/block/utilisation.txt``, is the figure that the
-specification holds to its 70% floor.
+than asked. The flow writes ``build/block/utilisation.txt`` after detailed placement and
+before the fillers: OpenROAD's ``report_design_area`` line, which rounds to a whole
+percent, and the instance and core areas summed from the database
+(``block/utilisation.tcl``). The utilisation is the quotient of the two areas, cut down
+to 0.1%, and OpenROAD's whole percent must lie within half a percent of it.
+
+``make check`` reads these reports with ``python -m detrak.blockbench``, which fails when
+
+* the detailed router's log (``build/block/5_route.log``) holds any pin-access message,
+  or does not show pin access and detailed routing completed,
+* the utilisation is under 70% and ``signoff/pending`` has no ``block:utilisation`` row
+  that names the figure reached,
+* that row stands while the block reaches 70%.
+
+A utilisation under 70% with its row is printed as a listed miss and does not fail the
+check.

@@ -1,3 +1,4 @@
+import math
 import re
 import shutil
 import subprocess
@@ -11,18 +12,23 @@ CASES = Path(__file__).parent / "cases" / "blockbench"
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def block_folder(tmp_path, log="clean.txt", report="util_80.txt"):
+UTILISATION_ROW = "block:utilisation  the row-test block reaches {}% with its present cells\n"
+
+
+def block_folder(tmp_path, log="clean.txt", report="util_80.txt", pending=""):
     folder = tmp_path / "block"
     folder.mkdir()
     if log:
         shutil.copy(CASES / log, folder / blockbench.LOG)
     if report:
         shutil.copy(CASES / report, folder / blockbench.REPORT)
+    if pending is not None:
+        (folder / "pending").write_text("todo:kitcmp  not built yet\n" + pending)
     return folder
 
 
 def run(capsys, folder):
-    code = blockbench.main(["--dir", str(folder)])
+    code = blockbench.main(["--dir", str(folder), "--pending", str(folder / "pending")])
     captured = capsys.readouterr()
     figures = dict(line.split(" = ") for line in captured.out.splitlines())
     return code, figures, captured.err
@@ -71,6 +77,19 @@ def test_two_codes_where_the_second_stops_the_router():
     assert not access.complete
 
 
+def test_any_pin_access_message_fails_the_check(capsys, tmp_path):
+    exit_code, figures, err = run(capsys, block_folder(tmp_path, log="one_error.txt"))
+    assert exit_code == 1
+    assert figures["pin_access_errors"] == "1"
+    assert "DRT-0087" in err
+
+
+def test_clean_log_passes_the_check(capsys, tmp_path):
+    exit_code, figures, err = run(capsys, block_folder(tmp_path))
+    assert exit_code == 0
+    assert figures == {"utilisation_pct": "80.0", "pin_access_errors": "0"}
+
+
 @pytest.mark.parametrize("name, code", [("stopped_0073.txt", "DRT-0073"), ("stopped_1231.txt", "DRT-1231")])
 def test_router_stopped_at_pin_access_counts_as_a_lower_bound(capsys, tmp_path, name, code):
     exit_code, figures, err = run(capsys, block_folder(tmp_path, log=name))
@@ -117,12 +136,24 @@ def test_just_under_seventy_is_read_exactly():
     assert blockbench.read_utilisation(CASES / "util_69_9.txt") == 69.9
 
 
+def test_seventy_is_read_exactly():
+    assert blockbench.read_utilisation(CASES / "util_70.txt") == 70.0
+
+
 def test_whole_core_is_read():
     assert blockbench.read_utilisation(CASES / "util_100.txt") == 100
 
 
+def test_quotient_is_cut_down_not_rounded_up():
+    # 366.2208 / 457.776 is 80% within floating-point error, and 320.5 / 458.2 is 69.948%,
+    # which OpenROAD's line of that case rounds to 70
+    assert blockbench.read_utilisation(CASES / "util_80.txt") == 80.0
+    assert blockbench.read_utilisation(CASES / "util_69_9.txt") < 70
+
+
 @pytest.mark.parametrize("name", ["util_over.txt", "util_zero.txt", "util_garbled.txt", "util_two_lines.txt",
-                                  "util_empty.txt", "util_error_line.txt", "util_cut.txt"])
+                                  "util_empty.txt", "util_error_line.txt", "util_cut.txt", "util_no_sums.txt",
+                                  "util_disagree.txt", "util_garbled_sums.txt"])
 def test_bad_report_fails(capsys, tmp_path, name):
     exit_code, figures, err = run(capsys, block_folder(tmp_path, report=name))
     assert exit_code != 0
@@ -137,28 +168,65 @@ def test_missing_report_fails(capsys, tmp_path):
     assert blockbench.REPORT in err
 
 
-# whole bench
+# utilisation against the pending list
 
-def test_bench_prints_two_figures_and_leaves_the_error_table_out(capsys, tmp_path):
-    exit_code, figures, err = run(capsys, block_folder(tmp_path, log="one_error.txt", report="util_69_9.txt"))
+def test_under_seventy_without_the_row_fails(capsys, tmp_path):
+    exit_code, figures, err = run(capsys, block_folder(tmp_path, report="util_69_9.txt"))
+    assert exit_code == 1
+    assert figures["utilisation_pct"] == "69.9"
+    assert "no block:utilisation row" in err
+
+
+def test_under_seventy_with_the_row_is_a_listed_miss(capsys, tmp_path):
+    folder = block_folder(tmp_path, report="util_69_9.txt", pending=UTILISATION_ROW.format("69.9"))
+    exit_code, figures, err = run(capsys, folder)
     assert exit_code == 0
-    assert figures == {"utilisation_pct": "69.9", "pin_access_errors": "1"}
-    assert "error_table_mismatches is not measured" in err
+    assert figures["utilisation_pct"] == "69.9"
+    assert "a miss listed as block:utilisation" in err
+
+
+def test_under_seventy_with_a_row_of_another_figure_fails(capsys, tmp_path):
+    folder = block_folder(tmp_path, report="util_69_9.txt", pending=UTILISATION_ROW.format("66"))
+    exit_code, _, err = run(capsys, folder)
+    assert exit_code == 1
+    assert "69.9%" in err
+
+
+def test_seventy_without_the_row_passes(capsys, tmp_path):
+    exit_code, figures, _ = run(capsys, block_folder(tmp_path, report="util_70.txt"))
+    assert exit_code == 0
+    assert figures["utilisation_pct"] == "70.0"
+
+
+def test_seventy_with_the_row_fails(capsys, tmp_path):
+    folder = block_folder(tmp_path, report="util_70.txt", pending=UTILISATION_ROW.format("70"))
+    exit_code, _, err = run(capsys, folder)
+    assert exit_code == 1
+    assert "stands on the pending list" in err
+
+
+@pytest.mark.parametrize("pending", [None, "block:utilisation\n", "todo:kitcmp  twice\n"])
+def test_missing_or_garbled_pending_list_fails(capsys, tmp_path, pending):
+    exit_code, figures, err = run(capsys, block_folder(tmp_path, pending=pending))
+    assert exit_code == 2
+    assert figures == {}
+    assert "pending" in err
 
 
 # hand calculation: 29 detrak__inv_1 of 1.380 by 4.080 um (the LEF when the case was
 # written) in the core box (4.600, 4.080) (16.100, 24.480) of inv29_floorplan.txt,
-# 29 x 5.6304 / 234.6 = 69.6%, which OpenROAD prints rounded to 70%
+# 29 x 5.6304 = 163.2816 um^2 of 234.6 um^2, 69.6%, which OpenROAD prints rounded to 70%
 
-def test_stored_report_agrees_with_a_hand_calculation():
+def test_stored_floorplan_agrees_with_a_hand_calculation():
     floorplan = (CASES / "inv29_floorplan.txt").read_text()
     x0, y0, x1, y1 = map(float, re.search(
         r"Core BBox: \(\s*([\d.]+)\s+([\d.]+)\s*\) \(\s*([\d.]+)\s+([\d.]+)\s*\)", floorplan).groups())
     core = (x1 - x0) * (y1 - y0)
     by_hand = 100 * 29 * 1.380 * 4.080 / core
     assert by_hand == pytest.approx(69.6, abs=0.01)
-    reported = blockbench.read_utilisation(CASES / "inv29_utilisation.txt")
-    assert abs(reported - by_hand) <= 0.5
+    instances = float(re.search(r"Total instances area:\s+([\d.]+) um\^2", floorplan).group(1))
+    assert 100 * instances / core == pytest.approx(by_hand, abs=0.01)
+    assert re.search(r"Design area 163 um\^2 (\d+)% utilization", floorplan).group(1) == "70"
 
 
 def test_openroad_agrees_with_a_hand_calculation(tmp_path):
@@ -186,10 +254,10 @@ def test_openroad_agrees_with_a_hand_calculation(tmp_path):
         "link_design chain\n"
         f"initialize_floorplan -site detrak12t -die_area {{0 0 {x1 + x0:.3f} {y1 + y0:.3f}}} "
         f"-core_area {{{x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f}}}\n"
-        f"tee -file {report} {{report_design_area}}\n")
+        "source block/utilisation.tcl\n"
+        f"detrak_utilisation {report}\n")
     result = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", str(script)], cwd=ROOT,
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
 
-    reported = blockbench.read_utilisation(report)
-    assert abs(reported - by_hand) <= 0.5
+    assert blockbench.read_utilisation(report) == math.floor(round(by_hand, 6) * 10) / 10

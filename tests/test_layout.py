@@ -1,8 +1,11 @@
 """Hole filling of the layout writer (m1.7)."""
 
+import struct
+import time
+
 import pytest
 
-from detrak import layout
+from detrak import build, layout
 from detrak.solve.geometry import Rect
 
 
@@ -35,3 +38,22 @@ def test_another_net_inside_a_hole_fails():
     drawn.add("met1", Rect(250, 250, 350, 350), "Y")
     with pytest.raises(ValueError, match="met1 of Y lies in a hole of X"):
         layout._holes(drawn, "met1")
+
+
+# two builds of the same cells give the same GDS bytes
+
+def test_two_builds_give_equal_gds(tmp_path):
+    names = ["detrak__inv_1", "detrak__tap_1"]
+    first, second = tmp_path / "first", tmp_path / "second"
+    assert build.main(["--out", str(first)] + names) == 0
+    # the GDS date has whole seconds, so a second build in the same second would hide a clock stamp
+    time.sleep(1.1)
+    assert build.main(["--out", str(second)] + names) == 0
+    for name in names:
+        data = (first / "gds" / f"{name}.gds").read_bytes()
+        assert data == (second / "gds" / f"{name}.gds").read_bytes(), name
+        # BGNLIB: record length 28, type 0x0102, then two dates of six 16-bit fields, the
+        # year counted from 1900 as gdstk writes it
+        start = data.index(bytes.fromhex("001c0102"))
+        fields = struct.unpack(">12h", data[start + 4:start + 28])
+        assert fields == (70, 1, 1, 0, 0, 0) * 2

@@ -17,8 +17,8 @@ def sample_views():
               "cell_fall": grid(5e-9, 0.5e-9), "fall_transition": grid(3e-9, 1e-9)}
     energy = {"rise_power": grid(1e-15, 0.1e-15), "fall_power": grid(-0.5e-15, -0.1e-15)}
     inv = liberty.View("detrak__inv_1", 5.6304, ("VGND", "VNB", "VPB", "VPWR"), {"A": (2.2e-15, 2.1e-15)},
-                       {"Y": "!A"}, [liberty.Timing("Y", "A", "negative_unate", tables, energy)],
-                       [("!A", 0.15e-12), ("A", 6.9e-12)])
+                       {"Y": "!A"}, [liberty.Timing("Y", "A", "negative_unate", tables)],
+                       [("!A", 0.15e-12), ("A", 6.9e-12)], [liberty.Power("Y", "A", energy)])
     tap = liberty.View("detrak__tap_1", 1.8768, ("VGND", "VPWR"))
     return [inv, tap]
 
@@ -33,6 +33,7 @@ def test_tables_read_back(library):
     timing = inv.one("pin", "Y").one("timing")
     assert timing.attributes["timing_sense"] == "negative_unate"
     wanted = sample_views()[0].timing[0]
+    wanted_energy = sample_views()[0].power[0].energy
     for kind in liberty.DELAY_TABLES:
         slews, loads, rows = liberty.table(timing.one(kind), library)
         assert slews == pytest.approx([value * 1e9 for value in SLEWS])
@@ -40,7 +41,7 @@ def test_tables_read_back(library):
         assert rows == [pytest.approx([value * 1e9 for value in values], rel=1e-5) for values in wanted.tables[kind]]
     power = inv.one("pin", "Y").one("internal_power")
     _, _, rows = liberty.table(power.one("fall_power"), library)
-    assert rows[2][2] == pytest.approx(wanted.energy["fall_power"][2][2] * 1e12, rel=1e-5)
+    assert rows[2][2] == pytest.approx(wanted_energy["fall_power"][2][2] * 1e12, rel=1e-5)
 
 
 def test_pins_leakage_and_conditions_read_back(library):
@@ -131,3 +132,34 @@ def test_cell_without_inputs_has_only_its_mean_leakage():
     assert cell.all("leakage_power") == []
     assert float(cell.attributes["cell_leakage_power"]) == pytest.approx(2)
     assert cell.one("pin", "HI").attributes["function"] == "1"
+
+
+def xor_view(positive, negative):
+    """A two-input XOR whose arc from A has one group a sense, with the given delay grids."""
+    def tables(delay):
+        return {"cell_rise": delay, "rise_transition": grid(8e-9, 2e-9), "cell_fall": delay,
+                "fall_transition": grid(3e-9, 1e-9)}
+    energy = {"rise_power": grid(1e-15, 0.1e-15), "fall_power": grid(1e-15, 0.1e-15)}
+    timing = [liberty.Timing("Y", "A", "positive_unate", tables(positive)),
+              liberty.Timing("Y", "A", "negative_unate", tables(negative)),
+              liberty.Timing("Y", "B", "positive_unate", tables(positive)),
+              liberty.Timing("Y", "B", "negative_unate", tables(negative))]
+    power = [liberty.Power("Y", "A", energy), liberty.Power("Y", "B", energy)]
+    return liberty.View("xor_case", 4.0, ("VGND", "VNB", "VPB", "VPWR"), {"A": (2e-15, 2e-15), "B": (2e-15, 2e-15)},
+                        {"Y": "(A^B)"}, timing, [("!A&!B", 1e-12)], power)
+
+
+def test_non_unate_arc_has_a_group_a_sense_and_one_power_group():
+    library = liberty.parse(liberty.write(CORNER, SLEWS, LOADS, [xor_view(grid(10e-9, 1e-9), grid(5e-9, 1e-9))]))
+    pin = library.one("cell", "xor_case").one("pin", "Y")
+    senses = [(group.attributes["related_pin"], group.attributes["timing_sense"]) for group in pin.all("timing")]
+    assert senses == [("A", "positive_unate"), ("A", "negative_unate"),
+                      ("B", "positive_unate"), ("B", "negative_unate")]
+    assert [group.attributes["related_pin"] for group in pin.all("internal_power")] == ["A", "B"]
+
+
+def test_two_power_groups_from_one_pin_fail():
+    view = xor_view(grid(10e-9, 1e-9), grid(5e-9, 1e-9))
+    view.power.append(view.power[0])
+    with pytest.raises(LibertyError):
+        liberty.write(CORNER, SLEWS, LOADS, [view])

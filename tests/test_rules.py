@@ -81,3 +81,32 @@ def test_cut_column_poly_spacing_at_the_limit(tmp_path):
     path.write_text(TABLE.replace("n_strip = [0.27, 1.14]", "n_strip = [0.27, 1.19]"))
     with pytest.raises(rules.RuleError, match="poly.2 in a cut column"):
         rules.load(path)
+
+
+@pytest.mark.parametrize("old, new, key", [
+    ("min_width = 0.42", 'min_width = "0.42x"', "devices.min_width"),
+    ("length = 0.15", "length = true", "devices.length"),
+    ('nfet = "sky130_fd_pr__nfet_01v8_lvt"', "nfet = 3", "devices.nfet"),
+    ("grid = 0.005", 'grid = "fine"', "kit.grid"),
+    ('name = "sky130A"', 'name = ""', "kit.name"),
+    ('site = "detrak12t"', "site = 12", "template.site"),
+    ("tracks = 12", "tracks = 12.5", "template.tracks"),
+    ("nwell_edge = 1.80", 'nwell_edge = "1.80"', "template.nwell_edge"),
+    ("strap_width = 1.6", 'strap_width = "1.6"', "block.strap_width"),
+])
+def test_every_value_is_checked_for_type(tmp_path, old, new, key):
+    assert TABLE.count(old) == 1
+    path = tmp_path / "table.toml"
+    path.write_text(TABLE.replace(old, new))
+    with pytest.raises(rules.RuleError, match=re.escape(key)):
+        rules.load(path)
+
+
+@pytest.mark.parametrize("addition, key", [("[spare]\nx = 1\n", "[spare]"),
+                                           ("", "devices.width")])
+def test_unknown_keys_fail(tmp_path, addition, key):
+    text = TABLE + "\n" + addition if addition else TABLE.replace("length = 0.15", "length = 0.15\nwidth = 1")
+    path = tmp_path / "table.toml"
+    path.write_text(text)
+    with pytest.raises(rules.RuleError, match=re.escape(key)):
+        rules.load(path)

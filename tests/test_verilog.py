@@ -5,7 +5,7 @@ import pytest
 
 from detrak import cells, liberty, verilog
 from detrak.verilog import VerilogError
-from test_liberty import CORNER, LOADS, SLEWS, sample_views
+from test_liberty import CORNER, LOADS, SLEWS, grid, sample_views, xor_view
 
 SPECIFY = re.compile(r"^\s*\((\w+) => (\w+)\) = \(([\d.]+), ([\d.]+)\);$", re.M)
 
@@ -82,3 +82,27 @@ def test_liberty_without_the_arc_fails(tmp_path):
 
 def test_unknown_cell_fails(typical, tmp_path):
     assert verilog.main(["--lib", str(typical), "--out", str(tmp_path), "detrak__nokit_1"]) == 1
+
+
+def xor_library(first, second):
+    """An XOR whose arcs have two groups, written in the given order of (sense, rise grid, fall grid)."""
+    view = xor_view(grid(1e-9, 1e-9), grid(1e-9, 1e-9))
+    view.timing = []
+    for pin in ("A", "B"):
+        for sense, rise, fall in (first, second):
+            tables = {"cell_rise": rise, "rise_transition": grid(8e-9, 2e-9), "cell_fall": fall,
+                      "fall_transition": grid(3e-9, 1e-9)}
+            view.timing.append(liberty.Timing("Y", pin, sense, tables))
+    return liberty.parse(liberty.write(CORNER, SLEWS, LOADS, [view]))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_non_unate_arc_takes_the_slower_group_for_each_edge(order):
+    # the positive group is slower to rise and the negative one slower to fall
+    groups = [("positive_unate", grid(20e-9, 1e-9), grid(5e-9, 1e-9)),
+              ("negative_unate", grid(10e-9, 1e-9), grid(30e-9, 1e-9))][::order]
+    cell = cells.Cell("xor_case", "logic", ("A", "B"), {"Y": "A^B"})
+    delays = verilog.path_delays(cell, xor_library(*groups))
+    # the middle entry of a 3 by 3 grid is base + 4 steps
+    assert delays["A", "Y"] == pytest.approx((24.0, 34.0))
+    assert delays["B", "Y"] == pytest.approx((24.0, 34.0))

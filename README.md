@@ -12,7 +12,8 @@ abstract. The cells are extracted, characterised with ngspice at `tt_025C_0v60` 
 On a fresh machine, from the project's root:
 
     make          # sets up .venv and builds the library into build/
-    make check    # runs pytest and signoff on what was just built, then prints signoff/pending
+    make check    # runs pytest, the project's own checks and signoff on what was just
+                  # built, then prints signoff/pending
 
 `make views` copies the rebuilt LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`
 (and the generated `block/rowtest.v`) after a change, so that the committed views follow
@@ -45,6 +46,14 @@ Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OP
 that every failing item is listed in `signoff/pending` with its reason. The list holds every
 cell, bench, block and fault of the specification that is not built yet, so no release is
 cut while it holds a row.
+
+The figures that `signoff` cannot simulate from a cell's netlist are the project's own
+checks, which `make own` runs and `make check` includes. `python -m detrak.pinaccess`
+counts the access points of every pin on the built and on the committed LEF, and fails
+when an input pin has fewer than two on distinct met1 tracks or an output pin none.
+`python -m detrak.blockbench` fails when the routed block's detailed router reports any
+pin-access message, when its logs are incomplete, and when a utilisation under 70% has
+no `block:utilisation` row on the pending list (or the row stands at 70% or more).
 
 `signoff/template.toml` signs off the template test structures (a cut transmission-gate
 column, two neighbouring contacted gates and a three-device series stack) for DRC and LVS,
