@@ -16,7 +16,14 @@ DELAY = 0.5
 SLEW = (0.2, 0.8)
 SETTLED = 0.02
 STEPS = 50
-OPTIONS = "noinit klu method=gear reltol=1e-3 abstol=1e-13 chgtol=1e-16 trtol=0.15"
+# Leakage at ss and -40 C is about 1 fW a state, and ngspice's default gmin of 1e-12 S
+# across every junction carries thousands of times that. At gmin 1e-19 a tenfold lower
+# gmin moves no state of INV_1 or HA_1 by more than 0.4%, where 1e-17 still moves one by
+# 11%. The current tolerance abstol of 1e-13 gave the same leakage to four digits as
+# 1e-15 and 1e-18. signoff gets both values through [spice] options.
+GMIN = 1e-19
+ABSTOL = 1e-13
+OPTIONS = "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 POWER = ("VPWR", "VPB")
 GROUND = ("VGND", "VNB")
 NS, FF = 1e-9, 1e-15
@@ -166,7 +173,7 @@ class Bench:
 
     def node(self, copy, port):
         if port in GROUND:
-            return "0"
+            return f"{self.tag}k{copy}_gnd"
         if port in POWER:
             return f"{self.tag}k{copy}_vdd"
         return f"{self.tag}k{copy}_{port.lower()}"
@@ -182,6 +189,9 @@ class Bench:
 
     def supply(self, copy):
         return f"vs_{self.tag}k{copy}"
+
+    def ground(self, copy):
+        return f"vg_{self.tag}k{copy}"
 
     def load(self, copy, pin):
         return f"cl_{self.tag}k{copy}_{pin.lower()}"
@@ -257,10 +267,11 @@ def bench_deck(corner, bench):
     lines += [f"{bench.source(pin)} {bench.driver(pin)} 0 pwl(0 0 1 0)" for pin in bench.cell.inputs]
     for copy in range(COPIES):
         lines.append(f"{bench.supply(copy)} {bench.node(copy, 'VPWR')} 0 {corner.vdd:g}")
+        lines.append(f"{bench.ground(copy)} {bench.node(copy, 'VGND')} 0 0")
         lines += [f"{bench.ammeter(copy, pin)} {bench.driver(pin)} {bench.node(copy, pin)} 0" for pin in bench.cell.inputs]
         lines.append(f"x{bench.tag}k{copy} {' '.join(bench.node(copy, port) for port in bench.ports)} {bench.cell.name}")
         lines += [f"{bench.load(copy, output)} {bench.node(copy, output)} 0 1f" for output in bench.cell.outputs]
-    lines += [f".option {OPTIONS}", ".end"]
+    lines += [f".option {OPTIONS} gmin={GMIN:g} abstol={ABSTOL:g}", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -291,13 +302,15 @@ def session_deck(corner, benches, index, runs, leakage):
 
         # leakage
         if leakage:
-            # the default gmin of 1e-12 S carries more than an off device does at ss and -40 C
-            lines.append("option gmin=1e-15")
+            # The power is read where the cell's currents leave it, at the ground rail:
+            # vdd times the ground current, less (vdd - v) times each input's current.
+            # The supply branch at 0.6 V carries a rounding error of about 0.1 fW at
+            # ss and -40 C, a tenth of a state's leakage, which the ground branch does not.
             for state, vector in enumerate(states(bench.cell)):
                 lines += [f"alter @{bench.source(pin)}[pwl] = {pwl([(0, level * vdd), (1, level * vdd)])}"
                           for pin, level in vector.items()]
-                terms = [f"{vdd:g}*(-i({bench.supply(0)}))"]
-                terms += [f"v({bench.driver(pin)})*i({bench.ammeter(0, pin)})" for pin in bench.cell.inputs]
+                terms = [f"{vdd:g}*i({bench.ground(0)})"]
+                terms += [f"(v({bench.driver(pin)})-{vdd:g})*i({bench.ammeter(0, pin)})" for pin in bench.cell.inputs]
                 name = f"leak_{bench.tag}_s{state}"
                 lines += ["op", f"let {name} = {' + '.join(terms)}", f"print {name}", "destroy all"]
         lines.append("remcirc")

@@ -47,7 +47,7 @@ Inverter, with ports A, Y, VGND, VNB, VPB, VPWR.
      - A 2.04 fF
      - ``lib/detrak__ss_n40C_0v60.lib``
    * - worst delay, ss_n40C_0v60
-     - 2049.4 ns at the table's middle, 18268.7 ns over the table
+     - 2049.8 ns at the table's middle, 18273.2 ns over the table
      - ``lib/detrak__ss_n40C_0v60.lib``
    * - DC levels, tt_025C_0v60
      - as the function table
@@ -92,13 +92,13 @@ Half adder with a transmission-gate XOR, with ports A, B, COUT, SUM, VGND, VNB, 
      - A 7.46 fF, B 2.53 fF
      - ``lib/detrak__tt_025C_0v60.lib``
    * - worst delay, tt_025C_0v60
-     - 95.9 ns at the table's middle, 284.6 ns over the table
+     - 96.0 ns at the table's middle, 284.8 ns over the table
      - ``lib/detrak__tt_025C_0v60.lib``
    * - pin capacitance, ss_n40C_0v60
      - A 7.10 fF, B 2.37 fF
      - ``lib/detrak__ss_n40C_0v60.lib``
    * - worst delay, ss_n40C_0v60
-     - 6702.8 ns at the table's middle, 22829.1 ns over the table
+     - 6716.9 ns at the table's middle, 22875.9 ns over the table
      - ``lib/detrak__ss_n40C_0v60.lib``
    * - DC levels, tt_025C_0v60
      - as the function table

@@ -156,7 +156,7 @@ cells were built. A case that nothing covers yet says so.
      - Leakage at ``ss_n40C_0v60`` sits at the gmin floor (below 1 fW), so it is not the
        devices' own leakage.
      - minor
-     - None. The sign-off measures leakage the same way.
+     - Mended later (case 49).
      - arcs check of ``signoff run signoff/detrak.toml``.
    * - 21
      - The diffusion spacing conflict took the two contacts across one empty column as
@@ -180,8 +180,8 @@ cells were built. A case that nothing covers yet says so.
        the sign-off refuses benches that do not read a cell's netlist, so no release
        can be cut.
      - serious
-     - None in the project. The rows stand as ``tool:`` rows with the project's own runs
-       in their place, for the next review of the lock.
+     - None in the project. The rows stood as ``tool:`` rows with the project's own runs
+       in their place until they left the lock (case 44).
      - ``make signoff`` prints both figures.
    * - 24
      - The pin-access checker counts input pins only, so an output without an access
@@ -334,3 +334,92 @@ cells were built. A case that nothing covers yet says so.
      - minor
      - None. The conflict is on the safe side.
      - Nothing.
+   * - 44
+     - The pin-access count and the block figures were rows of the locked specification,
+       but a ``signoff`` bench must simulate a cell's netlist, so they stood as ``tool:``
+       rows for good and gated nothing. The block bench also printed pin-access messages
+       of the detailed router without failing.
+     - serious
+     - The rows left the lock. ``make own``, which ``make check`` runs, calls
+       ``python -m detrak.pinaccess`` on the built LEF (``build/lef``) and on the committed
+       one, and ``python -m detrak.blockbench``, which fails on any pin-access message and
+       on incomplete logs.
+     - ``tests/test_pinaccess.py``; ``tests/test_blockbench.py`` (one message fails, a
+       clean log passes, logs cut short); ``make check``.
+   * - 45
+     - OpenROAD prints the utilisation as a whole percent, so a block at 69.6% was read
+       as 70% and met its floor.
+     - serious
+     - The flow also writes the instance and core areas summed from the database, the
+       figure is their quotient cut down to 0.1%, and OpenROAD's percent must lie within
+       half a percent of it. A block under 70% needs a ``block:utilisation`` row on the
+       pending list that names the figure, and the row fails the check once the block
+       reaches 70%.
+     - ``tests/test_blockbench.py`` (69.9% and 70.0%, each with and without the row, a
+       row with another figure, missing and garbled reports and pending lists, OpenROAD
+       against a hand calculation).
+   * - 46
+     - A spacing-conflict deletion drawn at random (seed 20261220) removed the conflict
+       between a gate pad's li1 and drawn li1 in ``RouteModel._shapes``. It forbids no pad
+       form that INV_1 or HA_1 uses, so the deletion changes no layout and survives.
+     - minor
+     - None yet. The row stays until a built cell whose pad would meet a contact's li1
+       catches the deletion.
+     - ``todo:draw:pad_li1_conflict`` on the pending list.
+   * - 47
+     - The same draw removed ``met1_area`` (m1.6). The path degree constraints already
+       give every mcon landing a met1 edge, so the deletion changes no layout and
+       survives.
+     - minor
+     - None yet.
+     - ``todo:draw:met1_area`` on the pending list.
+   * - 48
+     - The same draw removed the spacing between an access landing and met1 wire (m1.2 in
+       ``RouteModel._access``). The landing is not drawn inside the cell, so DRC cannot see
+       the deletion.
+     - serious
+     - Caught by the pin-access count of the rebuilt LEF in ``make own``: with the
+       implication deleted, HA_1 is rebuilt with no access point on B and none on SUM. The
+       pending row was dropped.
+     - faults check of ``signoff run signoff/detrak.toml`` (fault
+       ``access_landing_spacing``: HA_1 rebuilt from the patch, and the checker on
+       ``build/lef/detrak__ha_1.lef`` must report B).
+   * - 49
+     - Leakage at ``ss_n40C_0v60`` was set by gmin (HA_1 4.9 fW at 1e-15 and 1.0 fW at
+       1e-17), so the slow Liberty held the solver's floor. Read at the 0.6 V supply, the
+       leakage also carried a rounding error of about 0.1 fW, 7 to 16% of an HA_1 state.
+     - serious
+     - Every characterisation deck runs at gmin 1e-19 and abstol 1e-13. A tenfold lower
+       gmin moves no state of INV_1 or HA_1 by more than 0.4%, where 1e-17 still moved one
+       by 11%, and abstol down to 1e-18 changed no state in four digits. Leakage is read at
+       the ground rail, and ``signoff`` gets the same values through ``[spice] options``.
+       The lower gmin moved the slow corner's delays by a median of 0.02% and at most 0.9%.
+     - ``tests/test_characterise.py`` (a tenfold lower gmin within 5% at both corners,
+       HA_1 in state A&!B against an operating point with every node shifted down by vdd
+       within 1% at both corners, the sign-off options equal to the characteriser's); arcs
+       of ``signoff run signoff/detrak.toml``.
+   * - 50
+     - A non-unate input (A or B to SUM of HA_1) was written as one ``non_unate`` group
+       from its slowest side state, unlike the kit's XOR cells, and the Verilog writer
+       would have taken whichever of several groups of one arc came last.
+     - minor
+     - One ``positive_unate`` and one ``negative_unate`` group, each from its own slowest
+       side state, and one ``internal_power`` group for each related pin. The Verilog
+       writer takes the slower group for each edge.
+     - ``tests/test_characterise.py`` (the slow side state of each sense in both orders),
+       ``tests/test_liberty.py``, ``tests/test_verilog.py`` (the slower group in both
+       orders); liberty and arcs of ``signoff run signoff/detrak.toml``.
+   * - 51
+     - The cells' GDS carried the time of the build, so two builds of one commit differed.
+     - minor
+     - gdstk writes a fixed library date (1970-01-01), and KLayout writes the block's GDS
+       without dates.
+     - ``tests/test_layout.py`` (INV_1 and TAP_1 built twice, over a second apart, equal
+       bytes).
+   * - 52
+     - A garbled number in the rule table's ``[devices]`` (``min_width = "0.42x"``) ended
+       in a bare TypeError from the netlist reader.
+     - minor
+     - Every value of the table is checked for type when it is loaded, with the key in
+       the message; unknown keys and sections fail.
+     - ``tests/test_rules.py``.

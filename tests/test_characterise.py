@@ -1,3 +1,5 @@
+import tomllib
+
 import pytest
 
 from detrak import cells, characterise, spice
@@ -284,3 +286,46 @@ def made_up_aoi_session():
             {"Y": [1e-9] * characterise.COPIES}, {"Y": [1e-9] * characterise.COPIES},
             [1e-15] * characterise.COPIES, 2e-15)
     return characterise.Session(measures, {AOI21.name: [("!A", 1e-15)]}, len(measures), 0.0)
+
+
+# leakage: the gmin floor and a second simulation
+
+HA = cells.get("detrak__ha_1")
+
+
+def leakage(corner, folder):
+    benches = characterise.prepare([INV, HA], EXTRACTED)
+    session = characterise.simulate(benches, spice.corner(corner), folder, rows=[])
+    return {name: dict(states) for name, states in session.leakage.items()}
+
+
+@pytest.mark.parametrize("corner", [TYPICAL, SLOW])
+def test_tenfold_lower_gmin_moves_no_leakage_state_by_five_percent(corner, tmp_path, monkeypatch):
+    chosen = leakage(corner, tmp_path / "chosen")
+    monkeypatch.setattr(characterise, "GMIN", characterise.GMIN / 10)
+    lower = leakage(corner, tmp_path / "lower")
+    for name, states in chosen.items():
+        for state, watts in states.items():
+            print(f"{name} {state} at {corner}: {watts * 1e15:.4f} fW, {lower[name][state] * 1e15:.4f} fW "
+                  "at a tenth of the gmin")
+            assert lower[name][state] == pytest.approx(watts, rel=0.05), (name, state)
+
+
+@pytest.mark.parametrize("corner", [TYPICAL, SLOW])
+def test_leakage_matches_a_shifted_operating_point(corner, tmp_path):
+    one = spice.corner(corner)
+    deck = (CASES / "ha_leakage.sp").read_text()
+    deck = deck.replace("{models}", spice.header(one).rstrip("\n"))
+    deck = deck.replace("{netlist}", str(EXTRACTED / "detrak__ha_1.spice")).replace("{vdd}", f"{one.vdd:g}")
+    by_hand = spice.values(spice.run(deck, tmp_path / "hand", "hand"))["leakage"]
+    states = leakage(corner, tmp_path / "session")["detrak__ha_1"]
+    assert states["A&!B"] == pytest.approx(by_hand, rel=0.01)
+    # the neighbouring state differs by far more than the tolerance, so a swapped state fails
+    assert abs(states["!A&B"] / states["A&!B"] - 1) > 0.1
+
+
+def test_signoff_simulates_at_the_same_gmin_and_current_tolerance():
+    options = tomllib.loads((ROOT / "signoff" / "detrak.toml").read_text())["spice"]["options"]
+    values = dict(word.split("=") for word in options.split())
+    assert float(values["gmin"]) == characterise.GMIN
+    assert float(values["abstol"]) == characterise.ABSTOL

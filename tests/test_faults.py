@@ -1,6 +1,8 @@
 import subprocess
 from pathlib import Path
 
+import pytest
+
 from detrak import cells, layout, netlist
 from detrak.build import pin_needs
 from detrak.solve import rules as conflicts
@@ -8,7 +10,6 @@ from detrak.solve import solve
 from detrak.solve.geometry import Template, relation
 
 ROOT = Path(__file__).resolve().parent.parent
-PATCH = ROOT / "tests" / "faults" / "spacing_conflict.patch"
 
 
 def li1_clashes(drawn, template):
@@ -36,8 +37,9 @@ def test_deleted_conflict_breaks_li1_spacing_in_the_inverter(monkeypatch):
     assert li1_clashes(inverter_layout(template), template) > 0
 
 
-def test_fault_patch_applies_and_says_what_it_is():
-    assert PATCH.read_text().startswith("deliberate test bug")
-    done = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(PATCH)], cwd=ROOT,
+@pytest.mark.parametrize("patch", sorted((ROOT / "tests" / "faults").glob("*.patch")), ids=lambda path: path.stem)
+def test_fault_patch_applies_and_says_what_it_is(patch):
+    assert patch.read_text().startswith("deliberate test bug")
+    done = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=ROOT,
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr

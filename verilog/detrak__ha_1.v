@@ -15,9 +15,9 @@ module detrak__ha_1 (A, B, COUT, SUM, VGND, VNB, VPB, VPWR);
   assign SUM = (A^B);
 
   specify
-    (A => COUT) = (58.791, 34.834);
-    (A => SUM) = (59.047, 67.546);
-    (B => COUT) = (95.861, 82.297);
-    (B => SUM) = (81.040, 91.979);
+    (A => COUT) = (58.791, 34.835);
+    (A => SUM) = (59.046, 67.545);
+    (B => COUT) = (95.997, 82.296);
+    (B => SUM) = (81.040, 92.018);
   endspecify
 endmodule

@@ -29,7 +29,7 @@ let rise_transition = rise_high - rise_low
 let rise_capacitance = charge_rise / 0.6
 print cell_fall fall_transition cell_rise rise_transition rise_capacitance
 destroy all
-option gmin=1e-15
+option gmin=1e-19
 op
 let leakage_low = -0.6 * i(vdd1)
 print leakage_low
