@@ -219,15 +219,15 @@ def test_model_section_is_written_out():
 XOR3 = cells.Cell("xor3_case", "logic", ("A", "B", "C"), {"Y": "A^B^C"})
 
 
-def made_up_session(delay_of):
-    """Every case of XOR3 at row 0, with the delay that delay_of(case) gives on every copy."""
+def made_up_session(cell, delay_of=lambda case: 1e-9):
+    """Every case of the cell at row 0, with the delay that delay_of(case) gives on every copy."""
     measures = {}
-    for case in characterise.cases(XOR3):
+    for case in characterise.cases(cell):
         delay = delay_of(case)
-        measures[XOR3.name, case, 0] = characterise.Measure(
+        measures[cell.name, case, 0] = characterise.Measure(
             {"Y": [delay] * characterise.COPIES}, {"Y": [delay / 2] * characterise.COPIES},
             [1e-15] * characterise.COPIES, 2e-15 * (1 if case.edge else -1))
-    leakage = {XOR3.name: [(characterise.when(state), 1e-15) for state in characterise.states(XOR3)]}
+    leakage = {cell.name: [(characterise.when(state), 1e-15) for state in characterise.states(cell)]}
     return characterise.Session(measures, leakage, len(measures), 0.0)
 
 
@@ -243,7 +243,7 @@ def test_each_sense_takes_its_own_slowest_side_state(slow):
         if case.pin != "A":
             return 1e-9
         return 5e-9 if side(case) == slow else (3e-9 if side(case)[0] == side(case)[1] else 2e-9)
-    session = made_up_session(delay_of)
+    session = made_up_session(XOR3, delay_of)
     cases_run = characterise.cases(XOR3)
     positive, _ = characterise.arc_tables(XOR3, cases_run, session, "Y", "A", [0], "positive_unate")
     negative, _ = characterise.arc_tables(XOR3, cases_run, session, "Y", "A", [0], "negative_unate")
@@ -259,7 +259,7 @@ def test_negative_group_is_not_set_by_a_positive_side_state(slow):
         if case.pin != "A":
             return 1e-9
         return 7e-9 if side(case) == slow else 3e-9
-    session = made_up_session(delay_of)
+    session = made_up_session(XOR3, delay_of)
     cases_run = characterise.cases(XOR3)
     positive, _ = characterise.arc_tables(XOR3, cases_run, session, "Y", "A", [0], "positive_unate")
     negative, _ = characterise.arc_tables(XOR3, cases_run, session, "Y", "A", [0], "negative_unate")
@@ -268,24 +268,15 @@ def test_negative_group_is_not_set_by_a_positive_side_state(slow):
 
 
 def test_non_unate_view_has_two_timing_groups_and_one_power_group_an_arc():
-    session = made_up_session(lambda case: 1e-9)
+    session = made_up_session(XOR3)
     index = characterise.Index((1e-9,), (1e-15,), 1e-6)
     view = characterise.view(XOR3, characterise.cases(XOR3), session, spice.corner(TYPICAL), index, 1.0)
     assert [(t.related, t.sense) for t in view.timing] == [
         (pin, sense) for pin in "ABC" for sense in ("positive_unate", "negative_unate")]
     assert [(p.pin, p.related) for p in view.power] == [("Y", "A"), ("Y", "B"), ("Y", "C")]
-    aoi = characterise.view(AOI21, characterise.cases(AOI21), made_up_aoi_session(), spice.corner(TYPICAL),
+    aoi = characterise.view(AOI21, characterise.cases(AOI21), made_up_session(AOI21), spice.corner(TYPICAL),
                             index, 1.0)
     assert [(t.related, t.sense) for t in aoi.timing] == [(pin, "negative_unate") for pin in "ABC"]
-
-
-def made_up_aoi_session():
-    measures = {}
-    for case in characterise.cases(AOI21):
-        measures[AOI21.name, case, 0] = characterise.Measure(
-            {"Y": [1e-9] * characterise.COPIES}, {"Y": [1e-9] * characterise.COPIES},
-            [1e-15] * characterise.COPIES, 2e-15)
-    return characterise.Session(measures, {AOI21.name: [("!A", 1e-15)]}, len(measures), 0.0)
 
 
 # leakage: the gmin floor and a second simulation
