@@ -8,9 +8,15 @@ CORNERS := tt_025C_0v60 ss_n40C_0v60
 TYPICAL := build/lib/detrak__tt_025C_0v60.lib
 SIGNOFF ?= signoff
 
-CELLS = $(shell $(PY) -m detrak.library cells)
+# read before the venv exists, so with the plain interpreter (detrak.library needs no packages)
+CELLS := $(shell $(PYTHON) -m detrak.library cells)
 
-.PHONY: all venv cells structures extract lib verilog block pictures views doc check test own signoff clean
+# a cell is rebuilt when its schematic, the rule table or the generator changes
+RULES := detrak/rules/sky130_12t.toml
+SOURCES := $(addprefix detrak/,build.py cells.py checks.py layout.py lef.py netlist.py rules.py) \
+  $(wildcard detrak/solve/*.py)
+
+.PHONY: all venv cells solve-report structures extract lib verilog block pictures views doc check test own signoff clean
 
 all: verilog structures block
 
@@ -21,8 +27,16 @@ $(STAMP): pyproject.toml
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
 
-cells: $(STAMP)
-	$(PY) -m detrak.build $(CELLS)
+# one make job a cell, so that make -j solves the cells side by side; each job also
+# writes the site LEF, which detrak.build renames into place whole
+cells: $(foreach cell,$(CELLS),build/solve/$(cell).json build/gds/$(cell).gds build/lef/$(cell).lef)
+	@test -n "$(strip $(CELLS))" || { echo "error: no cells to build" >&2; exit 1; }
+
+build/solve/%.json build/gds/%.gds build/lef/%.lef: cells/%.spice $(RULES) $(SOURCES) $(STAMP)
+	$(PY) -m detrak.build $*
+
+solve-report: cells
+	$(PY) -m detrak.solvereport $(CELLS)
 
 structures: $(STAMP)
 	$(PY) -m detrak.structures
@@ -39,24 +53,25 @@ lib: extract
 verilog: lib
 	$(PY) -m detrak.verilog --lib $(TYPICAL) --out build/verilog $(CELLS)
 
-# the routed top: row test (and later the multipliers), Yosys, OpenROAD, KLayout
-block: cells
+# the routed top: row test (and later the multipliers), Yosys, OpenROAD, KLayout, all
+# on the views just built, never on the committed ones
+block: lib
 	mkdir -p build/block
 	$(PY) -m detrak.rowtest --out build/block/rowtest.v
 	$(PY) -m detrak.flowvars > build/block/rules.tcl
 	TMPDIR=/tmp yosys -q -l build/block/1_synth.txt block/synth.ys
-	DESIGN=top NETLIST=build/block/1_synth.v OUT=build/block \
+	DESIGN=top NETLIST=build/block/1_synth.v OUT=build/block CELLS="$(CELLS)" \
 	  openroad -exit -no_init -threads 1 -log build/block/flow.log block/flow.tcl > /dev/null
-	$(PY) block/def2gds.py build/block/6_final.def build/block/6_final.gds
+	CELLS="$(CELLS)" $(PY) block/def2gds.py build/block/6_final.def build/block/6_final.gds
 
 # the cell reference, from the committed views and a DC run of the extracted netlists
 LOGIC = $(shell $(PY) -m detrak.library logic)
-UNBUILT = detrak__pa2_1
+UNBUILT =
 
 doc: extract
 	$(PY) -m detrak.celldoc --out doc/cells.rst $(LOGIC) --schematic-only $(UNBUILT)
 
-pictures: $(STAMP)
+pictures: cells
 	$(PY) -m detrak.pictures build/pictures build/gds/*.gds build/structures/*.gds build/block/6_final.gds
 
 views: all

@@ -1,6 +1,5 @@
-"""Merge the routed DEF with the cells' own GDS: python block/def2gds.py DEF GDS (KLayout's Python)."""
+"""Merge the routed DEF with the cells' own GDS: CELLS="..." python block/def2gds.py DEF GDS (KLayout's Python)."""
 
-import glob
 import os
 import sys
 
@@ -18,15 +17,16 @@ def main(argv):
         return 1
     tech_lef = os.path.join(root, "sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef")
     layer_map = os.path.join(root, "sky130A/libs.tech/klayout/tech/sky130A.map")
-    cell_gds = sorted(glob.glob("build/gds/detrak__*.gds"))
-    cell_lef = sorted(glob.glob("lef/detrak__*.lef"))
-    for path in [source, tech_lef, layer_map, "lef/detrak12t.lef"] + cell_gds:
+    names = sorted(os.environ.get("CELLS", "").split())
+    if not names:
+        print("error: CELLS names no cell", file=sys.stderr)
+        return 1
+    cell_gds = [f"build/gds/{name}.gds" for name in names]
+    cell_lef = [f"build/lef/{name}.lef" for name in names]
+    for path in [source, tech_lef, layer_map, "build/lef/detrak12t.lef"] + cell_gds + cell_lef:
         if not os.path.isfile(path):
             print(f"error: no file {path}", file=sys.stderr)
             return 1
-    if not cell_gds or len(cell_gds) != len(cell_lef):
-        print("error: every cell LEF needs its GDS in build/gds", file=sys.stderr)
-        return 1
 
     # the cells' own layouts replace their LEF abstracts
     macros = []
@@ -38,7 +38,7 @@ def main(argv):
     config = db.LEFDEFReaderConfiguration()
     config.map_file = layer_map
     # LEF paths are read relative to the DEF, so they are made absolute
-    config.lef_files = [os.path.abspath(path) for path in [tech_lef, "lef/detrak12t.lef"] + cell_lef]
+    config.lef_files = [os.path.abspath(path) for path in [tech_lef, "build/lef/detrak12t.lef"] + cell_lef]
     config.macro_resolution_mode = 2
     config.macro_layouts = macros
     config.produce_net_names = True

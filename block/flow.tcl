@@ -1,5 +1,5 @@
 # place and route of one design on the detrak rows
-# openroad -exit block/flow.tcl, from the project's root, with DESIGN, NETLIST and OUT set
+# openroad -exit block/flow.tcl, from the project's root, with DESIGN, NETLIST, OUT and CELLS set
 
 set design $::env(DESIGN)
 set netlist $::env(NETLIST)
@@ -12,11 +12,11 @@ source block/utilisation.tcl
 
 # views
 read_lef $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
-read_lef lef/$site.lef
-foreach lef [lsort [glob lef/detrak__*.lef]] {
-  read_lef $lef
+read_lef build/lef/$site.lef
+foreach cell $::env(CELLS) {
+  read_lef build/lef/$cell.lef
 }
-read_liberty lib/detrak__tt_025C_0v60.lib
+read_liberty build/lib/detrak__tt_025C_0v60.lib
 read_verilog $netlist
 link_design $design
 

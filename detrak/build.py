@@ -2,7 +2,9 @@
 
 import argparse
 import json
+import os
 import sys
+import time
 from pathlib import Path
 
 from . import cells, checks, layout, lef, netlist, rules as rule_table
@@ -21,6 +23,7 @@ def pin_needs(cell):
 
 
 def build_cell(name, out, rules, template, schematics="cells", max_sites=None, **limits):
+    started = time.monotonic()
     cell = cells.get(name)
     out = Path(out)
     if cell.kind in ("tap", "fill"):
@@ -36,10 +39,24 @@ def build_cell(name, out, rules, template, schematics="cells", max_sites=None, *
         report["psdm_clearance"] = {"poly_contacts": count, "least_nm": least}
     for folder in ("solve", "gds", "lef"):
         (out / folder).mkdir(parents=True, exist_ok=True)
-    (out / "solve" / f"{name}.json").write_text(json.dumps(report, indent=1, sort_keys=True) + "\n")
     layout.write_gds(drawn, rules, out / "gds" / f"{name}.gds")
     (out / "lef" / f"{name}.lef").write_text(lef.macro(drawn, rules, GENERATOR, cell.ports, cell.kind))
+    # the report goes last so that its wall time covers the whole build
+    report["wall_seconds"] = round(time.monotonic() - started, 1)
+    (out / "solve" / f"{name}.json").write_text(json.dumps(report, indent=1, sort_keys=True) + "\n")
     return report, drawn
+
+
+def write_whole(path, text):
+    """Cell jobs that make runs side by side all write the site LEF: each writes its own
+    copy under a temporary name and renames it into place, so no reader sees half a file."""
+    path = Path(path)
+    part = path.with_name(f".{path.name}.{os.getpid()}")
+    try:
+        part.write_text(text)
+        os.replace(part, path)
+    finally:
+        part.unlink(missing_ok=True)
 
 
 def main(argv=None):
@@ -58,7 +75,7 @@ def main(argv=None):
     template = Template(rules)
     out = Path(args.out)
     (out / "lef").mkdir(parents=True, exist_ok=True)
-    (out / "lef" / f"{rules.site}.lef").write_text(lef.site(rules))
+    write_whole(out / "lef" / f"{rules.site}.lef", lef.site(rules))
     for name in args.cells:
         try:
             report, drawn = build_cell(name, out, rules, template, args.schematics, args.max_sites)

@@ -124,15 +124,16 @@ def section(name, build, dc):
     placement = report["placement"]
     rows.append(("width", f"{count_sites} sites ({width:.2f} um), {placement['columns']} columns, "
                  f"{placement['breaks']} diffusion breaks", f"``lef/{name}.lef``"))
-    for key, word in (("placement_solve", "placement"), ("routing_feasibility", "routing, first solve"),
-                      ("routing_solve", "routing")):
-        part = report[key]
+    parts = [("placement", report["placement_solve"])]
+    parts += [(f"routing, {part['stage']}", part) for part in report["routing_stages"]]
+    for word, part in parts:
         text = f"{part['status']}, {part['deterministic_time']} deterministic units"
-        if key != "routing_feasibility" and part.get("objective") is not None:
+        if part.get("objective") is not None:
             text += f", objective {part['objective']:.0f}, bound {part['bound']:.0f}"
-        elif key == "routing_solve":
-            text += ", the wiring of the first solve (the second found none in its limit)"
         rows.append((word, text, f"``build/solve/{name}.json``"))
+    if not report["routing_solve"]["polished"]:
+        rows.append(("routing", "the wiring of the pin-access stage (the shortest-wiring stage found none in "
+                     "its limit)", f"``build/solve/{name}.json``"))
     pads = report["routing"]["pads"]
     cut = sorted({p["column"] for p in pads
                   if {q["row"] for q in pads if q["column"] == p["column"]} == {"lower", "upper"}})

@@ -6,8 +6,6 @@ from dataclasses import dataclass, field
 import gdstk
 
 from .solve.geometry import Rect, filler, relation
-from .solve.place import SUPPLY_NETS
-from .solve.route import contact_stacks, gate_columns
 
 # a fixed library date, so that two builds of a cell give the same bytes
 STAMP = datetime.datetime(1970, 1, 1)
@@ -53,7 +51,7 @@ def _frame(layout, t, logic=True):
     layout.add("prboundary", Rect(0, 0, w, h))
 
 
-def _diffusion(layout, t, placement):
+def _diffusion(layout, t, placement, contacts):
     """Diffusion runs, contacts and the li1 over them."""
     rule = t.rule
     end = t.contact // 2 + rule["licon.5a"]
@@ -72,16 +70,17 @@ def _diffusion(layout, t, placement):
             x0 = t.line_x(t.contact_line(run[0], "left")) - end
             x1 = t.line_x(t.contact_line(run[-1], "right")) + end
             layout.add("diff", Rect(x0, y0, x1, y1), strip)
-    for (strip, line), (net, width) in contact_stacks(placement, t).items():
+    for contact in contacts:
+        strip, line, net, width = contact["strip"], contact["line"], contact["net"], contact["width"]
         x = t.line_x(line)
         for y0, y1 in t.contact_rows(strip, width):
             layout.add("licon1", Rect(x - t.contact // 2, y0, x + t.contact // 2, y1), net)
-        layout.add("li1", t.contact_li1(strip, width, line, net in SUPPLY_NETS), net)
+        layout.add("li1", t.contact_li1(strip, width, line, contact["rail"]), net)
 
 
-def _gates(layout, t, placement, pads):
+def _gates(layout, t, placement, gate_list, pads):
     rule = t.rule
-    gates = gate_columns(placement)
+    gates = {gate["column"]: {strip: gate[strip] for strip in ("n", "p") if strip in gate} for gate in gate_list}
     widths = {(f["kind"], f["column"]): f["width"] for f in placement["fingers"]}
     rows = {}
     for pad in pads:
@@ -229,8 +228,8 @@ def solved(report, template, cell):
     placement, routing = report["placement"], report["routing"]
     layout = Layout(cell.name, placement["width"], t.height)
     _frame(layout, t)
-    _diffusion(layout, t, placement)
-    _gates(layout, t, placement, routing["pads"])
+    _diffusion(layout, t, placement, routing["contacts"])
+    _gates(layout, t, placement, routing["gates"], routing["pads"])
     _routing(layout, t, routing)
     _fill(layout, t, "li1", t.li_s, t.li_w)
     _fill(layout, t, "met1", t.m1_s, t.m1_w)

@@ -1,5 +1,6 @@
 """Reader for the hand-written cell schematics cells/CELL.spice."""
 
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -126,6 +127,14 @@ def read(path, ports=None, rules=None, bodies=("VNB", "VPB")):
             if width < rules.devices["min_width"] - 1e-9:
                 raise NetlistError(
                     f"{where}: width {width} um is under {rules.devices['min_width']} um")
+            strip = rules.n_strip if models[model] == "n" else rules.p_strip
+            room = round(strip[1] - strip[0], 6)
+            count = math.ceil(width / room - 1e-9)
+            if width / count < rules.devices["min_width"] - 1e-9:
+                raise NetlistError(
+                    f"{where}: width {width} um folds into {count} fingers of {width / count:.3f} um on the "
+                    f"{room} um {models[model]} strip, under the {rules.devices['min_width']} um minimum; "
+                    f"use up to {room} um or at least {2 * rules.devices['min_width']:g} um")
             if abs(length - rules.devices["length"]) > 1e-9:
                 raise NetlistError(f"{where}: length {length} um, the template has {rules.devices['length']} um")
             devices.append(Device(words[0], models[model], drain, gate, source, body, width, length))

@@ -9,7 +9,7 @@ from . import cells, library, liberty
 GENERATOR = "python -m detrak.rowtest"
 CHAINS = 8
 STAGES = 8
-TYPICAL = Path("lib/detrak__tt_025C_0v60.lib")
+TYPICAL = Path("build/lib/detrak__tt_025C_0v60.lib")
 
 
 class RowtestError(Exception):
@@ -39,34 +39,41 @@ def logic_cells(names, lib_text):
 
 
 def verilog(chosen, chains=CHAINS, stages=STAGES):
-    """Short chains of each cell between ports; the first output feeds the next stage."""
+    """Short chains of each cell between ports. Each output of a stage drives the input
+    of the same position in the next stage; inputs beyond the outputs share one port a
+    chain, and outputs beyond the inputs, and every output of the last stage, go to
+    ports of their own."""
     body, ports_in, ports_out = [], 0, 0
     for cell in chosen:
         short = cell.name.removeprefix("detrak__")
+        inputs, outputs = list(cell.inputs), list(cell.outputs)
         for chain in range(chains):
-            previous = None
+            previous = []
+            shared = {}
             for stage in range(stages):
                 name = f"{short}_c{chain}_s{stage}"
                 pins = []
-                for index, pin in enumerate(cell.inputs):
-                    if index == 0 and previous is not None:
-                        pins.append(f".{pin}({previous})")
-                    else:
+                for index, pin in enumerate(inputs):
+                    if index < len(previous):
+                        pins.append(f".{pin}({previous[index]})")
+                    elif stage == 0 or index < len(outputs):
                         pins.append(f".{pin}(in[{ports_in}])")
                         ports_in += 1
-                first, *others = list(cell.outputs)
-                last = stage == stages - 1
-                if last:
-                    pins.append(f".{first}(out[{ports_out}])")
-                    ports_out += 1
-                else:
-                    wire = f"{name}_{first.lower()}"
-                    body.append(f"  wire {wire};")
-                    pins.append(f".{first}({wire})")
-                    previous = wire
-                for pin in others:
-                    pins.append(f".{pin}(out[{ports_out}])")
-                    ports_out += 1
+                    else:
+                        if pin not in shared:
+                            shared[pin] = f"in[{ports_in}]"
+                            ports_in += 1
+                        pins.append(f".{pin}({shared[pin]})")
+                previous = []
+                for index, pin in enumerate(outputs):
+                    if stage == stages - 1 or index >= len(inputs):
+                        pins.append(f".{pin}(out[{ports_out}])")
+                        ports_out += 1
+                    else:
+                        wire = f"{name}_{pin.lower()}"
+                        body.append(f"  wire {wire};")
+                        pins.append(f".{pin}({wire})")
+                        previous.append(wire)
                 body.append(f"  {cell.name} {name} ({', '.join(pins)});")
     head = [f"// written by {GENERATOR} from the cell list of signoff/detrak.toml",
             f"`define ROWTEST_INPUTS {ports_in}",

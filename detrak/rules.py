@@ -87,11 +87,32 @@ class Rules:
     max_solve_sites: int
     block: dict
 
-    # derived gate channel
+    # derived gate channel: each row of gate contacts is centred on a met1 track, the
+    # lower on the lowest track that keeps licon.14 from the n strip, the upper on the
+    # highest that keeps licon.9 from drawn psdm; the tracks between them are free
+    @property
+    def lower_track(self):
+        half = self.rule["licon.1"] / 2
+        floor = self.n_strip[1] + self.rule["licon.14"]
+        return next(k for k, y in enumerate(self.track_ys) if y - half >= floor - 1e-9)
+
+    @property
+    def upper_track(self):
+        half = self.rule["licon.1"] / 2
+        ceiling = self.psdm_edge - self.rule["licon.9"]
+        return max(k for k, y in enumerate(self.track_ys) if y + half <= ceiling + 1e-9)
+
+    @property
+    def channel_tracks(self):
+        return list(range(self.lower_track + 1, self.upper_track))
+
+    def _contact_on(self, track):
+        y, half = self.track_ys[track], self.rule["licon.1"] / 2
+        return (snap(y - half), snap(y + half))
+
     @property
     def lower_contact(self):
-        bottom = snap(self.n_strip[1] + self.rule["licon.14"])
-        return (bottom, snap(bottom + self.rule["licon.1"]))
+        return self._contact_on(self.lower_track)
 
     @property
     def psdm_edge(self):
@@ -99,8 +120,7 @@ class Rules:
 
     @property
     def upper_contact(self):
-        top = snap(self.psdm_edge - self.rule["licon.9"])
-        return (snap(top - self.rule["licon.1"]), top)
+        return self._contact_on(self.upper_track)
 
     @property
     def nsdm_edge(self):
@@ -222,10 +242,18 @@ def check(r):
 
     need(math.isclose(r.tracks * r.track_pitch, r.height), "tracks x pitch = height")
     need(math.isclose(2 * r.line_pitch, r.site_width), "two li1 lines per site")
+    need(any(r.track_ys[k] - rule["licon.1"] / 2 >= r.n_strip[1] + rule["licon.14"] - 1e-9
+             for k in range(r.tracks)), "licon.14 from the n strip for any gate contact row")
+    need(any(r.track_ys[k] + rule["licon.1"] / 2 <= r.psdm_edge - rule["licon.9"] + 1e-9
+             for k in range(r.tracks)), "licon.9 from psdm for any gate contact row")
+    need(r.channel_tracks, "a free track between the gate contact rows")
     low, high = r.lower_contact, r.upper_contact
-    pad_top = low[1] + rule["licon.8"]
-    pad_bottom = high[0] - rule["licon.8"]
-    need(pad_bottom - pad_top >= rule["poly.2"] - 1e-9, "poly.2 in a cut column")
+    # the taller of the pad forms reaches licon.8a along the gate
+    reach = max(rule["licon.8"], rule["licon.8a"])
+    need(high[0] - reach - (low[1] + reach) >= rule["poly.2"] - 1e-9, "poly.2 in a cut column")
+    half = rule["li.1"] / 2
+    need(all(r.track_ys[k] - half - low[1] >= rule["li.3"] - 1e-9 and high[0] - r.track_ys[k] - half
+             >= rule["li.3"] - 1e-9 for k in r.channel_tracks), "li.3 between a gate pad and the free track")
     need(r.p_strip[0] - high[1] >= rule["licon.9"] + rule["psdm.5a"] - 1e-9, "licon.9 with psdm.5a")
     need(r.psdm_edge - high[1] >= rule["licon.9"] - 1e-9, "licon.9 to drawn psdm")
     need(r.nwell_edge - r.n_strip[1] >= rule["difftap.9"] - 1e-9, "difftap.9")

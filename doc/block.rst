@@ -10,8 +10,10 @@ Design
 
 ``block/top.v`` is the routed top. Today it holds ``block/rowtest.v``, which
 ``python -m detrak.rowtest`` generates from the cell list of ``signoff/detrak.toml``: every
-logic cell is placed in eight chains of eight stages between the block's ports, the first
-output of each stage driving the first input of the next. A cell of the list without an
+logic cell is placed in eight chains of eight stages between the block's ports. Each
+output of a stage drives the input of the same position in the next stage, inputs beyond
+the outputs (CIN of PA2) share one port a chain, and the outputs of the last stage go to
+ports. A cell of the list without an
 entry in the typical Liberty stops the generator. The 4x4 multipliers join the top once
 their cells exist.
 

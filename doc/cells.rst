@@ -26,28 +26,28 @@ Inverter, with ports A, Y, VGND, VNB, VPB, VPWR.
      - 3 sites (1.38 um), 1 columns, 2 diffusion breaks
      - ``lef/detrak__inv_1.lef``
    * - placement
-     - OPTIMAL, 0.003 deterministic units, objective 9568, bound 9568
+     - OPTIMAL, 0.004 deterministic units, objective 9568, bound 9568
      - ``build/solve/detrak__inv_1.json``
-   * - routing, first solve
-     - OPTIMAL, 0.047 deterministic units
+   * - routing, pin access
+     - OPTIMAL, 0.049 deterministic units
      - ``build/solve/detrak__inv_1.json``
-   * - routing
-     - OPTIMAL, 0.581 deterministic units, objective 15045, bound 15045
+   * - routing, shortest wiring
+     - OPTIMAL, 1.121 deterministic units, objective 15546, bound 15546
      - ``build/solve/detrak__inv_1.json``
    * - cut columns
      - none
      - ``build/solve/detrak__inv_1.json``
    * - pin capacitance, tt_025C_0v60
-     - A 2.20 fF
+     - A 2.17 fF
      - ``lib/detrak__tt_025C_0v60.lib``
    * - worst delay, tt_025C_0v60
      - 23.8 ns at the table's middle, 208.0 ns over the table
      - ``lib/detrak__tt_025C_0v60.lib``
    * - pin capacitance, ss_n40C_0v60
-     - A 2.04 fF
+     - A 2.00 fF
      - ``lib/detrak__ss_n40C_0v60.lib``
    * - worst delay, ss_n40C_0v60
-     - 2049.8 ns at the table's middle, 18273.2 ns over the table
+     - 2047.0 ns at the table's middle, 18270.4 ns over the table
      - ``lib/detrak__ss_n40C_0v60.lib``
    * - DC levels, tt_025C_0v60
      - as the function table
@@ -77,28 +77,28 @@ Half adder with a transmission-gate XOR, with ports A, B, COUT, SUM, VGND, VNB, 
      - 13 sites (5.98 um), 11 columns, 4 diffusion breaks
      - ``lef/detrak__ha_1.lef``
    * - placement
-     - OPTIMAL, 1.665 deterministic units, objective 1014212076, bound 1014212076
+     - OPTIMAL, 1.302 deterministic units, objective 1014181948, bound 1014181948
      - ``build/solve/detrak__ha_1.json``
-   * - routing, first solve
-     - OPTIMAL, 23.677 deterministic units
+   * - routing, pin access
+     - OPTIMAL, 9.102 deterministic units
      - ``build/solve/detrak__ha_1.json``
-   * - routing
-     - FEASIBLE, 10.001 deterministic units, objective 100502884, bound 500079
+   * - routing, shortest wiring
+     - FEASIBLE, 10.0 deterministic units, objective 113066038, bound 375030
      - ``build/solve/detrak__ha_1.json``
    * - cut columns
-     - 7
+     - 1, 4
      - ``build/solve/detrak__ha_1.json``
    * - pin capacitance, tt_025C_0v60
-     - A 7.46 fF, B 2.53 fF
+     - A 7.38 fF, B 3.34 fF
      - ``lib/detrak__tt_025C_0v60.lib``
    * - worst delay, tt_025C_0v60
-     - 96.0 ns at the table's middle, 284.8 ns over the table
+     - 92.5 ns at the table's middle, 280.3 ns over the table
      - ``lib/detrak__tt_025C_0v60.lib``
    * - pin capacitance, ss_n40C_0v60
-     - A 7.10 fF, B 2.37 fF
+     - A 7.02 fF, B 3.18 fF
      - ``lib/detrak__ss_n40C_0v60.lib``
    * - worst delay, ss_n40C_0v60
-     - 6716.9 ns at the table's middle, 22875.9 ns over the table
+     - 6222.3 ns at the table's middle, 22548.7 ns over the table
      - ``lib/detrak__ss_n40C_0v60.lib``
    * - DC levels, tt_025C_0v60
      - as the function table
@@ -115,16 +115,60 @@ Adder errors of the circuit as drawn (DC run at tt_025C_0v60): none.
 ``detrak__pa2_1``
 -----------------
 
-Approximate full adder PA2, with ports X, Y, CIN, COUT, SUM, VGND, VNB, VPB, VPWR. Its layout is not built yet, so the figures below come from the function table and the schematic ``cells/detrak__pa2_1.spice``, which holds 24 transistors (the paper: 20, section 3.2).
+Approximate full adder PA2, with ports X, Y, CIN, COUT, SUM, VGND, VNB, VPB, VPWR.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - source
+   * - output COUT
+     - ``((X&Y)|((X|Y)&CIN))``
+     - function table
+   * - output SUM
+     - ``!((X&Y)|((X|Y)&CIN))``
+     - function table
+   * - transistors
+     - 24 (the paper: 20, section 3.2)
+     - ``cells/detrak__pa2_1.spice``
+   * - width
+     - 18 sites (8.28 um), 16 columns, 6 diffusion breaks
+     - ``lef/detrak__pa2_1.lef``
+   * - placement
+     - OPTIMAL, 16.329 deterministic units, objective 3292937156, bound 3292937156
+     - ``build/solve/detrak__pa2_1.json``
+   * - routing, pin access
+     - OPTIMAL, 180.56 deterministic units
+     - ``build/solve/detrak__pa2_1.json``
+   * - routing, shortest wiring
+     - FEASIBLE, 10.0 deterministic units, objective 460716681, bound 1592584
+     - ``build/solve/detrak__pa2_1.json``
+   * - cut columns
+     - 1, 10
+     - ``build/solve/detrak__pa2_1.json``
+   * - pin capacitance, tt_025C_0v60
+     - X 4.64 fF, Y 4.33 fF, CIN 3.15 fF
+     - ``lib/detrak__tt_025C_0v60.lib``
+   * - worst delay, tt_025C_0v60
+     - 180.2 ns at the table's middle, 361.3 ns over the table
+     - ``lib/detrak__tt_025C_0v60.lib``
+   * - pin capacitance, ss_n40C_0v60
+     - X 4.40 fF, Y 4.17 fF, CIN 2.99 fF
+     - ``lib/detrak__ss_n40C_0v60.lib``
+   * - worst delay, ss_n40C_0v60
+     - 14425.7 ns at the table's middle, 30483.8 ns over the table
+     - ``lib/detrak__ss_n40C_0v60.lib``
+   * - DC levels, tt_025C_0v60
+     - as the function table
+     - ``python -m detrak.dclogic detrak__pa2_1``
 
 Transistors added:
 
 * 2 for the inverter that drives COUT from the carry node M, because a transmission gate is never the last stage (the paper takes COUT from the multiplexer)
 * 2 for N1, so that SUM comes from a stage of its own behind M rather than from an inverter on COUT (the paper inverts COUT)
 
-A DC run of the schematic at tt_025C_0v60 gives the function table's levels for every vector. The same run of the extracted netlist waits for the layout.
-
 Adder errors from the function table: X=0 Y=0 CIN=0 (exact 0, distance 1); X=1 Y=1 CIN=1 (exact 3, distance 1).
-Adder errors of the schematic (DC run at tt_025C_0v60): X=0 Y=0 CIN=0; X=1 Y=1 CIN=1.
+Adder errors of the circuit as drawn (DC run at tt_025C_0v60): X=0 Y=0 CIN=0; X=1 Y=1 CIN=1.
 Adder errors as the paper lists them (section 4.2): X=0 Y=0 CIN=0; X=1 Y=0 CIN=1.
 Difference: the paper lists X=1 Y=0 CIN=1, which the equations give no error for; the equations give X=1 Y=1 CIN=1, which the paper does not list. At X=1 Y=0 CIN=1 the carry is 1 and SUM = !COUT = 0, which is the exact sum bit.

@@ -5,8 +5,11 @@ The table holds each failing case that was found against the plan or the design,
 severity, the fix or the reason for none, and the test or run that covers it. Cases
 1 to 9 come from the review of the plan before any design work. Cases 10 to 12 come
 from a second review of the plan. Cases 36 to 43 come from a review of the path-based
-router by a reviewer who had no part in it, and the other cases were found while the
-cells were built. A case that nothing covers yet says so.
+router by a reviewer who had no part in it. The channel-crossing template and its
+router (cases 53 to 64) were reviewed by another reviewer who had no part in them, whose
+findings are cases 59 and 61 to 64, with the tests of case 54 and the limits of the
+template in ``tests/test_rules.py``. The other cases were found while the cells were
+built. A case that nothing covers yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -23,10 +26,11 @@ cells were built. A case that nothing covers yet says so.
      - blocking
      - Channel from 1.14 to 2.26 um with an n contact row and a p contact row, derived
        in the rule table from licon.14, licon.9 with psdm.5a and poly.2; neighbouring
-       columns stagger their contacts.
+       columns stagger their contacts. The rows were moved onto tracks 3 and 5 later
+       (case 53).
      - ``signoff run signoff/template.toml`` (DRC and LVS of the structures);
-       ``tests/test_rules.py`` (the cut-column derivation at its limit); drc and lvs of
-       ``detrak__ha_1``, whose column 7 is cut.
+       ``tests/test_rules.py`` (each row at its limit); drc and lvs of ``detrak__ha_1``
+       and ``detrak__pa2_1``, which hold cut columns.
    * - 2
      - CI on two cores could overrun 60 minutes.
      - serious
@@ -226,8 +230,8 @@ cells were built. A case that nothing covers yet says so.
        multiplexer with the outputs) routes alone in under 45 units, but with either half
        fixed the other is proven impossible at once: the carry node M has its contacts
        between the gates of P and Q and can reach its own gate lines only along the
-       tracks that the other half uses.
-     - ``todo:cell:detrak__pa2_1`` on the pending list.
+       tracks that the other half uses. Mended later by the template of case 53.
+     - PA2_1 in ``signoff run signoff/detrak.toml``.
    * - 28
      - Contact stacks over full 1.55 um p fingers covered every p-strip track on each
        contact line, so no li1 could run along the p strip.
@@ -241,8 +245,8 @@ cells were built. A case that nothing covers yet says so.
      - serious
      - Tall pads moved 0.02 um apart let neighbours share a row; a cut column takes one
        tall and one wide pad. The poly.2 conflict is taken over every pair of pad forms.
-     - ``tests/test_tgcells.py`` (neighbouring cut columns are INFEASIBLE in routing and
-       in placement, a cut column with room is built); ``signoff run
+     - ``tests/test_tgcells.py`` (neighbouring cut columns were INFEASIBLE on the first
+       template; the tests were rewritten with case 57); ``signoff run
        signoff/template.toml``.
    * - 30
      - li1 on a gate line met a moved pad over 0.025 um only, a narrow neck that both
@@ -361,7 +365,9 @@ cells were built. A case that nothing covers yet says so.
    * - 46
      - A spacing-conflict deletion drawn at random (seed 20261220) removed the conflict
        between a gate pad's li1 and drawn li1 in ``RouteModel._shapes``. It forbids no pad
-       form that INV_1 or HA_1 uses, so the deletion changes no layout and survives.
+       form that INV_1 or HA_1 uses, so the deletion changes no layout and survives. On the
+       template of case 53 it never fires at all, because every pad form keeps li.3 from
+       every contact stack and rail.
      - minor
      - None yet. The row stays until a built cell whose pad would meet a contact's li1
        catches the deletion.
@@ -423,3 +429,122 @@ cells were built. A case that nothing covers yet says so.
      - Every value of the table is checked for type when it is loaded, with the key in
        the message; unknown keys and sections fail.
      - ``tests/test_rules.py``.
+   * - 53
+     - The first template could not hold a channel crossing. Every contacted column
+       blocked the middle of the gate channel (the lower pad's li1 spanned 1.25 to
+       1.58 um, the upper pad's li1 sat 0.16 um from track 4), so a net with diffusion on
+       both sides and no gate of its own (CINB, Y2, COUT and SUM of PA2) had no li1 path
+       across. PA2's 16-column placement stayed UNKNOWN with the router's windows opened
+       to the whole cell (200 units), with no pin-access rule (120 units) and at forced
+       18 and 22 columns.
+     - blocking
+     - Contact rows centred on tracks 3 and 5, derived in ``detrak/rules.py``; li1 over a
+       pad extended along the row; n strip 0.27 to 0.915 um; track 4 free. Placement asks
+       every crossing net for a line free of pads in each row, within its contacts' span
+       or the two lines that a connection may run beyond it. PA2_1 routes at 18 sites with
+       its first placement.
+     - PA2_1 in ``signoff run signoff/detrak.toml``; ``detrak__cross`` in ``signoff run
+       signoff/template.toml``; ``tests/test_cross.py``; ``tests/test_rules.py``.
+   * - 54
+     - With the pad's li1 along the row, centred pads of neighbouring columns in one row
+       come 0.13 um apart, under li.3.
+     - serious
+     - Named conflict ``gate_pad_li1_spacing`` in placement and routing. Only tall pads
+       moved apart share a row, so two cut columns side by side are legal and a third
+       beside them is not. Pads of one net are kept apart too, on the safe side.
+     - ``tests/test_tgcells.py`` (two cut columns with their pads moved apart, three side
+       by side INFEASIBLE in placement, a pad pair that keeps poly.2 and breaks li.3
+       refused with the conflict and accepted without it).
+   * - 55
+     - Routing took the whole limit or more. The plan asked for three stages (connectivity
+       alone, then pin access hinted with it, then the shortest wiring). On PA2's first
+       placement the connectivity stage found a wiring in 59.1 units, but hinted with it
+       the pin-access stage found none in 400 units (1,019 s). Without a hint it finds
+       one in 180.6 units, the same with the hint present but not followed
+       (``hint_conflict_limit`` 0), and in 183.5 units with ``repair_hint``. A stage that
+       connected the access points without their clearance found nothing in 120 units.
+     - serious
+     - Two stages: pin access from no hint (at most 250 units), then the shortest wiring
+       (10 units) hinted with the whole first wiring. Cells are parallel make jobs, and
+       ``make solve-report`` gives each stage's time. PA2_1 takes 7.3 minutes of wall
+       time on one core, over the 2-minute goal and under the 10-minute limit of a listed
+       budget miss.
+     - ``tests/test_solver.py`` (stage names and statuses, a second stage that finds
+       nothing keeps the first wiring); ``make solve-report``; budget table in the row
+       template reference.
+   * - 56
+     - With the n strip at 0.645 um, an n device of 0.65 to 0.84 um would fold into
+       fingers under the 0.42 um minimum, which DRC and LVS pass and ngspice refuses late.
+     - minor
+     - The netlist reader refuses such widths and names the legal ranges; placement's
+       folding refuses them too.
+     - ``tests/test_netlist.py`` (0.74 and 0.65 um fail, 0.645 and 0.84 um are read).
+   * - 57
+     - Three tests asserted properties of the first template:
+       ``test_adjacent_cut_columns_do_not_route``,
+       ``test_two_cut_columns_in_two_columns_stop_the_build`` and
+       ``test_a_two_gate_multiplexer_fits_two_columns_with_straight_gates``. On the new
+       template neighbouring cut columns route with their pads moved apart, the pair of
+       transmission gates is refused at four sites for another reason (its middle net
+       would have no li1 crossing), and the multiplexer fits two columns with cut columns.
+     - minor
+     - Rewritten as ``test_adjacent_cut_columns_route_with_their_pads_moved_apart``,
+       ``test_a_net_between_two_cut_columns_is_given_room_to_cross`` and
+       ``test_a_two_gate_multiplexer_fits_two_columns``, with
+       ``test_three_cut_columns_side_by_side_leave_the_middle_no_pad`` for the new limit.
+     - ``tests/test_tgcells.py``.
+   * - 58
+     - The routed block read the committed LEF and Liberty. After the template change it
+       was placed with the old pin shapes and merged with the new GDS, and the routed check
+       found shorts between ports and li.3 and m1.2 errors.
+     - serious
+     - Yosys, OpenROAD and the stream-out read ``build/lef`` and ``build/lib``, and the
+       block is built after the Liberty.
+     - routed check of ``signoff run signoff/detrak.toml``.
+   * - 59
+     - With PA2 in the row test every side input and second output had a port of its own,
+       368 in all, more than the die's perimeter holds (PPL-0024).
+     - serious
+     - Each output drives the input of the same position in the next stage, and inputs
+       beyond the outputs share one port a chain (96 ports with INV_1, HA_1 and PA2_1).
+     - ``tests/test_rowtest.py``; ``make block``.
+   * - 60
+     - The layout writer called the router's own functions for diffusion contacts and
+       gate columns.
+     - minor
+     - The solve report holds the contacts and gates it draws, and the layout writer
+       reads only the solution and the template.
+     - Build of every cell; drc and lvs of ``signoff run signoff/detrak.toml``.
+   * - 61
+     - Most crossing nets of the built cells still cross the channel in met1 (HA_1 6 nets
+       and 142 met1 obstructions, PA2_1 8 nets and 280), because the shortest-wiring
+       stage ends at its 10-unit limit far from the optimum. An independent review found
+       that HA_1 still crosses 7 nets in met1 with 60 units.
+     - minor
+     - None yet for the cells. The template structures are polished with 60 units, which
+       brings the crossing of ``detrak__cross`` into li1.
+     - ``make solve-report``; ``tests/test_cross.py``.
+   * - 62
+     - A placement whose pin-access stage finds nothing spends the whole 250 units (about
+       8 minutes) before the next placement is tried, for up to 12 placements, and nothing
+       stops a build by its wall time.
+     - minor
+     - None. Limits are counts by the project's rule; a cell over its 10-minute budget is
+       written on the pending list from ``make solve-report``.
+     - ``make solve-report``.
+   * - 63
+     - A shortest-wiring stage that ended MODEL_INVALID kept the first wiring as if it had
+       run out of time, and the report gave an objective of 0 for the pin-access stage,
+       which has none.
+     - minor
+     - MODEL_INVALID in that stage stops the build; a stage without an objective reports
+       none.
+     - ``tests/test_solver.py``.
+   * - 64
+     - ``make pictures`` reads the structures and the routed block without depending on
+       them, so under ``make -j`` it could draw a half-written file.
+     - minor
+     - None. The block target is not a file, so a dependency would run the flow again at
+       every ``make pictures``.
+     - Nothing.
+

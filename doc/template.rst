@@ -25,14 +25,17 @@ n regions of two rows face each other across VGND and the p regions across VPWR.
      - -0.24 to 0.24 / -0.085 to 0.085
      - rail widths of the table
    * - n strip (diffusion of n fingers)
-     - 0.27 to 1.14
+     - 0.27 to 0.915
      - table
    * - lower gate contact row (licon)
-     - 1.33 to 1.50
-     - n strip top plus licon.14
+     - 1.105 to 1.275, centred on track 3 (1.19)
+     - lowest track whose contact keeps licon.14 from the n strip
+   * - free channel track
+     - track 4 (1.53)
+     - the tracks between the contact rows
    * - upper gate contact row (licon)
-     - 1.855 to 2.025
-     - psdm edge less licon.9
+     - 1.785 to 1.955, centred on track 5 (1.87)
+     - highest track whose contact keeps licon.9 from drawn psdm
    * - p strip (diffusion of p fingers)
      - 2.26 to 3.81
      - table
@@ -52,7 +55,7 @@ n regions of two rows face each other across VGND and the p regions across VPWR.
      - 0 to 1.80
      - lvtn.4b below, lvtn.3a to the p strip above
    * - npc (cells with gate contacts)
-     - 1.23 to 2.125
+     - 1.005 to 2.055
      - contact rows grown by 0.1
 
 The two met1 tracks on the rails (``k = 0`` and ``k = 11``) are not used. The other ten
@@ -62,31 +65,43 @@ tracks on which pins are reached from above.
 Gate channel
 ------------
 
-The channel between the strips holds two rows of gate contacts. A gate contact is a
-licon of 0.17 um on a poly pad of 0.33 by 0.27 um (licon.8a across the gate, licon.8
-along it), with li1 over it extended by li.5 along the gate. The rows are set by three
-rules:
+The channel between the strips holds two rows of gate contacts, each centred on a met1
+track, and the track between them is free for li1 across the whole cell. A gate contact
+is a licon of 0.17 um on a poly pad of 0.33 by 0.27 um (licon.8a across the gate,
+licon.8 along it). The li1 over it is extended by li.5 along the row, not along the
+gate, so it is exactly as tall as a track node and blocks li1 of other nets on its own
+track only. The rows are derived from three rules:
 
-* licon.14 keeps a poly contact 0.19 um from any diffusion, so the lower row starts
-  0.19 um above the n strip.
+* licon.14 keeps a poly contact 0.19 um from any diffusion, so the lower row lies on the
+  lowest track whose contact starts 0.19 um above the n strip (track 3). The n strip
+  ends at 0.915 um for this, and n devices wider than 0.645 um are folded.
 * licon.9 keeps a poly contact 0.11 um outside psdm, and psdm.5a puts the psdm edge
-  0.125 um below the p strip, so the upper row ends 0.235 um below the p strip and
-  drawn psdm starts 0.11 um above it.
-* poly.2 leaves 0.255 um between a lower and an upper pad of one column, so a column
-  whose n and p gates differ (a cut column, as in a transmission-gate pair) holds its n
-  contact in the lower row and its p contact in the upper row.
+  0.125 um below the p strip, so the upper row lies on the highest track whose contact
+  ends 0.11 um below drawn psdm (track 5).
+* poly.2 leaves 0.35 um between a lower and an upper pad of one column for every pad
+  form, so a column whose n and p gates differ (a cut column, as in a transmission-gate
+  pair) holds its n contact in the lower row and its p contact in the upper row.
+
+Track 4 keeps li.3 from the pads of both rows. A net with diffusion in both strips and
+no gate of its own (a transmission-gate data net or an output) crosses the channel in
+li1: up through the lower row on a line that no other net's pad covers, along track 4,
+and up through the upper row on another such line. A pad covers its gate line and the
+two lines beside it on its own track. The first template set the rows directly by
+licon.14 and licon.9 and drew the li1 over a pad along the gate, so every contacted
+column blocked the middle of the channel, and PA2 could not be routed (design review,
+case 53).
 
 A pad is drawn in one of four forms. The wide pad is centred on its gate line. The tall
 pad (0.27 by 0.33 um, licon.8a along the gate) is centred or moved by 0.02 um to either
 side, which is poly.2 less the room that two centred tall pads leave at a 0.46 um pitch.
 Centred pads of neighbouring columns in one row break poly.2 (0.13 um between wide pads,
-0.19 um between tall ones), so neighbouring columns stagger their contacts between the
-two rows, or share a row with tall pads moved apart. A moved tall pad is still 0.23 um
-from the poly line of the next column. Two tall pads in one column break poly.2 between
-the rows, so a cut column has at least one wide pad. Over a moved pad the li1 also
-covers its gate line's width, so li1 on the line joins it without a narrow neck.
-Neighbouring cut columns cannot be placed at any pad form, so a cut column has a
-straight or empty column on each side.
+0.19 um between tall ones) and li.3 between their li1 (0.13 um). Neighbouring columns
+therefore stagger their contacts between the two rows, or share a row with tall pads
+moved apart, whose li1 is then exactly 0.17 um apart. A moved tall pad is still 0.23 um
+from the poly line of the next column. Over a moved pad the li1 also covers its gate
+line's width, so li1 on the line joins it without a narrow neck. Two cut columns side by
+side hold their pads moved apart in both rows, and a third beside them is impossible,
+because its middle neighbour's pads would have to move both ways.
 
 Magic's deck checks licon.9 as a distance of 0.235 um to p diffusion, which passes a psdm
 edge drawn over a gate contact. The drawn mask is therefore checked by the build itself
@@ -111,7 +126,10 @@ Contact stacks are spaced by licon.2 and kept licon.5c inside the diffusion, and
 li1 stops 0.17 um short of the rails unless the contact is a supply contact, whose li1
 runs into its rail. A stack holds at most two contacts (``stack_contacts``), counted from
 the rail side, so that the tracks at 2.55 and 2.89 um over a full p finger stay free for
-li1 across the cell. A finger wider than its strip is folded into equal fingers.
+li1 across the cell. A device wider than its strip is folded into equal fingers, and
+no finger may be narrower than the device minimum of 0.42 um. The legal n widths are
+therefore 0.42 to 0.645 um and 0.84 um or more, and the netlist reader refuses the
+others, which DRC and LVS would pass and ngspice would refuse late.
 
 Routing grid
 ------------
@@ -120,11 +138,19 @@ The router uses the nodes where li1 lines cross the ten tracks. li1 runs both wa
 met1 runs along the tracks and across them between neighbouring tracks, joined to li1 by
 mcons at nodes. Two li1 nodes of one track on neighbouring lines are 0.06 um apart, so
 they carry one net and are drawn as one wire, and the same holds for met1. A gate pad
-blocks li1 on the neighbouring lines over its row, so in a run of contacted columns li1
-crosses the channel only at the ends of a cell or beside an empty column. Elsewhere a net
-crosses the channel in met1, from an mcon on its n contact stack to one on its p contact
-stack, which costs a met1 obstruction over the channel in the LEF. Gaps of less than li.3
-or m1.2 between shapes of one net are filled when the layout is drawn.
+blocks li1 of other nets on its own track, over its gate line and the two lines beside
+it. A net crosses the channel in li1 through the contact rows where no pad blocks it and
+along track 4, or in met1, from an mcon on one side of the channel to one on the other,
+which costs a met1 obstruction over the channel in the LEF. Gaps of less than li.3 or
+m1.2 between shapes of one net are filled when the layout is drawn.
+
+Placement helps the crossings. For every net with diffusion in both strips and no gate
+of its own, it asks for a line that no pad of the lower row covers and one that no pad of
+the upper row covers, each between the net's outermost contacts or at most two lines
+beyond them, as far as a connection may run. This is needed for an li1 crossing but
+does not ensure one: the router chooses the pad rows of straight gates again and may
+cross in met1 instead. A net between two cut columns side by side has no such line, so
+a pair of transmission gates needs more than two columns.
 
 Each net may use the lines of its terminals and three lines on either side. The
 terminals of a net, taken from left to right, are joined by a chain of connections, and
@@ -140,12 +166,22 @@ output pin on one. An access point is a node where an mcon lies inside the pin's
 its met1 landing (0.29 by 0.23 um, m1.5 along the track and m1.4 across it) clears the
 rails and all met1 of the cell by m1.2.
 
-Routing is solved twice for each placement: first for any wiring that meets every
-conflict and pin-access rule, then for the shortest wiring, starting from the first.
-When a placement cannot be routed, because the first solve proves it impossible or
-finds nothing within its limit, the placement is excluded and solved again. The solve
-report lists every excluded placement with its status. After three failed placements of
-one width the cell is made one column wider.
+Routing is solved in two stages for each placement: first for any wiring that meets
+every conflict and pin-access rule (250 deterministic units at most), then for the
+shortest wiring (10 units), hinted with the whole first wiring. When the second stage
+finds nothing in its limit, the first wiring stands. A first stage for connectivity
+alone was tried and dropped: on PA2's placement it found a wiring in 59.1 units, but
+hinted with it the pin-access stage found none in 400 units, where it finds one in 180.6
+units without a hint (design review, case 55). When a placement cannot be routed,
+because the first stage proves it impossible or finds nothing within its limit, the
+placement is excluded and solved again. The solve report lists every excluded placement
+with its status. After three failed placements of one width the cell is made one column
+wider.
+
+Every cell is its own make job, so ``make -j`` solves the cells side by side, each on one
+core with one CP-SAT worker. ``make solve-report`` prints each cell's width, the status,
+deterministic time and wall time of each stage, the nets that cross the channel in met1
+and the met1 obstructions of its LEF.
 
 Tap cell
 --------
@@ -166,7 +202,7 @@ of a logic cell, and carries the LEF class ``CORE SPACER``. The tap carries
 Template test structures
 ------------------------
 
-Four structures confirm the template with the same drawing code as the cells. Each is
+Five structures confirm the template with the same drawing code as the cells. Each is
 drawn between two tap cells, so that its wells are tied inside, and is signed off for
 DRC and LVS by ``signoff run signoff/template.toml``, with a DC bench each.
 
@@ -188,3 +224,77 @@ DRC and LVS by ``signoff run signoff/template.toml``, with a DC bench each.
    * - ``detrak__break``
      - three inverters in a row
      - diffusion breaks in both strips
+   * - ``detrak__cross``
+     - inverter into a transmission gate
+     - the inverter's output crosses the channel in li1 on track 4 between two
+       contacted columns
+
+The structures are routed with 60 units for the shortest wiring instead of the cells'
+10, so that their wiring reaches the optimum. With 10 units the output of the inverter
+in ``detrak__cross`` stays on the met1 crossing of the pin-access stage.
+
+Budgets
+-------
+
+A cell of the central list should be solved in 2 minutes of wall time on one core, and
+a cell that takes more than 10 minutes is a listed miss on the pending list with its
+figure. The table is filled from ``make solve-report`` of the build of the commit that
+wrote it, one cell a core (``make -j4`` on the eight-core machine), and from the fault
+builds of ``signoff run signoff/detrak.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell or fault build
+     - sites
+     - placement
+     - pin access
+     - shortest wiring
+     - whole build
+     - nets across the channel in met1
+     - met1 obstructions
+   * - ``detrak__inv_1``
+     - 3
+     - OPTIMAL, 0.004 units
+     - OPTIMAL, 0.049 units
+     - OPTIMAL, 1.1 units
+     - 2.0 s
+     - 0
+     - 0
+   * - ``detrak__ha_1``
+     - 13
+     - OPTIMAL, 1.3 units
+     - OPTIMAL, 9.1 units
+     - FEASIBLE, 10 units
+     - 56 s
+     - 6
+     - 142
+   * - ``detrak__pa2_1``
+     - 18
+     - OPTIMAL, 16.3 units
+     - OPTIMAL, 180.6 units
+     - FEASIBLE, 10 units
+     - 450 s
+     - 8
+     - 280
+   * - fault ``spacing_conflict`` (INV_1 rebuilt)
+     - 3
+     - OPTIMAL
+     - OPTIMAL
+     - OPTIMAL
+     - 2.0 s
+     - 0
+     - 0
+   * - fault ``access_landing_spacing`` (HA_1 rebuilt)
+     - 13
+     - OPTIMAL
+     - OPTIMAL
+     - FEASIBLE
+     - 39 s
+     - 7
+     - 143
+
+PA2_1 meets the 10-minute limit and misses the 2-minute goal by its pin-access stage,
+which takes 180.6 units. Most crossing nets of HA_1 and PA2_1 still cross the channel
+in met1, because the shortest-wiring stage ends at its limit far from the optimum
+(design review, case 61). The whole ``.ci/run`` under ``taskset -c 0,1`` took CI_TIME.

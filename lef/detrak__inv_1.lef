@@ -14,11 +14,8 @@ MACRO detrak__inv_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.605 1.445 0.775 1.615 ;
-        RECT 0.605 1.615 0.775 1.775 ;
-        RECT 0.605 1.775 0.775 2.105 ;
-        RECT 0.605 2.105 0.775 2.125 ;
-        RECT 0.605 2.125 0.775 2.295 ;
+        RECT 0.525 1.785 0.855 1.955 ;
+        RECT 0.605 1.445 0.775 1.955 ;
     END
   END A
   PIN Y

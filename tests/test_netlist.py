@@ -60,3 +60,17 @@ def test_an_input_on_a_diffusion_fails():
     schematic = netlist.read(CASES / "input_diffusion" / "detrak__inv_1.spice", cell.ports)
     with pytest.raises(netlist.NetlistError, match="input A reaches the diffusion of XN"):
         netlist.check_cell_rules(schematic, cell)
+
+
+# folding: no finger narrower than the device minimum
+
+@pytest.mark.parametrize("case", ["fold_0_74", "fold_0_65"])
+def test_n_width_that_folds_under_the_minimum_fails(case):
+    with pytest.raises(netlist.NetlistError, match=r"folds into 2 fingers of 0\.3[27][05] um .* under the 0\.42 um minimum"):
+        netlist.read(CASES / f"{case}.spice", PORTS)
+
+
+@pytest.mark.parametrize("case, width", [("fold_0_645", 0.645), ("fold_0_84", 0.84)])
+def test_n_widths_at_the_folding_limits_are_read(case, width):
+    read = netlist.read(CASES / f"{case}.spice", PORTS)
+    assert [d.width for d in read.devices if d.kind == "n"] == [width]

@@ -55,3 +55,20 @@ def test_command_writes_from_the_configuration(tmp_path):
     assert instances(out.read_text(), "detrak__inv_1") == rowtest.CHAINS * rowtest.STAGES
     assert rowtest.main(["--out", str(out), "--config", str(CASES / "only_taps.toml")]) == 1
     assert rowtest.main(["--out", str(out), "--lib", str(CASES / "absent.lib")]) == 1
+
+
+def test_outputs_drive_the_next_stage_and_spare_inputs_share_a_port(monkeypatch):
+    three = cells.Cell("detrak__three_1", "logic", ("X", "Y", "CIN"), {"COUT": "X&Y", "SUM": "X^Y^CIN"})
+    monkeypatch.setitem(cells.LIBRARY, three.name, three)
+    lib = TYPICAL.replace('cell ("detrak__tap_1")', 'cell ("detrak__three_1") {\n  }\n  cell ("detrak__tap_1")', 1)
+    text = rowtest.verilog(rowtest.logic_cells([three.name], lib), chains=1, stages=3)
+    lines = [line.strip() for line in text.splitlines() if line.strip().startswith("detrak__three_1")]
+    assert lines == [
+        "detrak__three_1 three_1_c0_s0 (.X(in[0]), .Y(in[1]), .CIN(in[2]), "
+        ".COUT(three_1_c0_s0_cout), .SUM(three_1_c0_s0_sum));",
+        "detrak__three_1 three_1_c0_s1 (.X(three_1_c0_s0_cout), .Y(three_1_c0_s0_sum), .CIN(in[3]), "
+        ".COUT(three_1_c0_s1_cout), .SUM(three_1_c0_s1_sum));",
+        "detrak__three_1 three_1_c0_s2 (.X(three_1_c0_s1_cout), .Y(three_1_c0_s1_sum), .CIN(in[3]), "
+        ".COUT(out[0]), .SUM(out[1]));",
+    ]
+    assert "`define ROWTEST_INPUTS 4" in text and "`define ROWTEST_OUTPUTS 2" in text

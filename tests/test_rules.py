@@ -25,8 +25,9 @@ def keys():
 
 def test_table_loads_and_derives_the_channel():
     table = rules.load()
-    assert table.lower_contact == (1.33, 1.5)
-    assert table.upper_contact == (1.855, 2.025)
+    assert (table.lower_track, table.upper_track, table.channel_tracks) == (3, 5, [4])
+    assert table.lower_contact == (1.105, 1.275)
+    assert table.upper_contact == (1.785, 1.955)
     assert table.psdm_edge == 2.135
     assert table.usable_tracks == list(range(1, 11))
 
@@ -74,13 +75,32 @@ def test_missing_file_fails():
         rules.load(CASES / "absent.toml")
 
 
-def test_cut_column_poly_spacing_at_the_limit(tmp_path):
+def load_with(tmp_path, old, new):
+    assert TABLE.count(old) == 1
     path = tmp_path / "table.toml"
-    path.write_text(TABLE.replace("n_strip = [0.27, 1.14]", "n_strip = [0.27, 1.185]"))
-    assert rules.load(path).lower_contact == (1.375, 1.545)
-    path.write_text(TABLE.replace("n_strip = [0.27, 1.14]", "n_strip = [0.27, 1.19]"))
-    with pytest.raises(rules.RuleError, match="poly.2 in a cut column"):
-        rules.load(path)
+    path.write_text(TABLE.replace(old, new))
+    return rules.load(path)
+
+
+def test_lower_row_keeps_licon14_from_the_n_strip_at_the_limit(tmp_path):
+    # a contact centred on track 3 starts at 1.105 um, 0.19 um above an n strip ending at 0.915
+    assert load_with(tmp_path, "n_strip = [0.27, 0.915]", "n_strip = [0.27, 0.915]").lower_track == 3
+    with pytest.raises(rules.RuleError, match="a free track between the gate contact rows"):
+        load_with(tmp_path, "n_strip = [0.27, 0.915]", "n_strip = [0.27, 0.92]")
+
+
+def test_upper_row_keeps_licon9_from_psdm_at_the_limit(tmp_path):
+    # psdm starts 0.125 below the p strip; a contact on track 5 ends at 1.955, 0.11 below 2.065
+    assert load_with(tmp_path, "p_strip = [2.26, 3.81]", "p_strip = [2.19, 3.81]").upper_track == 5
+    with pytest.raises(rules.RuleError, match="a free track between the gate contact rows"):
+        load_with(tmp_path, "p_strip = [2.26, 3.81]", "p_strip = [2.185, 3.81]")
+
+
+def test_free_track_keeps_li3_from_the_pads_at_the_limit(tmp_path):
+    # li1 on track 4 starts 0.17 um above the lower pad's li1
+    assert load_with(tmp_path, '"li.3" = 0.17 ', '"li.3" = 0.17 ').channel_tracks == [4]
+    with pytest.raises(rules.RuleError, match="li.3 between a gate pad and the free track"):
+        load_with(tmp_path, '"li.3" = 0.17 ', '"li.3" = 0.175 ')
 
 
 @pytest.mark.parametrize("old, new, key", [

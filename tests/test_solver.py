@@ -113,7 +113,30 @@ def test_a_polish_that_finds_nothing_keeps_the_first_wiring(template, monkeypatc
     import detrak.solve as solve_package
     monkeypatch.setattr(solve_package, "POLISH_LIMIT", 1e-9)
     report = solve(inverter(), template, {"A": 2, "Y": 1}, max_sites=3)
-    assert report["routing_solve"]["status"] == "FEASIBLE"
+    assert report["routing_solve"]["status"] in ("OPTIMAL", "FEASIBLE")
+    assert report["routing_solve"]["stage"] == "pin access"
     assert report["routing_solve"]["polished"] is False
-    assert report["routing_feasibility"]["polish"] == "UNKNOWN"
+    assert [stage["status"] for stage in report["routing_stages"]] == ["OPTIMAL", "UNKNOWN"]
     assert report["routing"]["li1"]["Y"]
+
+
+def test_no_stage_ends_model_invalid(template):
+    # the second stage gets one complete hint, cleared first; two hints on one variable
+    # would make the model invalid
+    report = solve(inverter(), template, {"A": 2, "Y": 1}, max_sites=3)
+    stages = report["routing_stages"]
+    assert [stage["stage"] for stage in stages] == ["pin access", "shortest wiring"]
+    assert all(stage["status"] in ("OPTIMAL", "FEASIBLE") for stage in stages)
+    assert report["routing_solve"]["polished"] is True
+
+
+def test_a_model_invalid_shortest_wiring_stops_the_build(template, monkeypatch):
+    import detrak.solve as solve_package
+    real = solve_package.run
+
+    def invalid_when_polishing(model, limit, make=None):
+        engine, status = real(model, limit, make)
+        return engine, "MODEL_INVALID" if model.HasObjective() and make is solve_package.route_solver else status
+    monkeypatch.setattr(solve_package, "run", invalid_when_polishing)
+    with pytest.raises(SolveError, match="detrak__inv_1: shortest wiring MODEL_INVALID"):
+        solve(inverter(), template, {"A": 2, "Y": 1}, max_sites=3)

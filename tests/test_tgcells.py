@@ -113,45 +113,77 @@ def test_read_refuses_missing_and_garbled_data(tmp_path):
         dclogic.read(garbled, cell, 0.6)
 
 
-# a cut column with no legal contact position
+# cut columns side by side: the pads of one row move apart (li.3 along the row)
 
-def test_adjacent_cut_columns_do_not_route():
+def pad_forms(pads):
+    return {(pad["column"], pad["row"]): pad["variant"] for pad in pads}
+
+
+def test_adjacent_cut_columns_route_with_their_pads_moved_apart():
+    # on the first template these two columns could not be routed at all
     template = Template()
     placement = json.loads((CASES / "solver" / "adjacent_cut_columns.json").read_text())
     model = route.RouteModel("adjacent_cut_columns", placement, template, {"A": 1, "B": 1, "Y": 1})
     engine = solver(10.0)
-    assert engine.StatusName(engine.Solve(model.model)) == "INFEASIBLE"
+    assert engine.StatusName(engine.Solve(model.model)) in ("OPTIMAL", "FEASIBLE")
+    forms = pad_forms(model.result(engine)["pads"])
+    for row in ("lower", "upper"):
+        assert (forms[0, row], forms[1, row]) == ("tl", "tr")
 
 
-def test_two_cut_columns_in_two_columns_stop_the_build():
+@pytest.mark.parametrize("kept, status", [(True, "INFEASIBLE"), (False, "FEASIBLE")])
+def test_pad_li1_conflict_forbids_pads_that_poly2_allows(monkeypatch, kept, status):
+    # a centred tall pad and a tall pad moved right in the next column keep poly.2
+    # (0.21 um) but leave their li1 0.15 um apart, under li.3
+    from detrak.solve import rules as conflicts
+    from detrak.solve.geometry import relation
+    template = Template()
+    line, right = template.gate_line(0), template.gate_line(1)
+    assert relation(template.pad_poly(line, "lower", "t"), template.pad_poly(right, "lower", "tr"),
+                    template.rule["poly.2"], template.rule["poly.1a"]) == "apart"
+    assert relation(template.pad_li1(line, "lower", "t"), template.pad_li1(right, "lower", "tr"),
+                    template.li_s, template.li_w) != "apart"
+    if not kept:
+        monkeypatch.setattr(conflicts, "ROUTING", tuple(
+            rule for rule in conflicts.ROUTING if rule.__name__ != "gate_pad_li1_spacing"))
+    placement = json.loads((CASES / "solver" / "adjacent_cut_columns.json").read_text())
+    model = route.RouteModel("adjacent_cut_columns", placement, template, {"A": 1, "B": 1, "Y": 1})
+    model.model.Add(model.pad_variant[0, "lower", "t"] == 1)
+    model.model.Add(model.pad_variant[1, "lower", "tr"] == 1)
+    model.model.ClearObjective()
+    engine = solver(30.0)
+    found = engine.StatusName(engine.Solve(model.model))
+    assert found.replace("OPTIMAL", "FEASIBLE") == status
+
+
+def test_a_net_between_two_cut_columns_is_given_room_to_cross():
+    # On the first template four sites were INFEASIBLE because neighbouring cut columns
+    # had no pad positions. Now they have (previous test), but Y between them could then
+    # cross the channel only in met1, and placement asks every crossing net for a line
+    # free of pads in each contact row.
     template = Template()
     schematic = netlist.read(CASES / "solver" / "detrak__tgpair.spice", None, bodies=("VGND", "VPWR"))
-    # four sites leave two columns: both are cut columns side by side
     with pytest.raises(SolveError, match="detrak__tgpair: placement INFEASIBLE"):
         solve(schematic, template, {p: 1 for p in ("A", "B", "S", "SB", "T", "TB", "Y")}, max_sites=4)
 
 
-def test_two_cut_columns_with_room_are_built():
+def test_three_cut_columns_side_by_side_leave_the_middle_no_pad():
+    # the middle column's pads would have to move both ways at once
     template = Template()
-    schematic = netlist.read(CASES / "solver" / "detrak__tgpair.spice", None, bodies=("VGND", "VPWR"))
-    report = solve(schematic, template, {p: 1 for p in ("A", "B", "S", "SB", "T", "TB", "Y")})
-    pads = report["routing"]["pads"]
-    cut = {c for c in {p["column"] for p in pads}
-           if {p["row"] for p in pads if p["column"] == c} == {"lower", "upper"}}
-    assert len(cut) >= 1
+    schematic = netlist.read(CASES / "solver" / "detrak__tgtriple.spice", None, bodies=("VGND", "VPWR"))
+    pins = {p: 1 for p in ("A", "B", "S", "SB", "T", "TB", "U", "UB")}
+    with pytest.raises(SolveError, match="detrak__tgtriple: placement INFEASIBLE"):
+        solve(schematic, template, pins, max_sites=5)
 
 
-def test_a_two_gate_multiplexer_fits_two_columns_with_straight_gates():
-    # first written to expect INFEASIBLE at four sites; the placement pairs the n device
-    # of one gate with the p device of the other, so both columns are straight
+def test_a_two_gate_multiplexer_fits_two_columns():
+    # on the first template it fitted only with both columns straight; now its columns
+    # may also be cut columns with their pads moved apart
     template = Template()
     schematic = netlist.read(CASES / "solver" / "detrak__tgmux.spice", None, bodies=("VGND", "VPWR"))
     report = solve(schematic, template, {p: 1 for p in ("A", "B", "S", "SB", "Y")}, max_sites=4)
-    by_column = {}
-    for finger in report["placement"]["fingers"]:
-        by_column.setdefault(finger["column"], set()).add(finger["gate"])
     assert report["placement"]["columns"] == 2
-    assert all(len(gates) == 1 for gates in by_column.values())
+    assert report["routing_solve"]["status"] in ("OPTIMAL", "FEASIBLE")
 
 
 def test_dc_levels_agree_with_an_operating_point(tmp_path):

@@ -15,9 +15,9 @@ module detrak__ha_1 (A, B, COUT, SUM, VGND, VNB, VPB, VPWR);
   assign SUM = (A^B);
 
   specify
-    (A => COUT) = (58.791, 34.835);
-    (A => SUM) = (59.046, 67.545);
-    (B => COUT) = (95.997, 82.296);
-    (B => SUM) = (81.040, 92.018);
+    (A => COUT) = (57.995, 35.469);
+    (A => SUM) = (56.680, 62.977);
+    (B => COUT) = (92.472, 78.649);
+    (B => SUM) = (75.749, 85.578);
   endspecify
 endmodule

@@ -1,5 +1,7 @@
 """Placement and routing of one cell, in sequence, with CP-SAT."""
 
+import time
+
 import ortools
 from ortools.sat.python import cp_model
 
@@ -8,7 +10,7 @@ from .route import RouteModel
 
 SEED = 1
 PLACE_LIMIT = 20.0       # deterministic time units
-ROUTE_LIMIT = 120.0      # a feasible routing is looked for within this
+ROUTE_LIMIT = 250.0      # a wiring with pin access is looked for within this
 POLISH_LIMIT = 10.0      # then its wire is shortened, starting from it
 ATTEMPTS = 12            # placements tried before the build gives up
 PER_WIDTH = 3            # failed placements of one width before the cell widens
@@ -45,27 +47,43 @@ def run(model, limit, make=None):
     return engine, engine.StatusName(status)
 
 
-def route_twice(router, limit):
-    """Two solves of one routing model: a feasible wiring without the objective, then
-    the objective from that wiring as a complete hint. Returns the engine whose wiring
-    stands, its status, and the summaries of both solves."""
-    model = router.model
-    model.ClearObjective()
-    engine, status = run(model, limit, route_solver)
-    first = summary(engine, status)
-    if status not in ACCEPTED:
-        return engine, status, first, None
-    model.Minimize(router.objective)
+def hint_all(model, engine):
+    """Every variable of a model hinted with its value in a solution, any hint cleared first."""
+    model.ClearHints()
     for index in range(len(model.Proto().variables)):
         variable = model.GetIntVarFromProtoIndex(index)
         model.AddHint(variable, engine.Value(variable))
-    polished, polish_status = run(model, POLISH_LIMIT, route_solver)
+
+
+def route_stages(router, limit, polish_limit):
+    """Routing in two stages: any wiring that connects every net and gives every pin its
+    access points, then the shortest, hinted with the first wiring. Returns (engine,
+    stages); engine is None when the first stage finds no wiring, and the second
+    stage's failure keeps the first stage's wiring."""
+    stages = []
+    model = router.model
+
+    def stage(label, stage_limit):
+        started = time.monotonic()
+        engine, status = run(model, stage_limit, route_solver)
+        found = summary(engine, status) if model.HasObjective() else \
+            {"status": status, "deterministic_time": round(engine.deterministic_time, 3)}
+        stages.append({**found, "stage": label, "wall_seconds": round(time.monotonic() - started, 1)})
+        return engine, status
+
+    model.ClearObjective()
+    engine, status = stage("pin access", limit)
+    if status not in ACCEPTED:
+        return None, stages
+    model.Minimize(router.objective)
+    hint_all(model, engine)
+    polished, polish_status = stage("shortest wiring", polish_limit)
+    if polish_status == "MODEL_INVALID":
+        raise SolveError(f"{router.name}: shortest wiring MODEL_INVALID")
     if polish_status in ACCEPTED:
-        return polished, polish_status, first, summary(polished, polish_status)
-    # the wiring of the first solve stands
-    first["polish"] = polish_status
-    return engine, "FEASIBLE", first, {"status": "FEASIBLE", "deterministic_time": first["deterministic_time"],
-                                       "objective": None, "bound": None, "polished": False}
+        return polished, stages
+    # the wiring of the first stage stands
+    return engine, stages
 
 
 def summary(engine, status):
@@ -77,33 +95,36 @@ def summary(engine, status):
 
 
 def solve(netlist, template, pins, max_sites=None, place_limit=PLACE_LIMIT,
-          route_limit=ROUTE_LIMIT, attempts=ATTEMPTS):
+          route_limit=ROUTE_LIMIT, attempts=ATTEMPTS, polish_limit=None):
     """Place and route one cell; returns the solve report, raises SolveError."""
     name = netlist.name
+    polish_limit = POLISH_LIMIT if polish_limit is None else polish_limit
     finger_list = fingers(netlist, template)
     placer = PlacementModel(name, finger_list, template, max_sites)
     tried = []
     failed_widths = {}
     for attempt in range(attempts):
+        started = time.monotonic()
         engine, status = run(placer.model, place_limit)
         if status not in ACCEPTED:
             failed = ", ".join(sorted({item["status"] for item in tried}))
             raise SolveError(f"{name}: placement {status}"
                              + (f" after {len(tried)} placements did not route ({failed})" if tried else ""))
         placement = placer.result(engine)
-        place_summary = summary(engine, status)
+        place_summary = {**summary(engine, status), "wall_seconds": round(time.monotonic() - started, 1)}
         router = RouteModel(name, placement, template, pins)
-        route_engine, route_status, first, second = route_twice(router, route_limit)
-        if route_status in ACCEPTED:
+        route_engine, stages = route_stages(router, route_limit, polish_limit)
+        if route_engine is not None:
+            polished = stages[-1]["stage"] == "shortest wiring" and stages[-1]["status"] in ACCEPTED
             return {
                 "cell": name,
                 "ortools": ortools.__version__,
                 "seed": SEED,
-                "limits": {"place": place_limit, "route": route_limit, "polish": POLISH_LIMIT,
+                "limits": {"place": place_limit, "route": route_limit, "polish": polish_limit,
                            "attempts": attempts},
                 "placement_solve": place_summary,
-                "routing_solve": second,
-                "routing_feasibility": first,
+                "routing_stages": stages,
+                "routing_solve": {**stages[-1 if polished else 0], "polished": polished},
                 "attempts": len(tried) + 1,
                 "failed_attempts": tried,
                 "rules": {**placer.rule_counts, **router.rule_counts},
@@ -111,11 +132,12 @@ def solve(netlist, template, pins, max_sites=None, place_limit=PLACE_LIMIT,
                 "placement": placement,
                 "routing": router.result(route_engine),
             }
-        if route_status not in ("INFEASIBLE", "UNKNOWN"):
-            raise SolveError(f"{name}: routing {route_status}")
+        failed = stages[-1]
+        if failed["status"] not in ("INFEASIBLE", "UNKNOWN"):
+            raise SolveError(f"{name}: routing {failed['stage']} {failed['status']}")
         # a placement whose routing is proven impossible, or not found within the
         # routing limit, is excluded and the next placement is tried
-        tried.append(first)
+        tried.append({**failed, "columns": placement["columns"]})
         placer.exclude(placement)
         width = placement["columns"]
         failed_widths[width] = failed_widths.get(width, 0) + 1

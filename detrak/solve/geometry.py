@@ -99,6 +99,8 @@ class Template:
         self.tap_nsdm_bottom = nm(r.tap_nsdm_bottom)
         self.lower_contact = tuple(nm(v) for v in r.lower_contact)
         self.upper_contact = tuple(nm(v) for v in r.upper_contact)
+        self.row_tracks = {"lower": r.lower_track, "upper": r.upper_track}
+        self.channel_tracks = list(r.channel_tracks)
         self.met1_rail = nm(r.met1_rail)
         self.li1_rail = nm(r.li1_rail)
         self.rail_mcon_pitch = nm(r.rail_mcon_pitch)
@@ -214,11 +216,19 @@ class Template:
         return Rect(x - self.contact // 2, y0, x + self.contact // 2, y1)
 
     def pad_li1(self, line, row, variant="w"):
-        """li1 over a gate contact; over a moved contact it also covers its gate line's
-        width, so that li1 on the line joins it without a narrow neck."""
-        shape = self.pad_contact(line, row, variant).grown(0, self.rule["li.5"])
+        """li1 over a gate contact, extended by li.5 along the row so that it stays on its
+        own track; over a moved contact it also covers its gate line's width, so that li1
+        on the line joins it without a narrow neck."""
+        shape = self.pad_contact(line, row, variant).grown(self.rule["li.5"], 0)
         centred = self.pad_contact(line, row, "w")
         return Rect(min(shape.x0, centred.x0), shape.y0, max(shape.x1, centred.x1), shape.y1)
+
+    def pad_lines(self, column):
+        """li1 lines on which a pad of the column covers grid nodes of its row's track."""
+        line = self.gate_line(column)
+        return [other for other in (line - 1, line, line + 1)
+                if any(relation(self.pad_li1(line, "lower", v), self.node(other, self.row_tracks["lower"]),
+                                self.li_s, self.li_w) != "apart" for v in self.PAD_VARIANTS)]
 
     def gate_poly(self, line):
         half = self.rule["poly.1a"] // 2

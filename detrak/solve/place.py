@@ -9,6 +9,7 @@ from . import rules as conflicts
 
 SUPPLY_NETS = ("VGND", "VPWR")
 BODY_NETS = ("VNB", "VPB")
+SPAN = 2                 # lines a connection between two terminals may use beyond them
 
 
 class PlacementError(Exception):
@@ -41,6 +42,10 @@ def fingers(netlist, template):
             raise PlacementError(
                 f"{netlist.name}: {device.name} of {device.width} um does not fold into "
                 f"{count} equal fingers on the 5 nm grid")
+        least = int(round(template.rules.devices["min_width"] * 1000))
+        if width // count < least:
+            raise PlacementError(f"{netlist.name}: {device.name} of {device.width} um folds into fingers of "
+                                 f"{width // count} nm, under the device minimum of {least} nm")
         for _ in range(count):
             out.append(Finger(len(out), device.name, device.kind, device.gate, device.source,
                               device.drain, width // count))
@@ -166,12 +171,14 @@ class PlacementModel:
 
         # routing estimate: span of every signal net over the li1 lines
         spans = []
+        self.span_of = {}
         lines = 2 * columns + 5
         for net in nets:
             if net in SUPPLY_NETS or net in BODY_NETS:
                 continue
             low = m.NewIntVar(0, lines, f"low_{net}")
             high = m.NewIntVar(0, lines, f"high_{net}")
+            self.span_of[net] = (low, high)
             m.Add(high >= low)
             for f in self.fingers:
                 for c in range(columns):
@@ -188,6 +195,8 @@ class PlacementModel:
                             m.Add(high >= line).OnlyEnforceIf(self.at[f.index, c, x])
             spans.append(high - low)
 
+        self.crossings = self._crossings(nets, lines)
+
         tie = sum((f.index + 1) * c * self.at[f.index, c, x]
                   for f in self.fingers for c in range(columns) for x in (0, 1))
         tie_max = sum((f.index + 1) for f in self.fingers) * columns + 1
@@ -200,6 +209,60 @@ class PlacementModel:
         self.breaks = sum(breaks)
         self.span = sum(spans)
         m.Minimize(w_width * self.width + w_break * self.breaks + w_span * self.span + tie)
+
+    def _crossings(self, nets, lines):
+        """A net with diffusion in both strips and no gate of its own crosses the channel
+        in li1: through the lower contact row on a line that no gate pad of that row
+        covers, along a free track, and through the upper row the same way. Each such
+        net gets a free line in each row between its leftmost and rightmost contacts, or
+        as far beyond them as a connection may run.
+        This is necessary for such a crossing, not sufficient: the router chooses the
+        pad rows of straight gates again and may cross in met1 instead."""
+        m, t = self.model, self.template
+        crossing = [net for net in nets if net in self.span_of
+                    and all(f.gate != net for f in self.fingers)
+                    and {f.kind for f in self.fingers if net in (f.source, f.drain)} == {"n", "p"}]
+        if not crossing:
+            return []
+        covers = {}
+        for c in range(self.columns):
+            for line in t.pad_lines(c):
+                covers.setdefault(line, []).append(c)
+        free = {}
+        for row in ("lower", "upper"):
+            for line in range(1, lines):
+                literal = free[row, line] = m.NewBoolVar(f"free_{row}_{line}")
+                pads = [self.pad[c, row] for c in covers.get(line, [])]
+                for pad in pads:
+                    m.AddImplication(literal, pad.Not())
+        for net in crossing:
+            # left[line]: a contact of the net at most SPAN lines to the right of this line or
+            # anywhere to its left, which a connection between two contacts can reach; right likewise
+            placed = {}
+            for f in self.fingers:
+                for c in range(self.columns):
+                    for x in (0, 1):
+                        side_left, side_right = f.sides(x)
+                        for line, here in ((2 * c + 2, side_left), (2 * c + 4, side_right)):
+                            if here == net:
+                                placed.setdefault(line, []).append(self.at[f.index, c, x])
+            left, right = {}, {}
+            for line in range(0, lines + 1):
+                left[line] = m.NewBoolVar(f"left_{net}_{line}")
+                right[line] = m.NewBoolVar(f"right_{net}_{line}")
+            for line in range(0, lines + 1):
+                below = [left[line - 1]] if line > 0 else []
+                above = [right[line + 1]] if line < lines else []
+                m.AddBoolOr([left[line].Not()] + below + placed.get(line + SPAN, []))
+                m.AddBoolOr([right[line].Not()] + above + placed.get(line - SPAN, []))
+            for row in ("lower", "upper"):
+                passes = []
+                for line in range(1, lines):
+                    literal = m.NewBoolVar(f"pass_{net}_{row}_{line}")
+                    m.AddBoolAnd([free[row, line], left[line], right[line]]).OnlyEnforceIf(literal)
+                    passes.append(literal)
+                m.AddBoolOr(passes)
+        return crossing
 
     def exclude(self, placement):
         """Forbid one placement after its routing failed."""
@@ -219,4 +282,4 @@ class PlacementModel:
                                     "width": f.width, "column": c, "flip": x})
         return {"columns": used, "width": self.template.cell_width(used),
                 "breaks": int(solver.Value(self.breaks)), "span": int(solver.Value(self.span)),
-                "fingers": out}
+                "crossing_nets": list(self.crossings), "fingers": out}

@@ -6,11 +6,10 @@ from ortools.sat.python import cp_model
 
 from . import rules as conflicts
 from .geometry import relation
-from .place import SUPPLY_NETS, BODY_NETS
+from .place import SPAN, SUPPLY_NETS, BODY_NETS
 
 
 WINDOW = 3               # lines a net may use beyond its terminals on each side
-SPAN = 2                 # lines a connection between two terminals may use beyond them
 
 
 class RoutingError(Exception):
@@ -275,8 +274,8 @@ class RouteModel:
     def _access(self):
         """Pin access: mcon landings on distinct met1 tracks, clear of every cell met1.
 
-        Each access point a pin needs is the sink of a commodity of its net's flow, and
-        two sinks never share a track.
+        Each access point a pin needs is the end of a connection from its net's first
+        terminal, and two never share a track.
         """
         m, t = self.model, self.template
         rails = list(t.rails(self.width).values())
@@ -430,6 +429,9 @@ class RouteModel:
                                          and n in m1 and (n[0], n[1] + 1) in m1]
             out["mcon"][net] = [list(n) for n in self.nodes if value(self.via[n, net]) and n in li and n in m1]
         out["dropped_nodes"] = dropped
+        out["contacts"] = [{"strip": strip, "line": line, "net": net, "width": width, "rail": net in SUPPLY_NETS}
+                           for (strip, line), (net, width) in contact_stacks(self.placement, self.template).items()]
+        out["gates"] = [{"column": column, **sides} for column, sides in gate_columns(self.placement).items()]
         for (node, net), literal in sorted(self.access.items()):
             if value(literal):
                 out["access"].setdefault(net, []).append(list(node))

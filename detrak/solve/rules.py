@@ -41,6 +41,24 @@ def gate_pad_spacing(ctx):
     return added
 
 
+def gate_pad_li1_spacing(ctx):
+    """li.3: the li1 of pads of neighbouring columns in one row. The li1 over a pad runs
+    along its row, so centred pads of neighbouring columns come too close, and only pads
+    moved apart keep the spacing. Pads of one net are kept apart too, on the safe side."""
+    t = ctx.template
+    added = 0
+    for column in range(ctx.columns - 1):
+        line, right = t.gate_line(column), t.gate_line(column + 1)
+        for row in ("lower", "upper"):
+            for a in t.PAD_VARIANTS:
+                for b in t.PAD_VARIANTS:
+                    if relation(t.pad_li1(line, row, a), t.pad_li1(right, row, b), t.li_s, t.li_w) != "apart":
+                        ctx.model.AddBoolOr([ctx.pad_variant[column, row, a].Not(),
+                                             ctx.pad_variant[column + 1, row, b].Not()])
+                        added += 1
+    return added
+
+
 def diffusion_spacing(ctx):
     """difftap.3: one empty column between two diffusions of a strip leaves them too close."""
     t = ctx.template
@@ -151,7 +169,7 @@ def met1_area(ctx):
     return added
 
 
-PLACEMENT = (gate_pad_spacing, diffusion_spacing)
+PLACEMENT = (gate_pad_spacing, gate_pad_li1_spacing, diffusion_spacing)
 
-ROUTING = (gate_pad_spacing, li1_neighbour_nodes, li1_fixed_shapes, met1_neighbour_nodes,
-           mcon_spacing, met1_landing_spacing, met1_area)
+ROUTING = (gate_pad_spacing, gate_pad_li1_spacing, li1_neighbour_nodes, li1_fixed_shapes,
+           met1_neighbour_nodes, mcon_spacing, met1_landing_spacing, met1_area)

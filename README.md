@@ -11,9 +11,11 @@ abstract. The cells are extracted, characterised with ngspice at `tt_025C_0v60` 
 
 On a fresh machine, from the project's root:
 
-    make          # sets up .venv and builds the library into build/
-    make check    # runs pytest, the project's own checks and signoff on what was just
-                  # built, then prints signoff/pending
+    make                # sets up .venv and builds the library into build/
+    make check          # runs pytest, the project's own checks and signoff on what was
+                        # just built, then prints signoff/pending
+    make solve-report   # prints each cell's width, solve stages with their status and
+                        # times, met1 nets across the gate channel and met1 obstructions
 
 `make views` copies the rebuilt LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`
 (and the generated `block/rowtest.v`) after a change, so that the committed views follow
@@ -56,8 +58,9 @@ pin-access message, when its logs are incomplete, and when a utilisation under 7
 no `block:utilisation` row on the pending list (or the row stands at 70% or more).
 
 `signoff/template.toml` signs off the template test structures (a cut transmission-gate
-column, two neighbouring contacted gates and a three-device series stack) for DRC and LVS,
-as the regression test of the row template.
+column, two neighbouring contacted gates, a three-device series stack, diffusion breaks
+and a net that crosses the gate channel in li1) for DRC, LVS and a DC bench each, as the
+regression test of the row template.
 
 ## Contents
 
