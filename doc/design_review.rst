@@ -5,11 +5,12 @@ The table holds each failing case that was found against the plan or the design,
 severity, the fix or the reason for none, and the test or run that covers it. Cases
 1 to 9 come from the review of the plan before any design work. Cases 10 to 12 come
 from a second review of the plan. Cases 36 to 43 come from a review of the path-based
-router by a reviewer who had no part in it. The channel-crossing template and its
-router (cases 53 to 64) were reviewed by another reviewer who had no part in them, whose
-findings are cases 59 and 61 to 64, with the tests of case 54 and the limits of the
-template in ``tests/test_rules.py``. The other cases were found while the cells were
-built. A case that nothing covers yet says so.
+router by a reviewer who had no part in it. For the channel-crossing template and its
+router (cases 53 to 64), another reviewer who had no part in them read the changed code
+and ran small solves and most of the tests, but neither the sign-off nor the
+characterisation. Its findings are cases 59 and 61 to 64, the tests of case 54 and the
+limits of the template in ``tests/test_rules.py``. The other cases were found while the
+cells were built. A case that nothing covers yet says so.
 
 .. list-table::
    :header-rows: 1
