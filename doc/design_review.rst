@@ -548,4 +548,13 @@ cells were built. A case that nothing covers yet says so.
      - None. The block target is not a file, so a dependency would run the flow again at
        every ``make pictures``.
      - Nothing.
+   * - 65
+     - The placement's crossing rule may take the line at the cell's right edge
+       (``x`` = width), which is no routing line, when the placement model's widest cell
+       is wider than the one chosen. The rule then asks nothing of that net.
+     - minor
+     - None. Bounding the line by the chosen width made PA2's placement run out its
+       20 units (FEASIBLE, span 119 against the optimum 92 without the bound) with
+       another placement, which was not routed.
+     - Nothing.
 
