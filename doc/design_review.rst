@@ -401,6 +401,10 @@ cells were built. A case that nothing covers yet says so.
        by 11%, and abstol down to 1e-18 changed no state in four digits. Leakage is read at
        the ground rail, and ``signoff`` gets the same values through ``[spice] options``.
        The lower gmin moved the slow corner's delays by a median of 0.02% and at most 0.9%.
+       The vmin benches run with the same options, and HA_1's vmin at ``ss_n40C_0v60``
+       is 0.09 V at gmin 1e-19 against 0.35 V at the default on the same extracted
+       netlist (``signoff sim`` of ``vmin_ha_1``), so that figure was the solver's floor
+       too.
      - ``tests/test_characterise.py`` (a tenfold lower gmin within 5% at both corners,
        HA_1 in state A&!B against an operating point with every node shifted down by vdd
        within 1% at both corners, the sign-off options equal to the characteriser's); arcs
