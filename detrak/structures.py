@@ -12,9 +12,6 @@ from .solve.geometry import Template
 NAMES = ("detrak__tgcol", "detrak__gates2", "detrak__stack3", "detrak__break", "detrak__cross")
 SCHEMATICS = Path("tests/cases/structures")
 TAP = "detrak__tap_1"
-# The structures show the template at its best, so their wiring is polished to the
-# optimum: with the cells' 10 units the crossing of detrak__cross stays in met1.
-POLISH_LIMIT = 60.0
 
 
 def shifted(drawn, dx, into):
@@ -29,7 +26,7 @@ def build(name, rules, template, schematics=SCHEMATICS):
     """The structure between two taps, so that its wells are tied inside."""
     schematic = netlist.read(Path(schematics) / f"{name}.spice", None, rules, bodies=("VGND", "VPWR"))
     signals = tuple(p for p in schematic.ports if p not in ("VGND", "VPWR"))
-    report = solve(schematic, template, {pin: 1 for pin in signals}, polish_limit=POLISH_LIMIT)
+    report = solve(schematic, template, {pin: 1 for pin in signals})
     cell = cells.Cell(name, "logic", signals, {}, ("VGND", "VPWR"))
     body = layout.solved(report, template, cell)
     checks.psdm_clearance(body, rules)

@@ -526,8 +526,8 @@ cells were built. A case that nothing covers yet says so.
        stage ends at its 10-unit limit far from the optimum. An independent review found
        that HA_1 still crosses 7 nets in met1 with 60 units.
      - minor
-     - None yet for the cells. The template structures are polished with 60 units, which
-       brings the crossing of ``detrak__cross`` into li1.
+     - None yet. The crossing of ``detrak__cross`` is in li1 with the same 10 units, and
+       so are all crossings of INV_1.
      - ``make solve-report``; ``tests/test_cross.py``.
    * - 62
      - A placement whose pin-access stage finds nothing spends the whole 250 units (about

@@ -229,10 +229,6 @@ DRC and LVS by ``signoff run signoff/template.toml``, with a DC bench each.
      - the inverter's output crosses the channel in li1 on track 4 between two
        contacted columns
 
-The structures are routed with 60 units for the shortest wiring instead of the cells'
-10, so that their wiring reaches the optimum. With 10 units the output of the inverter
-in ``detrak__cross`` stays on the met1 crossing of the pin-access stage.
-
 Budgets
 -------
 

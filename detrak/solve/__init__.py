@@ -95,10 +95,10 @@ def summary(engine, status):
 
 
 def solve(netlist, template, pins, max_sites=None, place_limit=PLACE_LIMIT,
-          route_limit=ROUTE_LIMIT, attempts=ATTEMPTS, polish_limit=None):
+          route_limit=ROUTE_LIMIT, attempts=ATTEMPTS):
     """Place and route one cell; returns the solve report, raises SolveError."""
     name = netlist.name
-    polish_limit = POLISH_LIMIT if polish_limit is None else polish_limit
+    polish_limit = POLISH_LIMIT
     finger_list = fingers(netlist, template)
     placer = PlacementModel(name, finger_list, template, max_sites)
     tried = []
