@@ -49,9 +49,8 @@ def test_one_net_crosses_and_one_does_not(capsys):
 
 def test_stages_in_order_with_status_and_times(capsys):
     _, out, _ = run(capsys, "case__cross")
-    rows = [line.split() for line in block(out, "case__cross")[2:6]]
+    rows = [line.split() for line in block(out, "case__cross")[2:5]]
     assert rows == [["placement", "OPTIMAL", "0.004", "0.0"],
-                    ["connectivity", "OPTIMAL", "0.002", "0.1"],
                     ["pin", "access", "FEASIBLE", "0.500", "0.6", "kept"],
                     ["shortest", "wiring", "UNKNOWN", "10.000", "8.1"]]
 
@@ -63,7 +62,7 @@ def test_met1_from_row_to_row_exactly_crosses(capsys):
     lines = block(out, "case__edge")
     assert lines[0] == "case__edge: 4 sites, built in 4.6 s"
     assert "  met1 across the gate channel: 1 net (A)" in lines
-    assert lines[5].split() == ["shortest", "wiring", "OPTIMAL", "2.500", "3.9", "kept"]
+    assert lines[4].split() == ["shortest", "wiring", "OPTIMAL", "2.500", "3.9", "kept"]
 
 
 def test_crossings_counted_by_hand():

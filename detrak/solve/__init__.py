@@ -66,9 +66,8 @@ def route_stages(router, limit, polish_limit):
     def stage(label, stage_limit):
         started = time.monotonic()
         engine, status = run(model, stage_limit, route_solver)
-        found = summary(engine, status) if model.HasObjective() else \
-            {"status": status, "deterministic_time": round(engine.deterministic_time, 3)}
-        stages.append({**found, "stage": label, "wall_seconds": round(time.monotonic() - started, 1)})
+        stages.append({**summary(engine, status, model.HasObjective()), "stage": label,
+                       "wall_seconds": round(time.monotonic() - started, 1)})
         return engine, status
 
     model.ClearObjective()
@@ -86,9 +85,9 @@ def route_stages(router, limit, polish_limit):
     return engine, stages
 
 
-def summary(engine, status):
+def summary(engine, status, objective=True):
     out = {"status": status, "deterministic_time": round(engine.deterministic_time, 3)}
-    if status in ACCEPTED:
+    if objective and status in ACCEPTED:
         out["objective"] = engine.objective_value
         out["bound"] = engine.best_objective_bound
     return out
