@@ -71,8 +71,9 @@ UNBUILT =
 doc: extract
 	$(PY) -m detrak.celldoc --out doc/cells.rst $(LOGIC) --schematic-only $(UNBUILT)
 
-pictures: cells
+pictures: extract
 	$(PY) -m detrak.pictures build/pictures build/gds/*.gds build/structures/*.gds build/block/6_final.gds
+	$(PY) -m detrak.stinv --svg build/pictures/detrak__stinv_1_transfer.svg $(addprefix --corner ,$(CORNERS))
 
 views: all
 	cp build/lef/*.lef lef/

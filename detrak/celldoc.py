@@ -11,7 +11,7 @@ import json
 import sys
 from pathlib import Path
 
-from . import cells, dclogic, lef, liberty, netlist, spice
+from . import cells, characterise, dclogic, lef, liberty, netlist, spice, stinv
 
 GENERATOR = "python -m detrak.celldoc"
 CORNERS = ("tt_025C_0v60", "ss_n40C_0v60")
@@ -23,6 +23,11 @@ PAPER = {
 }
 ADDED = {
     "detrak__inv_1": [],
+    "detrak__stinv_1": [
+        "4 for the two inverters behind the six-transistor Schmitt core, because in the "
+        "plain circuit the output drives the gates of the feedback devices, which the cell "
+        "rules refuse",
+    ],
     "detrak__ha_1": [
         "2 for B2, a second copy of B: an input drives only gates, so the multiplexer's "
         "data B comes from an inverter of BB",
@@ -95,7 +100,7 @@ def capacitance_scale(lib):
 
 
 def worst_delays(lib, name, cell):
-    """(largest middle-entry delay, largest delay of any entry) in ns over all arcs."""
+    """(largest delay at the library's middle slew and load, largest delay of any entry) in ns over all arcs."""
     scale = liberty.time_scale(lib) / 1e-9
     group = [g for g in lib.all("cell") if g.name == name][0]
     middle = largest = 0.0
@@ -103,7 +108,7 @@ def worst_delays(lib, name, cell):
         for timing in group.one("pin", output).all("timing"):
             for kind in ("cell_rise", "cell_fall"):
                 slews, loads, rows = liberty.table(timing.one(kind), lib)
-                middle = max(middle, rows[len(slews) // 2][len(loads) // 2] * scale)
+                middle = max(middle, liberty.at_template_middle(timing.one(kind), lib) * scale)
                 largest = max(largest, max(max(r) for r in rows) * scale)
     return middle, largest
 
@@ -147,17 +152,34 @@ def section(name, build, dc):
         rows.append((f"pin capacitance, {corner}",
                      ", ".join(f"{pin} {value * scale:.2f} fF" for pin, value in caps.items()), source))
         rows.append((f"worst delay, {corner}",
-                     f"{middle:.1f} ns at the table's middle, {largest:.1f} ns over the table", source))
+                     f"{middle:.1f} ns at the library's middle slew and load, {largest:.1f} ns over the table",
+                     source))
     if dc is not None:
         bad = dclogic.mismatches(dc[name])
         rows.append((f"DC levels, {TYPICAL}",
                      "as the function table" if not bad else
                      f"{len(bad)} vectors differ: " + "; ".join(vector_text(v) for v, _, _ in bad),
                      f"``python -m detrak.dclogic {name}``"))
+    if name == stinv.CELL:
+        for corner in CORNERS:
+            result = stinv.measure(stinv.by_hand(corner))
+            rows.append((f"switching points, {corner}",
+                         f"VT+ {1000 * result.vt_plus:.1f} mV, VT- {1000 * result.vt_minus:.1f} mV, "
+                         f"hysteresis {1000 * result.hysteresis:.1f} mV",
+                         f"``python -m detrak.stinv --corner {corner}``"))
     lines += [".. list-table::", "   :header-rows: 1", "", "   * - figure", "     - value", "     - source"]
     for figure, value, source in rows:
         lines += [f"   * - {figure}", f"     - {value}", f"     - {source}"]
     lines.append("")
+    if name in characterise.SLOW_EDGES:
+        tops = ", ".join(f"{slews[-1] / 1000:g} us at {corner}" for corner, slews in
+                         characterise.SLOW_EDGES[name].items())
+        lines += ["The cell conditions slow edges, so its Liberty tables have slews of their own, up to "
+                  f"{tops} (20 to 80%)."]
+        if name == stinv.CELL:
+            lines[-1] += (" The transfer curves up and down at both corners are drawn by ``make pictures`` "
+                          f"into ``build/pictures/{name}_transfer.svg``.")
+        lines.append("")
     reasons = ADDED.get(name, [])
     if reasons:
         lines.append("Transistors added:")
@@ -251,7 +273,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         write(args.cells, args.out, schematic_only=args.schematic_only)
-    except (DocError, dclogic.LogicError, liberty.LibertyError, netlist.NetlistError) as err:
+    except (DocError, dclogic.LogicError, liberty.LibertyError, netlist.NetlistError, stinv.StinvError) as err:
         print(f"celldoc: {err}", file=sys.stderr)
         return 1
     return 0

@@ -43,6 +43,7 @@ LIBRARY = {
         Cell("detrak__pa2_1", "logic", ("X", "Y", "CIN"),
              {"COUT": "(X&Y)|((X|Y)&CIN)", "SUM": "!((X&Y)|((X|Y)&CIN))"},
              about="approximate full adder PA2"),
+        Cell("detrak__stinv_1", "logic", ("A",), {"Y": "!A"}, about="Schmitt-trigger inverter"),
     )
 }
 

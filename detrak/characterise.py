@@ -51,10 +51,26 @@ INDEX = {
 }
 
 
-def index_of(corner):
+# The Schmitt inverter conditions slow input edges, so its tables run on to 25 us at tt
+# (the library's stop at 180 ns), with the same factor to ss.
+SLOW_EDGES = {
+    "detrak__stinv_1": {
+        "tt_025C_0v60": (1, 6, 35, 180, 1000, 5000, 25000),
+        "ss_n40C_0v60": (80, 500, 3000, 15000, 80000, 400000, 2000000),
+    },
+}
+
+
+def index_of(corner, cell_name=None):
     if corner.name not in INDEX:
         raise CharacteriseError(f"no index ranges for corner {corner.name}")
-    return INDEX[corner.name]
+    index = INDEX[corner.name]
+    if cell_name not in SLOW_EDGES:
+        return index
+    slews = SLOW_EDGES[cell_name].get(corner.name)
+    if slews is None:
+        raise CharacteriseError(f"no slow-edge slews of {cell_name} for corner {corner.name}")
+    return Index(tuple(value * NS for value in slews), index.loads, index.settle)
 
 
 # cases
@@ -470,7 +486,7 @@ def view(cell, cases_run, session, corner, index, area_um2):
     if cell.kind != "logic":
         return liberty.View(cell.name, area_um2, cell.supplies)
     rows = list(range(len(index.slews)))
-    result = liberty.View(cell.name, area_um2, cell.supplies, outputs={
+    result = liberty.View(cell.name, area_um2, cell.supplies, slews=index.slews, outputs={
         pin: cells.render(expression, "liberty") for pin, expression in cell.outputs.items()})
     for pin in cell.inputs:
         result.inputs[pin] = pin_capacitance(cell, cases_run, session, pin, rows[0], corner.vdd)
@@ -500,9 +516,19 @@ def characterise(names, corner_name, out="build/lib", work="build/characterise",
     index = index_of(corner)
     cell_list = [cells.get(name) for name in names]
     benches = prepare(cell_list, spice.ROOT / extracted)
-    session = simulate(benches, corner, spice.ROOT / work / corner.name, index=index)
+
+    # one ngspice session for each slew index, the library's first
+    groups = {}
+    for bench in benches:
+        groups.setdefault(index_of(corner, bench.cell.name), []).append(bench)
+    session = Session({}, {}, 0, 0.0)
+    for number, (own, group) in enumerate(sorted(groups.items(), key=lambda item: item[0] != index)):
+        folder = spice.ROOT / work / corner.name
+        part = simulate(group, corner, folder if number == 0 else folder / f"index{number}", index=own)
+        session = Session(session.measures | part.measures, session.leakage | part.leakage,
+                          session.transients + part.transients, session.seconds + part.seconds)
     views = [view(cell, [case for bench in benches if bench.cell.name == cell.name for case in bench.cases],
-                  session, corner, index, area(cell.name)) for cell in cell_list]
+                  session, corner, index_of(corner, cell.name), area(cell.name)) for cell in cell_list]
     path = spice.ROOT / out / f"detrak__{corner.name}.lib"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(liberty.write(corner, index.slews, index.loads, views))

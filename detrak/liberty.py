@@ -43,6 +43,7 @@ class View:
     timing: list = field(default_factory=list)
     leakage: list = field(default_factory=list)     # (when, watts), when empty for a cell without inputs
     power: list = field(default_factory=list)       # one Power an output and related pin
+    slews: tuple = ()            # seconds, the cell's own input slews; empty for the library's
 
 
 # numbers
@@ -138,6 +139,12 @@ def templates(slews, loads):
 
 def _cell(view, slews, loads):
     delay, energy = templates(slews, loads)
+    if view.slews:
+        if len(view.slews) != len(slews):
+            raise LibertyError(f"{view.name}: {len(view.slews)} slews where the templates have {len(slews)}")
+        if any(b <= a for a, b in zip(view.slews, view.slews[1:])) or view.slews[0] <= 0:
+            raise LibertyError(f"{view.name}: slews {view.slews} do not rise from above zero")
+        slews = view.slews
     lines = ["", f'  cell ("{view.name}") {{', f"    area : {number(view.area)};"]
     if view.leakage:
         mean = sum(watts for _, watts in view.leakage) / len(view.leakage)
@@ -329,6 +336,23 @@ def table(group, library=None):
     if len(rows) != len(indexes[0]) or any(len(values) != len(indexes[1]) for values in rows):
         raise LibertyError(f"{group.kind}: values are not {len(indexes[0])} by {len(indexes[1])}")
     return indexes[0], indexes[1], rows
+
+
+def at_template_middle(group, library):
+    """A table's entry at the middle slew and load of its template, interpolated linearly
+    along the slews where the table has its own index (a cell made for slow edges)."""
+    template = [t for kind in ("lu_table_template", "power_lut_template")
+                for t in library.all(kind) if t.name == group.name]
+    if len(template) != 1 or len(template[0].values("index_1")) != 1:
+        raise LibertyError(f"{group.kind}: no single template {group.name!r} with an index_1")
+    library_slews = floats(template[0].values("index_1")[0][0], f"template {group.name} index_1")
+    slews, loads, rows = table(group, library)
+    target, column = library_slews[len(library_slews) // 2], len(loads) // 2
+    for low in range(len(slews) - 1):
+        if slews[low] <= target <= slews[low + 1]:
+            share = (target - slews[low]) / (slews[low + 1] - slews[low])
+            return rows[low][column] + share * (rows[low + 1][column] - rows[low][column])
+    raise LibertyError(f"{group.kind}: slew {target} lies outside the table's {slews[0]} to {slews[-1]}")
 
 
 def time_scale(library):

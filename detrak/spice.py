@@ -99,10 +99,10 @@ def expanded_header(one):
     return section(one) + f".temp {one.temp:g}\n.param vdd={one.vdd:g}\n"
 
 
-def spiceinit(folder):
+def spiceinit(folder, init=SPICEINIT):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
 
 
 _ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
@@ -110,10 +110,10 @@ _ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulatio
                     r"Too (few|many) parameters", re.M)
 
 
-def run(deck, folder, name, timeout_runs=None):
-    """Run one deck in its folder with one thread; returns the printed text."""
+def run(deck, folder, name, timeout_runs=None, init=SPICEINIT):
+    """Run one deck in its folder with one thread; returns the printed text. init holds the lines of .spiceinit."""
     folder = Path(folder)
-    spiceinit(folder)
+    spiceinit(folder, init)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,

@@ -9,7 +9,7 @@ from . import cells, checks, layout, netlist, rules as rule_table
 from .solve import SolveError, solve
 from .solve.geometry import Template
 
-NAMES = ("detrak__tgcol", "detrak__gates2", "detrak__stack3", "detrak__break", "detrak__cross")
+NAMES = ("detrak__tgcol", "detrak__gates2", "detrak__stack3", "detrak__break", "detrak__cross", "detrak__feedback")
 SCHEMATICS = Path("tests/cases/structures")
 TAP = "detrak__tap_1"
 

@@ -1,8 +1,8 @@
 """Verilog models from the function table: python -m detrak.verilog [--lib LIB] [--out build/verilog] CELL ...
 
 Each path delay of a specify block is the typical Liberty's cell_rise or cell_fall of
-that arc at the middle entry of its table (the fourth slew and the fourth load of a
-7 by 7 table), rounded to 1 ps. A non-unate arc has a positive_unate and a
+that arc at the middle slew and load of the library's 7 by 7 template (the fourth of
+each), rounded to 1 ps. A cell with slews of its own is interpolated to that slew. A non-unate arc has a positive_unate and a
 negative_unate timing group, and each edge takes the slower of the two.
 """
 
@@ -21,8 +21,7 @@ class VerilogError(Exception):
 
 
 def middle(group, library):
-    slews, loads, rows = liberty.table(group, library)
-    return rows[len(slews) // 2][len(loads) // 2]
+    return liberty.at_template_middle(group, library)
 
 
 def path_delays(cell, library):

@@ -9,7 +9,12 @@ router by a reviewer who had no part in it. For the channel-crossing template an
 router (cases 53 to 64), another reviewer who had no part in them read the changed code
 and ran small solves and most of the tests, but neither the sign-off nor the
 characterisation. Its findings are cases 59 and 61 to 64, the tests of case 54 and the
-limits of the template in ``tests/test_rules.py``. The other cases were found while the
+limits of the template in ``tests/test_rules.py``. For the supply terminals away from
+their rail, the Schmitt inverter's bench and the cells' own slews (cases 66 to 70),
+another reviewer who had no part in them read the changes, solved four structures with
+both supplies crossing through DRC and LVS, planted bugs in copies and ran the new tests,
+but not the whole suite, the characterisation or the library's sign-off. Its findings are
+cases 71 to 76 and the transient check of case 68. The other cases were found while the
 cells were built. A case that nothing covers yet says so.
 
 .. list-table::
@@ -562,3 +567,113 @@ cells were built. A case that nothing covers yet says so.
        another placement, which was not routed.
      - Nothing.
 
+   * - 66
+     - The template drew every supply contact into the rail of its own strip, so a
+       Schmitt core's n feedback device, with a terminal on VPWR in the n strip, would
+       have been drawn into the VGND rail and shorted the supplies (likewise the p
+       feedback device on VGND).
+     - blocking
+     - A supply terminal in the strip away from its rail is drawn within its strip and
+       routed as a terminal of that supply. Its other end is one terminal made of every
+       contact that the supply's rail holds, and the placement counts the supply among the
+       nets that cross the channel. A far terminal with no contact on its rail to join
+       stops the solve with that reason.
+     - ``tests/test_supply_crossing.py`` (the far terminals of the built
+       ``detrak__feedback`` are joined by touching li1, mcon and met1 to their own rail
+       and not to the other); drc, lvs and the bench of ``detrak__feedback`` in
+       ``signoff/template.toml``; drc and lvs of STINV_1.
+   * - 67
+     - In the plain six-transistor Schmitt inverter the output drives the gates of the two
+       feedback devices, which the cell rule (no output drives a gate inside its cell)
+       refuses.
+     - major
+     - The core drives the internal node Z, and two inverters make Y from it (10
+       transistors, 11 sites). The rule was kept rather than narrowed: the switching
+       points and the feedback node then see no output load, and Y is driven by one
+       inverter rather than by two-device stacks whose p side is 7.5 to 30 times weaker per
+       micron at 0.6 V.
+     - ``tests/test_netlist.py`` (the plain circuit is refused naming its feedback device,
+       the buffered one passes).
+   * - 68
+     - ngspice's DC sweep under ``ngbehavior=hsa``, which every other simulation of the
+       project sets, failed its Newton step from the previous point at hundreds of points
+       and solved them from scratch, so both sweeps of the Schmitt inverter switched at
+       VT- and the hysteresis read 0. A transient of the same schematic showed about
+       140 mV at tt.
+     - blocking
+     - The hysteresis bench runs ngspice without hs behaviour (node voltages agree with hs
+       mode to 1e-8 V where the curve is single-valued). It compares each sweep's restarts
+       with an operating point at its first input and, where a sweep restarted more often,
+       runs it again up to its switch and fails on any restart there. A restart that lands
+       in the other state before the switch makes a crossing of its own and passes that
+       count (found by the independent review), so every run is also held against a
+       triangular transient of 64 s a side and fails where a point lies more than 2 mV
+       from it. On the extracted netlist the two agree within 0.2 mV at tt and 0.8 mV at
+       ss.
+     - ``tests/test_stinv.py`` (a sweep with hs behaviour is caught; an up sweep that
+       flips to the low state at 300 mV is caught by the transient; the DC figures agree
+       with a 1 s triangular transient within 2 mV a point at tt).
+   * - 69
+     - The issue's schematic figures for the slow corner (40 to 45 mV) and the first sizing
+       here (49 mV at ss) were taken at ngspice's default gmin of 1e-12 S, whose currents
+       swamp the device currents at -40 C. At the sign-off's gmin of 1e-19 S the ss margin
+       of the same schematic is 156.5 mV and the same for any gmin from 1e-16 to 1e-20 S,
+       and the typical margin (140 mV) is the one to watch.
+     - major
+     - The bench and the sizing use the sign-off's gmin and abstol. The n devices stay at
+       0.645 um, chosen first for the slow margin, because they let neighbouring n fingers
+       share contacts. A 0.42 um stack would give 7 mV more at tt.
+     - ``python -m detrak.stinv`` at both corners (also run by ``signoff run
+       signoff/detrak.toml`` as the bench ``stinv``).
+   * - 70
+     - The library's slew index stops at 180 ns at tt and 15 us at ss, shorter than the
+       slow edges that the Schmitt inverter is made for.
+     - major
+     - A cell can have its own slews, written as its own ``index_1`` under the library's
+       templates. STINV_1's run to 25 us at tt and 2 ms at ss, in a second ngspice session.
+     - ``tests/test_liberty.py``, ``tests/test_characterise.py``; arcs of ``signoff run
+       signoff/detrak.toml``.
+   * - 71
+     - ``tests/test_supply_crossing.py`` read the structure from the build, so putting back
+       the old rail flag in the solver passed it until the structures were built again,
+       and it checked only that each far contact joins its own rail.
+     - minor
+     - The test solves ``detrak__feedback`` itself and checks that every net is one piece
+       of touching li1, mcon and met1 and every piece one net.
+     - ``tests/test_supply_crossing.py``; with the old rail flag planted in a copy, three
+       of its six tests fail.
+   * - 72
+     - The bench of ``detrak__feedback`` printed no wrong output with both far feedback
+       devices disconnected, so only LVS guarded their connection.
+     - minor
+     - The bench also measures the hysteresis of a triangular input of 1 s a side, at
+       least 20 mV (139 mV at tt, 56 mV at ss, 111 mV at ff on the extracted layout, from
+       ``signoff sim``). With both far terminals open it reads 0.003 mV at tt.
+     - ``feedback_hysteresis`` of ``signoff/template.toml``.
+   * - 73
+     - A gate tied to a supply inside a cell is never joined to its rail unless that supply
+       also crosses the channel, so the layout fails LVS.
+     - minor
+     - The solve refuses a gate on VGND or VPWR with that reason.
+     - ``tests/test_supply_crossing.py``.
+   * - 74
+     - A far supply terminal with no contact on its rail was found only after a whole
+       placement solve, and a pin with no place for an access point stopped the build
+       rather than trying another placement.
+     - minor
+     - The first is refused before placement. The second makes that placement's routing
+       infeasible, so the next placement is tried.
+     - ``tests/test_supply_crossing.py`` for the first; nothing for the second.
+   * - 75
+     - The Verilog delays and the cell reference read each table's fourth slew, which for
+       STINV_1 is 180 ns against 15 ns for every other cell.
+     - minor
+     - Both read the entry at the library template's middle slew and load, interpolated
+       along a cell's own slews.
+     - ``tests/test_liberty.py``; rebuilt of ``signoff run signoff/detrak.toml``.
+   * - 76
+     - The placement's span objective leaves crossing supplies out, so in
+       ``detrak__feedback`` both supplies run about 10 lines across the cell.
+     - minor
+     - None. The wiring is correct and the shortest-wiring stage shortens it.
+     - Nothing.

@@ -123,8 +123,12 @@ site apart), under difftap.3, so a diffusion break costs two columns.
 
 n fingers sit on the bottom of the n strip and p fingers on the top of the p strip.
 Contact stacks are spaced by licon.2 and kept licon.5c inside the diffusion, and their
-li1 stops 0.17 um short of the rails unless the contact is a supply contact, whose li1
-runs into its rail. A stack holds at most two contacts (``stack_contacts``), counted from
+li1 stops 0.17 um short of the rails unless the contact is on the supply of its own
+strip's rail (VGND in the n strip, VPWR in the p strip), whose li1 runs into that rail.
+A supply contact in the other strip, such as the VPWR terminal of a Schmitt core's n
+feedback device, stays in its strip and is routed across the channel like any other
+net, to any one of the contacts that its own rail holds. A gate tied to a supply inside
+a cell is refused, because no gate pad is joined to a rail. A stack holds at most two contacts (``stack_contacts``), counted from
 the rail side, so that the tracks at 2.55 and 2.89 um over a full p finger stay free for
 li1 across the cell. A device wider than its strip is folded into equal fingers, and
 no finger may be narrower than the device minimum of 0.42 um. The legal n widths are
@@ -145,7 +149,7 @@ which costs a met1 obstruction over the channel in the LEF. Gaps of less than li
 m1.2 between shapes of one net are filled when the layout is drawn.
 
 Placement helps the crossings. For every net with diffusion in both strips and no gate
-of its own, it asks for a line that no pad of the lower row covers and one that no pad of
+of its own, and every supply with a contact in the other strip, it asks for a line that no pad of the lower row covers and one that no pad of
 the upper row covers, each between the net's outermost contacts or at most two lines
 beyond them, as far as a connection may run. This is needed for an li1 crossing but
 does not ensure one: the router chooses the pad rows of straight gates again and may
@@ -202,9 +206,9 @@ of a logic cell, and carries the LEF class ``CORE SPACER``. The tap carries
 Template test structures
 ------------------------
 
-Five structures confirm the template with the same drawing code as the cells. Each is
+Six structures confirm the template with the same drawing code as the cells. Each is
 drawn between two tap cells, so that its wells are tied inside, and is signed off for
-DRC and LVS by ``signoff run signoff/template.toml``, with a DC bench each.
+DRC and LVS by ``signoff run signoff/template.toml``, with a bench each.
 
 .. list-table::
    :header-rows: 1
@@ -228,6 +232,10 @@ DRC and LVS by ``signoff run signoff/template.toml``, with a DC bench each.
      - inverter into a transmission gate
      - the inverter's output crosses the channel in li1 on track 4 between two
        contacted columns
+   * - ``detrak__feedback``
+     - six-transistor Schmitt core
+     - VPWR on the n feedback device and VGND on the p feedback device, each routed
+       across the channel to a contact of its own rail, and the hysteresis they make
 
 Budgets
 -------
@@ -235,8 +243,9 @@ Budgets
 A cell of the central list should be solved in 2 minutes of wall time on one core, and
 a cell that takes more than 10 minutes is a listed miss on the pending list with its
 figure. The table is filled from ``make solve-report`` of the build of the commit that
-wrote it, one cell a core (``make -j4`` on the eight-core machine), and from the fault
-builds of ``signoff run signoff/detrak.toml``.
+wrote it, one cell a core (``make -j4`` on the eight-core machine), and the fault rows
+from ``python -m detrak.build`` of each fault's patched copy of the same commit, as
+``signoff run signoff/detrak.toml`` builds it.
 
 .. list-table::
    :header-rows: 1
@@ -254,7 +263,7 @@ builds of ``signoff run signoff/detrak.toml``.
      - OPTIMAL, 0.004 units
      - OPTIMAL, 0.049 units
      - OPTIMAL, 1.1 units
-     - 2.0 s
+     - 3.1 s
      - 0
      - 0
    * - ``detrak__ha_1``
@@ -262,7 +271,7 @@ builds of ``signoff run signoff/detrak.toml``.
      - OPTIMAL, 1.3 units
      - OPTIMAL, 9.1 units
      - FEASIBLE, 10 units
-     - 56 s
+     - 66 s
      - 6
      - 142
    * - ``detrak__pa2_1``
@@ -270,15 +279,23 @@ builds of ``signoff run signoff/detrak.toml``.
      - OPTIMAL, 16.3 units
      - OPTIMAL, 180.6 units
      - FEASIBLE, 10 units
-     - 450 s
+     - 441 s
      - 8
      - 280
+   * - ``detrak__stinv_1``
+     - 11
+     - OPTIMAL, 0.4 units
+     - OPTIMAL, 2.3 units
+     - FEASIBLE, 10 units
+     - 48 s
+     - 3 (VPWR among them)
+     - 119
    * - fault ``spacing_conflict`` (INV_1 rebuilt)
      - 3
      - OPTIMAL
      - OPTIMAL
      - OPTIMAL
-     - 2.0 s
+     - 3.2 s
      - 0
      - 0
    * - fault ``access_landing_spacing`` (HA_1 rebuilt)
@@ -286,7 +303,7 @@ builds of ``signoff run signoff/detrak.toml``.
      - OPTIMAL
      - OPTIMAL
      - FEASIBLE
-     - 39 s
+     - 49 s
      - 7
      - 143
 

@@ -320,3 +320,19 @@ def test_signoff_simulates_at_the_same_gmin_and_current_tolerance():
     values = dict(word.split("=") for word in options.split())
     assert float(values["gmin"]) == characterise.GMIN
     assert float(values["abstol"]) == characterise.ABSTOL
+
+
+def test_the_schmitt_inverter_has_its_own_slow_slews():
+    for name in ("tt_025C_0v60", "ss_n40C_0v60"):
+        corner = spice.corner(name)
+        library = characterise.index_of(corner)
+        own = characterise.index_of(corner, "detrak__stinv_1")
+        assert own.slews[0] == library.slews[0] and own.slews[-1] > 100 * library.slews[-1]
+        assert own.loads == library.loads and own.settle == library.settle
+    assert characterise.index_of(spice.corner("tt_025C_0v60"), "detrak__ha_1") is characterise.INDEX["tt_025C_0v60"]
+
+
+def test_a_slow_cell_without_slews_for_the_corner_fails(monkeypatch):
+    monkeypatch.setitem(characterise.SLOW_EDGES, "detrak__inv_1", {"ss_n40C_0v60": (1, 2, 3, 4, 5, 6, 7)})
+    with pytest.raises(CharacteriseError, match="no slow-edge slews of detrak__inv_1"):
+        characterise.index_of(spice.corner("tt_025C_0v60"), "detrak__inv_1")

@@ -163,3 +163,51 @@ def test_two_power_groups_from_one_pin_fail():
     view.power.append(view.power[0])
     with pytest.raises(LibertyError):
         liberty.write(CORNER, SLEWS, LOADS, [view])
+
+
+def test_a_cell_with_its_own_slews_writes_them():
+    views = sample_views()
+    own = (2e-9, 20e-9, 200e-9)
+    views[0].slews = own
+    library = liberty.parse(liberty.write(CORNER, SLEWS, LOADS, views))
+    inv = library.one("cell", "detrak__inv_1")
+    slews, _, _ = liberty.table(inv.one("pin", "Y").one("timing").one("cell_rise"), library)
+    assert slews == pytest.approx([value * 1e9 for value in own])
+    assert float(inv.one("pin", "A").attributes["max_transition"]) == pytest.approx(200)
+    template = library.all("lu_table_template")[0]
+    assert [float(v) for v in template.values("index_1")[0][0].split(",")] == pytest.approx(
+        [value * 1e9 for value in SLEWS])
+
+
+@pytest.mark.parametrize("own", [(2e-9, 20e-9), (2e-9, 2e-9, 20e-9), (0.0, 1e-9, 2e-9)])
+def test_own_slews_of_another_length_or_not_rising_fail(own):
+    views = sample_views()
+    views[0].slews = own
+    with pytest.raises(LibertyError):
+        liberty.write(CORNER, SLEWS, LOADS, views)
+
+
+def test_template_middle_of_a_library_table_is_its_middle_entry(library):
+    timing = library.one("cell", "detrak__inv_1").one("pin", "Y").one("timing")
+    _, _, rows = liberty.table(timing.one("cell_rise"), library)
+    assert liberty.at_template_middle(timing.one("cell_rise"), library) == rows[1][1]
+
+
+def test_template_middle_of_own_slews_is_interpolated():
+    views = sample_views()
+    # the library's middle slew of 4 ns lies a third of the way from 2 ns to 8 ns
+    views[0].slews = (2e-9, 8e-9, 32e-9)
+    library = liberty.parse(liberty.write(CORNER, SLEWS, LOADS, views))
+    timing = library.one("cell", "detrak__inv_1").one("pin", "Y").one("timing")
+    rows = views[0].timing[0].tables["cell_rise"]
+    wanted = (rows[0][1] + (rows[1][1] - rows[0][1]) / 3) * 1e9
+    assert liberty.at_template_middle(timing.one("cell_rise"), library) == pytest.approx(wanted, rel=1e-5)
+
+
+def test_template_middle_outside_own_slews_fails():
+    views = sample_views()
+    views[0].slews = (5e-9, 8e-9, 32e-9)
+    library = liberty.parse(liberty.write(CORNER, SLEWS, LOADS, views))
+    timing = library.one("cell", "detrak__inv_1").one("pin", "Y").one("timing")
+    with pytest.raises(LibertyError, match="outside the table"):
+        liberty.at_template_middle(timing.one("cell_rise"), library)

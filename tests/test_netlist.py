@@ -41,7 +41,7 @@ def test_missing_file_fails():
 
 def test_every_cell_keeps_the_cell_rules():
     from detrak import cells as table
-    for name in ("detrak__inv_1", "detrak__ha_1", "detrak__pa2_1"):
+    for name in ("detrak__inv_1", "detrak__ha_1", "detrak__pa2_1", "detrak__stinv_1"):
         cell = table.get(name)
         netlist.check_cell_rules(netlist.read(ROOT / "cells" / f"{name}.spice", cell.ports), cell)
 
@@ -52,6 +52,15 @@ def test_an_output_driving_a_gate_fails():
     schematic = netlist.read(CASES / "rules" / "detrak__ha_1.spice", cell.ports)
     with pytest.raises(netlist.NetlistError, match="output COUT drives the gate of XN4"):
         netlist.check_cell_rules(schematic, cell)
+
+
+def test_the_plain_schmitt_inverter_fails_where_the_buffered_one_passes():
+    from detrak import cells as table
+    cell = table.get("detrak__stinv_1")
+    schematic = netlist.read(CASES / "rules" / "detrak__stinv_1.spice", cell.ports)
+    with pytest.raises(netlist.NetlistError, match="output Y drives the gate of XNF"):
+        netlist.check_cell_rules(schematic, cell)
+    netlist.check_cell_rules(netlist.read(ROOT / "cells" / "detrak__stinv_1.spice", cell.ports), cell)
 
 
 def test_an_input_on_a_diffusion_fails():

@@ -5,8 +5,8 @@ import time
 import ortools
 from ortools.sat.python import cp_model
 
-from .place import PlacementModel, fingers
-from .route import RouteModel
+from .place import PlacementError, PlacementModel, fingers
+from .route import RouteModel, RoutingError
 
 SEED = 1
 PLACE_LIMIT = 20.0       # deterministic time units
@@ -98,7 +98,10 @@ def solve(netlist, template, pins, max_sites=None, place_limit=PLACE_LIMIT,
     """Place and route one cell; returns the solve report, raises SolveError."""
     name = netlist.name
     polish_limit = POLISH_LIMIT
-    finger_list = fingers(netlist, template)
+    try:
+        finger_list = fingers(netlist, template)
+    except PlacementError as err:
+        raise SolveError(str(err)) from None
     placer = PlacementModel(name, finger_list, template, max_sites)
     tried = []
     failed_widths = {}
@@ -111,7 +114,10 @@ def solve(netlist, template, pins, max_sites=None, place_limit=PLACE_LIMIT,
                              + (f" after {len(tried)} placements did not route ({failed})" if tried else ""))
         placement = placer.result(engine)
         place_summary = {**summary(engine, status), "wall_seconds": round(time.monotonic() - started, 1)}
-        router = RouteModel(name, placement, template, pins)
+        try:
+            router = RouteModel(name, placement, template, pins)
+        except RoutingError as err:
+            raise SolveError(str(err)) from None
         route_engine, stages = route_stages(router, route_limit, polish_limit)
         if route_engine is not None:
             polished = stages[-1]["stage"] == "shortest wiring" and stages[-1]["status"] in ACCEPTED

@@ -9,11 +9,19 @@ from . import rules as conflicts
 
 SUPPLY_NETS = ("VGND", "VPWR")
 BODY_NETS = ("VNB", "VPB")
+RAIL_OF = {"n": "VGND", "p": "VPWR"}     # the supply whose rail borders each strip
 SPAN = 2                 # lines a connection between two terminals may use beyond them
 
 
 class PlacementError(Exception):
     pass
+
+
+def crossing_supplies(terminals):
+    """Supplies with a diffusion terminal in the strip away from their own rail, given
+    (strip, net) pairs; such a terminal is routed across the channel to a contact that
+    its rail already holds."""
+    return sorted({net for strip, net in terminals if net in SUPPLY_NETS and net != RAIL_OF[strip]})
 
 
 @dataclass(frozen=True)
@@ -34,6 +42,9 @@ def fingers(netlist, template):
     """Fold every device into fingers of equal width that fit its strip."""
     out = []
     for device in sorted(netlist.devices, key=lambda d: (d.kind, d.name)):
+        if device.gate in SUPPLY_NETS:
+            raise PlacementError(f"{netlist.name}: {device.name} has its gate on {device.gate}, and the router "
+                                 "joins no gate pad to a rail")
         strip = template.n_strip if device.kind == "n" else template.p_strip
         room = strip[1] - strip[0]
         width = int(round(device.width * 1000))
@@ -49,6 +60,11 @@ def fingers(netlist, template):
         for _ in range(count):
             out.append(Finger(len(out), device.name, device.kind, device.gate, device.source,
                               device.drain, width // count))
+    for net in crossing_supplies((f.kind, side) for f in out for side in (f.source, f.drain)):
+        if not any(f.kind == strip and net in (f.source, f.drain) for f in out for strip, rail in RAIL_OF.items()
+                   if rail == net):
+            raise PlacementError(f"{netlist.name}: {net} has a terminal away from its rail and no contact "
+                                 "on the rail to join")
     return out
 
 
@@ -215,13 +231,15 @@ class PlacementModel:
         in li1: through the lower contact row on a line that no gate pad of that row
         covers, along a free track, and through the upper row the same way. Each such
         net gets a free line in each row between its leftmost and rightmost contacts, or
-        as far beyond them as a connection may run.
+        as far beyond them as a connection may run. A supply with a terminal in the strip
+        away from its rail is such a net too, joined to a contact of its own rail.
         This is necessary for such a crossing, not sufficient: the router chooses the
         pad rows of straight gates again and may cross in met1 instead."""
         m, t = self.model, self.template
         crossing = [net for net in nets if net in self.span_of
                     and all(f.gate != net for f in self.fingers)
                     and {f.kind for f in self.fingers if net in (f.source, f.drain)} == {"n", "p"}]
+        crossing += crossing_supplies((f.kind, net) for f in self.fingers for net in (f.source, f.drain))
         if not crossing:
             return []
         covers = {}

@@ -6,7 +6,7 @@ from ortools.sat.python import cp_model
 
 from . import rules as conflicts
 from .geometry import relation
-from .place import SPAN, SUPPLY_NETS, BODY_NETS
+from .place import BODY_NETS, RAIL_OF, SPAN, SUPPLY_NETS, crossing_supplies
 
 
 WINDOW = 3               # lines a net may use beyond its terminals on each side
@@ -82,6 +82,8 @@ class RouteModel:
         fingers = placement["fingers"]
         self.nets = sorted({n for f in fingers for n in (f["gate"], f["left"], f["right"])}
                            - set(SUPPLY_NETS) - set(BODY_NETS))
+        self.supplies = crossing_supplies((f["kind"], net) for f in fingers for net in (f["left"], f["right"]))
+        self.nets = sorted(self.nets + self.supplies)
         for net in self.pins:
             if net not in self.nets:
                 raise RoutingError(f"{name}: pin {net} has no device terminal")
@@ -99,13 +101,24 @@ class RouteModel:
         t, m = self.template, self.model
         self.fixed = []
         self.terminals = []          # (net, [shapes])
+        # a crossing supply joins any one contact of its own rail: those are one terminal
+        on_rail = {net: [] for net in self.supplies}
         for (strip, line), (net, width) in contact_stacks(self.placement, t).items():
-            supply = net in SUPPLY_NETS
-            shape = Shape(t.contact_li1(strip, width, line, supply), net, "contact")
-            if net in self.nets:
+            rail = net == RAIL_OF[strip]
+            shape = Shape(t.contact_li1(strip, width, line, rail), net, "contact")
+            if rail and net in on_rail:
+                on_rail[net].append(shape)
+            elif net in self.nets:
                 shape.terminal = len(self.terminals)
                 self.terminals.append((net, [shape]))
             self.fixed.append(shape)
+        for net, shapes in on_rail.items():
+            if not shapes:
+                raise RoutingError(f"{self.name}: {net} has a terminal away from its rail and no contact "
+                                   "on the rail to join")
+            for shape in shapes:
+                shape.terminal = len(self.terminals)
+            self.terminals.append((net, shapes))
         for net, rect in sorted(t.li1_rails(self.width).items()):
             self.fixed.append(Shape(rect, net, "rail"))
 
@@ -299,7 +312,8 @@ class RouteModel:
                         m.AddImplication(a, self.via_busy[other].Not())
                 candidates.append(node)
             if not candidates:
-                raise RoutingError(f"{self.name}: pin {net} has no place for an access point")
+                # another placement may leave room: an empty clause
+                m.AddBoolOr([])
             if need > len({node[1] for node in candidates}):
                 # more access points than tracks to hold them: an empty clause
                 m.AddBoolOr([])
@@ -429,7 +443,7 @@ class RouteModel:
                                          and n in m1 and (n[0], n[1] + 1) in m1]
             out["mcon"][net] = [list(n) for n in self.nodes if value(self.via[n, net]) and n in li and n in m1]
         out["dropped_nodes"] = dropped
-        out["contacts"] = [{"strip": strip, "line": line, "net": net, "width": width, "rail": net in SUPPLY_NETS}
+        out["contacts"] = [{"strip": strip, "line": line, "net": net, "width": width, "rail": net == RAIL_OF[strip]}
                            for (strip, line), (net, width) in contact_stacks(self.placement, self.template).items()]
         out["gates"] = [{"column": column, **sides} for column, sides in gate_columns(self.placement).items()]
         for (node, net), literal in sorted(self.access.items()):

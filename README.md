@@ -28,6 +28,12 @@ are drawn by KLayout into `build/pictures/` with
 
     make pictures
 
+The same target draws the transfer curve of the Schmitt inverter STINV_1, up and down at
+both corners, into `build/pictures/detrak__stinv_1_transfer.svg`. Its switching points
+and hysteresis at one corner are printed by
+
+    .venv/bin/python -m detrak.stinv --corner tt_025C_0v60
+
 `make doc` writes the cell reference `doc/cells.rst` from the function table, the
 schematics, the solve reports, the committed views and a DC run of the extracted
 netlists. The DC levels of one cell over its whole truth table are printed by
@@ -58,9 +64,10 @@ pin-access message, when its logs are incomplete, and when a utilisation under 7
 no `block:utilisation` row on the pending list (or the row stands at 70% or more).
 
 `signoff/template.toml` signs off the template test structures (a cut transmission-gate
-column, two neighbouring contacted gates, a three-device series stack, diffusion breaks
-and a net that crosses the gate channel in li1) for DRC, LVS and a DC bench each, as the
-regression test of the row template.
+column, two neighbouring contacted gates, a three-device series stack, diffusion breaks,
+a net that crosses the gate channel in li1 and a Schmitt core whose feedback devices reach
+the supply of the other strip) for DRC, LVS and a bench each, as the regression test of
+the row template.
 
 ## Contents
 
