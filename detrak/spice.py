@@ -163,3 +163,40 @@ def columns(path, count):
     if len(times) < 2 or any(later < earlier for earlier, later in zip(times, times[1:])):
         raise SpiceError(f"{path.name}: time does not run forward over two or more points")
     return found
+
+
+# benches run by signoff as commands
+
+@dataclass(frozen=True)
+class Setup:
+    corner: str
+    vdd: float
+    header: str          # deck text that loads the models
+    netlist: Path
+    folder: Path
+
+
+def signoff_setup(environ):
+    """The corner, header, netlist and run folder that signoff gives a command bench."""
+    need = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [key for key in need if not environ.get(key)]
+    if missing:
+        raise SpiceError(f"signoff environment lacks {', '.join(missing)}")
+    try:
+        vdd = float(environ["SIGNOFF_VDD"])
+    except ValueError:
+        raise SpiceError(f"SIGNOFF_VDD {environ['SIGNOFF_VDD']!r} is not a number") from None
+    header = Path(environ["SIGNOFF_HEADER"])
+    if not header.is_file():
+        raise SpiceError(f"no header {header}")
+    return Setup(environ["SIGNOFF_CORNER"], vdd, f'.include "{header.resolve()}"\n',
+                 Path(environ["SIGNOFF_NETLIST"]).resolve(), Path(environ["SIGNOFF_DIR"]).resolve())
+
+
+def subckt_ports(text, name):
+    joined = re.sub(r"\n\+", " ", text)
+    for line in joined.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
+            return [w for w in words[2:] if "=" not in w]
+    raise SpiceError(f"no .subckt {name} in the netlist")

@@ -67,13 +67,7 @@ class StinvError(Exception):
     pass
 
 
-@dataclass(frozen=True)
-class Setup:
-    corner: str
-    vdd: float
-    header: str          # deck text that loads the models
-    netlist: Path
-    folder: Path
+Setup = spice.Setup
 
 
 @dataclass(frozen=True)
@@ -219,12 +213,10 @@ def restarts(text):
 # decks
 
 def subckt_ports(text):
-    joined = re.sub(r"\n\+", " ", text)
-    for line in joined.splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == CELL:
-            return [w for w in words[2:] if "=" not in w]
-    raise StinvError(f"no .subckt {CELL} in the netlist")
+    try:
+        return spice.subckt_ports(text, CELL)
+    except spice.SpiceError as err:
+        raise StinvError(str(err)) from None
 
 
 def instance(ports):
@@ -407,19 +399,10 @@ def picture(results):
 # set-up
 
 def from_signoff(environ):
-    need = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
-    missing = [key for key in need if not environ.get(key)]
-    if missing:
-        raise StinvError(f"signoff environment lacks {', '.join(missing)}")
     try:
-        vdd = float(environ["SIGNOFF_VDD"])
-    except ValueError:
-        raise StinvError(f"SIGNOFF_VDD {environ['SIGNOFF_VDD']!r} is not a number") from None
-    header = Path(environ["SIGNOFF_HEADER"])
-    if not header.is_file():
-        raise StinvError(f"no header {header}")
-    return Setup(environ["SIGNOFF_CORNER"], vdd, f'.include "{header.resolve()}"\n',
-                 Path(environ["SIGNOFF_NETLIST"]).resolve(), Path(environ["SIGNOFF_DIR"]).resolve())
+        return spice.signoff_setup(environ)
+    except spice.SpiceError as err:
+        raise StinvError(str(err)) from None
 
 
 def by_hand(corner_name, netlist=None, folder=None):

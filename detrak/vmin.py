@@ -17,7 +17,6 @@ build/extracted/CELL.spice.
 import argparse
 import math
 import os
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -36,13 +35,7 @@ class VminError(Exception):
     pass
 
 
-@dataclass(frozen=True)
-class Setup:
-    corner: str
-    vdd: float
-    header: str          # deck text that loads the models
-    netlist: Path
-    folder: Path
+Setup = spice.Setup
 
 
 @dataclass(frozen=True)
@@ -130,12 +123,10 @@ def logic_cell(name):
 
 
 def subckt_ports(text, name):
-    joined = re.sub(r"\n\+", " ", text)
-    for line in joined.splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
-            return [w for w in words[2:] if "=" not in w]
-    raise VminError(f"no .subckt {name} in the netlist")
+    try:
+        return spice.subckt_ports(text, name)
+    except spice.SpiceError as err:
+        raise VminError(str(err)) from None
 
 
 def connections(cell, ports, index, vector):
@@ -235,19 +226,10 @@ def run(cell_name, setup):
 # set-up
 
 def from_signoff(environ):
-    need = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
-    missing = [key for key in need if not environ.get(key)]
-    if missing:
-        raise VminError(f"signoff environment lacks {', '.join(missing)}")
     try:
-        vdd = float(environ["SIGNOFF_VDD"])
-    except ValueError:
-        raise VminError(f"SIGNOFF_VDD {environ['SIGNOFF_VDD']!r} is not a number") from None
-    header = Path(environ["SIGNOFF_HEADER"])
-    if not header.is_file():
-        raise VminError(f"no header {header}")
-    return Setup(environ["SIGNOFF_CORNER"], vdd, f'.include "{header.resolve()}"\n',
-                 Path(environ["SIGNOFF_NETLIST"]).resolve(), Path(environ["SIGNOFF_DIR"]).resolve())
+        return spice.signoff_setup(environ)
+    except spice.SpiceError as err:
+        raise VminError(str(err)) from None
 
 
 def by_hand(cell_name, corner_name, folder):
