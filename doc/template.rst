@@ -311,5 +311,6 @@ PA2_1 meets the 10-minute limit and misses the 2-minute goal by its pin-access s
 which takes 180.6 units. Most crossing nets of HA_1 and PA2_1 still cross the channel
 in met1, because the shortest-wiring stage ends at its limit far from the optimum
 (design review, case 61). The whole ``.ci/run`` under ``taskset -c 0,1`` on a clean
-clone of commit b8abc1e took 1,257 s, with PA2_1 built in 492 s, characterisation in
-149 s and 167 s for the two corners side by side, and pytest in 211 s.
+clone of commit 2589457 took 1,050 s, with PA2_1 built in 334 s and STINV_1 in 35 s,
+characterisation in 103 s and 113 s for the two corners side by side, and pytest in
+254 s.
