@@ -13,7 +13,7 @@ from .solve.geometry import Template
 
 GENERATOR = "python -m detrak.build"
 INPUT_ACCESS = 2
-OUTPUT_ACCESS = 1
+OUTPUT_ACCESS = 2
 
 
 def pin_needs(cell):

@@ -20,9 +20,21 @@ TYPICAL = CORNERS[0]
 # transistor counts of the approximate-arithmetic paper, and why the library's differ
 PAPER = {
     "detrak__pa2_1": (20, "section 3.2"),
+    "detrak__apx42_1": (30, "section 3.3"),
 }
 ADDED = {
     "detrak__inv_1": [],
+    "detrak__apx42_1": [
+        "the paper's 30 come from two 10-transistor XOR blocks and multiplexer OR and AND "
+        "blocks, so the counts are not matched device for device; here the input complements "
+        "(8) serve both the multiplexers and CARRY, which is one AOI22 (8)",
+        "4 for X2D and X4D, copies of X2 and X4 as multiplexer data, because an input drives "
+        "only gates",
+        "8 for P and Q restored with their complements (PB, P2, QB, Q2), so that the third "
+        "multiplexer takes neither select nor data from a transmission-gate output",
+        "2 for SUM's own inverter behind the third multiplexer, so that SUM comes from a static "
+        "stage",
+    ],
     "detrak__stinv_1": [
         "4 for the two inverters behind the six-transistor Schmitt core, because in the "
         "plain circuit the output drives the gates of the feedback devices, which the cell "
@@ -135,6 +147,22 @@ def section(name, build, dc):
         text = f"{part['status']}, {part['deterministic_time']} deterministic units"
         if part.get("objective") is not None:
             text += f", objective {part['objective']:.0f}, bound {part['bound']:.0f}"
+        if "router" in part:
+            router = part["router"]
+            if router["result"] == "hint":
+                rounds = router["rounds"]
+                text += (f"; the constructive router gave its wiring as the hint after {rounds} "
+                         f"{'round' if rounds == 1 else 'rounds'}")
+            else:
+                text += f"; the constructive router gave no hint ({router['result']})"
+        if part.get("hint") and "changed" in part:
+            text += f"; from the {part['hint']} hint, {part['changed']} variables changed and the wire cost "
+            if part["hint_cost"] == part["result_cost"]:
+                text += f"stayed at {part['hint_cost']}"
+            else:
+                text += f"went from {part['hint_cost']} to {part['result_cost']}"
+            if part["changed"] == 0:
+                text += ", so CP-SAT only confirmed the hinted wiring"
         rows.append((word, text, f"``build/solve/{name}.json``"))
     if not report["routing_solve"]["polished"]:
         rows.append(("routing", "the wiring of the pin-access stage (the shortest-wiring stage found none in "
@@ -244,7 +272,8 @@ def unbuilt(name, folder):
                     f"other levels for {'; '.join(vector_text(v) for v, _, _ in bad)}.")
                  + " The same run of the extracted netlist waits for the layout.")
     lines.append("")
-    lines += errors(name, cell, {name: table}, drawn="the schematic")
+    if all(pin in cell.outputs for pin in cells.ADDER_WEIGHTS):
+        lines += errors(name, cell, {name: table}, drawn="the schematic")
     return lines
 
 

@@ -44,6 +44,9 @@ LIBRARY = {
              {"COUT": "(X&Y)|((X|Y)&CIN)", "SUM": "!((X&Y)|((X|Y)&CIN))"},
              about="approximate full adder PA2"),
         Cell("detrak__stinv_1", "logic", ("A",), {"Y": "!A"}, about="Schmitt-trigger inverter"),
+        # the approximate-arithmetic paper, section 3.3
+        Cell("detrak__apx42_1", "logic", ("X1", "X2", "X3", "X4"),
+             {"CARRY": "(X1|X2)&(X3|X4)", "SUM": "(X1^X2)^(X3^X4)"}, about="approximate 4-2 compressor"),
     )
 }
 

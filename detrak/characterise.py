@@ -318,15 +318,16 @@ def session_deck(corner, benches, index, runs, leakage):
 
         # leakage
         if leakage:
-            # The power is read where the cell's currents leave it, at the ground rail:
-            # vdd times the ground current, less (vdd - v) times each input's current.
-            # The supply branch at 0.6 V carries a rounding error of about 0.1 fW at
-            # ss and -40 C, a tenth of a state's leakage, which the ground branch does not.
+            # The power is what the sources deliver: vdd times the supply current and each
+            # input's level times its current. At ss and -40 C the device models send a
+            # fraction of a femtoamp to the global ground past every source (PA2_1 with
+            # X=Y=CIN=0: 0.47 fA of 2.3 fA), which the ground branch does not see; the
+            # sign-off's arcs check counts the sources in the same way.
             for state, vector in enumerate(states(bench.cell)):
                 lines += [f"alter @{bench.source(pin)}[pwl] = {pwl([(0, level * vdd), (1, level * vdd)])}"
                           for pin, level in vector.items()]
-                terms = [f"{vdd:g}*i({bench.ground(0)})"]
-                terms += [f"(v({bench.driver(pin)})-{vdd:g})*i({bench.ammeter(0, pin)})" for pin in bench.cell.inputs]
+                terms = [f"-{vdd:g}*i({bench.supply(0)})"]
+                terms += [f"v({bench.driver(pin)})*i({bench.ammeter(0, pin)})" for pin in bench.cell.inputs]
                 name = f"leak_{bench.tag}_s{state}"
                 lines += ["op", f"let {name} = {' + '.join(terms)}", f"print {name}", "destroy all"]
         lines.append("remcirc")

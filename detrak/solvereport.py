@@ -20,6 +20,7 @@ class Stage:
     status: str
     deterministic_time: float
     wall_seconds: float
+    hint: str = ""           # where the stage's hint came from and how far the result moved
 
 
 @dataclass(frozen=True)
@@ -60,7 +61,31 @@ def stage(entry, name, path, where):
     number = (int, float)
     return Stage(name, value(entry, "status", str, path, where),
                  value(entry, "deterministic_time", number, path, where),
-                 value(entry, "wall_seconds", number, path, where))
+                 value(entry, "wall_seconds", number, path, where), hint_text(entry, path, where))
+
+
+def hint_text(entry, path, where):
+    """The stage's hint and the constructive router's outcome, for reports that hold them."""
+    parts = []
+    if "router" in entry:
+        router = value(entry, "router", dict, path, where)
+        parts.append(f"router {value(router, 'result', str, path, where + 'router.')}, "
+                     f"{value(router, 'rounds', int, path, where + 'router.')} rounds, "
+                     f"{value(router, 'wall_seconds', (int, float), path, where + 'router.'):.1f} s")
+    if "hint" in entry:
+        source = entry["hint"]
+        if source is None:
+            parts.append("no hint")
+        else:
+            if not isinstance(source, str):
+                raise ReportError(f"{path}: {where}hint is not a name or null")
+            text = f"hinted by {source}"
+            if "changed" in entry:
+                text += (f", {value(entry, 'changed', int, path, where)} variables changed, wire cost "
+                         f"{value(entry, 'hint_cost', int, path, where)} in the hint and "
+                         f"{value(entry, 'result_cost', int, path, where)} in the result")
+            parts.append(text)
+    return "; ".join(parts)
 
 
 def edges(routing, key, path):
@@ -170,8 +195,11 @@ def lines(found):
     else:
         head = f"{found.cell}: {found.sites} {plural}, built in {found.wall_seconds:.1f} s"
         body = [f"  {'stage':<16} {'status':<12} {'deterministic time':>18} {'wall time (s)':>14}  wiring"]
-        body += [f"  {s.name:<16} {s.status:<12} {s.deterministic_time:>18.3f} {s.wall_seconds:>14.1f}"
-                 + ("  kept" if s.name == found.wiring else "") for s in found.stages]
+        for s in found.stages:
+            body.append(f"  {s.name:<16} {s.status:<12} {s.deterministic_time:>18.3f} {s.wall_seconds:>14.1f}"
+                        + ("  kept" if s.name == found.wiring else ""))
+            if s.hint:
+                body.append(f"    {s.hint}")
         nets = f" ({', '.join(found.crossing)})" if found.crossing else ""
         body.append(f"  met1 across the gate channel: {len(found.crossing)} "
                     f"{'net' if len(found.crossing) == 1 else 'nets'}{nets}")

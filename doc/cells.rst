@@ -29,10 +29,10 @@ Inverter, with ports A, Y, VGND, VNB, VPB, VPWR.
      - OPTIMAL, 0.004 deterministic units, objective 9568, bound 9568
      - ``build/solve/detrak__inv_1.json``
    * - routing, pin access
-     - OPTIMAL, 0.049 deterministic units
+     - OPTIMAL, 0.002 deterministic units; the constructive router gave its wiring as the hint after 1 round; from the router hint, 8 variables changed and the wire cost stayed at 31
      - ``build/solve/detrak__inv_1.json``
    * - routing, shortest wiring
-     - OPTIMAL, 1.121 deterministic units, objective 15546, bound 15546
+     - OPTIMAL, 1.08 deterministic units, objective 15546, bound 15546; from the pin access hint, 0 variables changed and the wire cost stayed at 31, so CP-SAT only confirmed the hinted wiring
      - ``build/solve/detrak__inv_1.json``
    * - cut columns
      - none
@@ -44,7 +44,7 @@ Inverter, with ports A, Y, VGND, VNB, VPB, VPWR.
      - 23.8 ns at the library's middle slew and load, 208.0 ns over the table
      - ``lib/detrak__tt_025C_0v60.lib``
    * - pin capacitance, ss_n40C_0v60
-     - A 2.00 fF
+     - A 2.01 fF
      - ``lib/detrak__ss_n40C_0v60.lib``
    * - worst delay, ss_n40C_0v60
      - 2047.0 ns at the library's middle slew and load, 18270.4 ns over the table
@@ -80,25 +80,25 @@ Half adder with a transmission-gate XOR, with ports A, B, COUT, SUM, VGND, VNB, 
      - OPTIMAL, 1.302 deterministic units, objective 1014181948, bound 1014181948
      - ``build/solve/detrak__ha_1.json``
    * - routing, pin access
-     - OPTIMAL, 9.102 deterministic units
+     - OPTIMAL, 0.025 deterministic units; the constructive router gave its wiring as the hint after 34 rounds; from the router hint, 0 variables changed and the wire cost stayed at 937, so CP-SAT only confirmed the hinted wiring
      - ``build/solve/detrak__ha_1.json``
    * - routing, shortest wiring
-     - FEASIBLE, 10.0 deterministic units, objective 113066038, bound 375030
+     - FEASIBLE, 10.236 deterministic units, objective 58564770, bound 375030; from the pin access hint, 0 variables changed and the wire cost stayed at 937, so CP-SAT only confirmed the hinted wiring
      - ``build/solve/detrak__ha_1.json``
    * - cut columns
      - 1, 4
      - ``build/solve/detrak__ha_1.json``
    * - pin capacitance, tt_025C_0v60
-     - A 7.38 fF, B 3.34 fF
+     - A 6.69 fF, B 2.96 fF
      - ``lib/detrak__tt_025C_0v60.lib``
    * - worst delay, tt_025C_0v60
-     - 92.5 ns at the library's middle slew and load, 280.3 ns over the table
+     - 91.2 ns at the library's middle slew and load, 278.0 ns over the table
      - ``lib/detrak__tt_025C_0v60.lib``
    * - pin capacitance, ss_n40C_0v60
-     - A 7.02 fF, B 3.18 fF
+     - A 6.32 fF, B 2.80 fF
      - ``lib/detrak__ss_n40C_0v60.lib``
    * - worst delay, ss_n40C_0v60
-     - 6222.3 ns at the library's middle slew and load, 22548.7 ns over the table
+     - 6332.7 ns at the library's middle slew and load, 22442.8 ns over the table
      - ``lib/detrak__ss_n40C_0v60.lib``
    * - DC levels, tt_025C_0v60
      - as the function table
@@ -139,25 +139,25 @@ Approximate full adder PA2, with ports X, Y, CIN, COUT, SUM, VGND, VNB, VPB, VPW
      - OPTIMAL, 16.329 deterministic units, objective 3292937156, bound 3292937156
      - ``build/solve/detrak__pa2_1.json``
    * - routing, pin access
-     - OPTIMAL, 180.56 deterministic units
+     - OPTIMAL, 0.041 deterministic units; the constructive router gave its wiring as the hint after 46 rounds; from the router hint, 28 variables changed and the wire cost stayed at 1572
      - ``build/solve/detrak__pa2_1.json``
    * - routing, shortest wiring
-     - FEASIBLE, 10.0 deterministic units, objective 460716681, bound 1592584
+     - FEASIBLE, 10.0 deterministic units, objective 249071563, bound 1592584; from the pin access hint, 78 variables changed and the wire cost went from 1572 to 1564
      - ``build/solve/detrak__pa2_1.json``
    * - cut columns
      - 1, 10
      - ``build/solve/detrak__pa2_1.json``
    * - pin capacitance, tt_025C_0v60
-     - X 4.64 fF, Y 4.33 fF, CIN 3.15 fF
+     - X 4.46 fF, Y 4.36 fF, CIN 3.31 fF
      - ``lib/detrak__tt_025C_0v60.lib``
    * - worst delay, tt_025C_0v60
-     - 180.2 ns at the library's middle slew and load, 361.3 ns over the table
+     - 177.3 ns at the library's middle slew and load, 358.5 ns over the table
      - ``lib/detrak__tt_025C_0v60.lib``
    * - pin capacitance, ss_n40C_0v60
-     - X 4.40 fF, Y 4.17 fF, CIN 2.99 fF
+     - X 4.22 fF, Y 4.21 fF, CIN 3.15 fF
      - ``lib/detrak__ss_n40C_0v60.lib``
    * - worst delay, ss_n40C_0v60
-     - 14425.7 ns at the library's middle slew and load, 30483.8 ns over the table
+     - 14227.1 ns at the library's middle slew and load, 30289.6 ns over the table
      - ``lib/detrak__ss_n40C_0v60.lib``
    * - DC levels, tt_025C_0v60
      - as the function table
@@ -197,25 +197,25 @@ Schmitt-trigger inverter, with ports A, Y, VGND, VNB, VPB, VPWR.
      - OPTIMAL, 0.396 deterministic units, objective 82351328, bound 82351328
      - ``build/solve/detrak__stinv_1.json``
    * - routing, pin access
-     - OPTIMAL, 2.287 deterministic units
+     - OPTIMAL, 0.018 deterministic units; the constructive router gave its wiring as the hint after 5 rounds; from the router hint, 0 variables changed and the wire cost stayed at 386, so CP-SAT only confirmed the hinted wiring
      - ``build/solve/detrak__stinv_1.json``
    * - routing, shortest wiring
-     - FEASIBLE, 10.0 deterministic units, objective 44560852, bound 0
+     - FEASIBLE, 10.0 deterministic units, objective 13619254, bound 0; from the pin access hint, 56 variables changed and the wire cost stayed at 386
      - ``build/solve/detrak__stinv_1.json``
    * - cut columns
      - none
      - ``build/solve/detrak__stinv_1.json``
    * - pin capacitance, tt_025C_0v60
-     - A 4.93 fF
+     - A 4.79 fF
      - ``lib/detrak__tt_025C_0v60.lib``
    * - worst delay, tt_025C_0v60
-     - 99.2 ns at the library's middle slew and load, 10327.4 ns over the table
+     - 94.4 ns at the library's middle slew and load, 10308.3 ns over the table
      - ``lib/detrak__tt_025C_0v60.lib``
    * - pin capacitance, ss_n40C_0v60
-     - A 4.54 fF
+     - A 4.39 fF
      - ``lib/detrak__ss_n40C_0v60.lib``
    * - worst delay, ss_n40C_0v60
-     - 7794.5 ns at the library's middle slew and load, 925671.0 ns over the table
+     - 7409.0 ns at the library's middle slew and load, 925303.0 ns over the table
      - ``lib/detrak__ss_n40C_0v60.lib``
    * - DC levels, tt_025C_0v60
      - as the function table
@@ -232,3 +232,17 @@ The cell conditions slow edges, so its Liberty tables have slews of their own, u
 Transistors added:
 
 * 4 for the two inverters behind the six-transistor Schmitt core, because in the plain circuit the output drives the gates of the feedback devices, which the cell rules refuse
+
+``detrak__apx42_1``
+-------------------
+
+Approximate 4-2 compressor, with ports X1, X2, X3, X4, CARRY, SUM, VGND, VNB, VPB, VPWR. Its layout is not built yet, so the figures below come from the function table and the schematic ``cells/detrak__apx42_1.spice``, which holds 42 transistors (the paper: 30, section 3.3).
+
+Transistors added:
+
+* the paper's 30 come from two 10-transistor XOR blocks and multiplexer OR and AND blocks, so the counts are not matched device for device; here the input complements (8) serve both the multiplexers and CARRY, which is one AOI22 (8)
+* 4 for X2D and X4D, copies of X2 and X4 as multiplexer data, because an input drives only gates
+* 8 for P and Q restored with their complements (PB, P2, QB, Q2), so that the third multiplexer takes neither select nor data from a transmission-gate output
+* 2 for SUM's own inverter behind the third multiplexer, so that SUM comes from a static stage
+
+A DC run of the schematic at tt_025C_0v60 gives the function table's levels for every vector. The same run of the extracted netlist waits for the layout.

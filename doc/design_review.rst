@@ -14,8 +14,13 @@ their rail, the Schmitt inverter's bench and the cells' own slews (cases 66 to 7
 another reviewer who had no part in them read the changes, solved four structures with
 both supplies crossing through DRC and LVS, planted bugs in copies and ran the new tests,
 but not the whole suite, the characterisation or the library's sign-off. Its findings are
-cases 71 to 76 and the transient check of case 68. The other cases were found while the
-cells were built. A case that nothing covers yet says so.
+cases 71 to 76 and the transient check of case 68. For the constructive router, the
+conflict table and the Python check of its hint (cases 77 to 84), a third reviewer who
+had no part in them read the changes, ran the router and the check on the fixture and on
+15 placements of its own, planted seven bugs in a copy against the tests and built the
+access fault's HA_1, but ran neither the sign-off nor the whole suite. Its findings are
+cases 85 to 90 and the expected-failure mark of case 83. The other cases were found while
+the cells were built. A case that nothing covers yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -676,4 +681,135 @@ cells were built. A case that nothing covers yet says so.
        ``detrak__feedback`` both supplies run about 10 lines across the cell.
      - minor
      - None. The wiring is correct and the shortest-wiring stage shortens it.
+     - Nothing.
+   * - 77
+     - Routing stops at about 40 transistors. APX42_1 (42 transistors) placed at 25
+       columns (27 sites) in 20 units, FEASIBLE, and its routing model holds 120,224
+       variables and 340,819 constraints. An earlier trial's pin-access stage ended
+       UNKNOWN at 200 units on every placement tried (about 650 s each). On the placement
+       here the constructive router left 234 conflicts after its 150 rounds (202 s), so
+       the stage would run without a hint.
+     - blocking
+     - The constructive router now hints the first stage of every cell that it routes
+       without conflicts: all four logic cells. Their pin-access stage takes 0.002 to
+       0.041 units (PA2_1 180.6 before), and PA2_1 builds in 142 s (441 s before). For
+       APX42_1 none yet, also on placements forced to 30 and 34 columns (248 and 301
+       conflicts left): it stays on the pending list with these figures.
+     - ``make solve-report``; for APX42_1 a placement and router run of this code by
+       hand, not in CI.
+   * - 78
+     - The router chose a gate pad where a connection first reached its column, so two
+       neighbouring pads of one net, chosen at the two ends of one path, broke poly.2 and
+       li.3 in every round (STINV_1), and a run of six pad columns in HA_1 never settled.
+     - major
+     - The pads of all columns are chosen together before each round, as the cheapest
+       choice along the columns that keeps every pad conflict of the table, priced by
+       history and by other nets' li1 near them.
+     - ``tests/test_construct.py`` (HA_1's placement routes without conflicts).
+   * - 79
+     - With the price of a present conflict growing with the square of the round and the
+       history by 3 a round, HA_1 stalled at 7 to 9 conflicts and PA2_1 at 12 to 20.
+     - major
+     - The present price grows by 4 a round and every place in conflict gains half of it
+       as history; each net in conflict is taken up and routed again while all others
+       stay. HA_1 settles in 45 rounds and PA2_1 in 44.
+     - ``tests/test_construct.py``; ``make solve-report``.
+   * - 80
+     - The first router hint of INV_1 broke exactly_one of a straight column's pads (one
+       access connection reached the lower pad, another the upper) and set every arc from
+       a pad terminal to a node, one for each pad variant. The Python check named both,
+       as shapes and connections.
+     - major
+     - A straight column's second row is closed once one row holds its pad, and a
+       terminal meets a node through the one arc of the pad that is present.
+     - ``tests/test_construct.py`` (the router's hint breaks no constraint; a broken one
+       is named with its rule).
+   * - 81
+     - The shortest-wiring stage, started from the router's wiring, leaves the wire cost
+       of INV_1, HA_1 and STINV_1 as it is in its 10 units and lowers PA2_1's from 1,572
+       to 1,564, so CP-SAT mostly only confirms the router's wiring. Hinting only part of
+       the wiring (the channel crossings) was not measured.
+     - minor
+     - None yet. The met1 obstructions fell all the same (HA_1 142 to 74, PA2_1 280 to 127,
+       STINV_1 119 to 24).
+     - ``make solve-report``.
+   * - 82
+     - With the router's wiring, PA2_1's COUT kept one access point (track 10), as the
+       model asked of an output, and the block's detailed router found no access point
+       for COUT of two of its 32 PA2_1 instances (DRT-0073), so the block was not built.
+     - blocking
+     - The router and the model ask two access points on distinct tracks of an output
+       too; ``python -m detrak.pinaccess`` keeps the specification's one for outputs.
+     - ``python -m detrak.blockbench`` in ``make own`` (any pin-access message of the
+       detailed router fails it); ``tests/test_solver.py``.
+   * - 83
+     - With the constructive router, ``detrak__cross`` no longer crosses between its
+       contacted columns: the pads, chosen before any net is routed and with no history
+       yet, close lines 4 and 6 in the contact rows, and X crosses in li1 on line 9 beyond
+       the last pad, which costs more wire but breaks no conflict, so nothing makes the
+       router choose again.
+     - minor
+     - None yet. The structure still passes DRC, LVS and its bench. Choosing pads with the
+       crossings in view is left open.
+     - ``tests/test_cross.py``: the test of the crossing between contacted columns is kept
+       and marked as an expected failure naming this case.
+   * - 84
+     - PA2_1's leakage at ss with X=Y=CIN=0, read at the ground rail, came out 0.92 fW
+       where the sign-off's arcs check finds 1.335 fW from all sources. The device models
+       send 0.47 fA to the global ground past every source at that point, so the ground
+       and supply branches differ by a fifth; before the router's layout it stayed
+       within the check's tolerance.
+     - major
+     - Leakage is the power that the sources deliver (supply and inputs), as the sign-off
+       counts it. The shifted operating point of HA_1 still agrees within 1%.
+     - ``tests/test_characterise.py``; arcs of ``signoff run signoff/detrak.toml``.
+   * - 85
+     - A connection could start from a pad variant that is not present (every variant
+       was tried at the first terminal), and the router's conflict count did not look
+       at attachments, so only the Python check would have caught such a hint. Today
+       every variant reaches the same nodes, so no wrong hint came of it, but 63% of
+       HA_1's searches started from an absent pad.
+     - major
+     - A connection starts and ends only on contacts and present pads, in one search;
+       the pad code that the choice of all pads before routing had made dead is gone.
+       The four cells' layouts are byte for byte the same, and the router takes about
+       half the time.
+     - ``tests/test_construct.py``; rebuild of the four cells compared with the build.
+   * - 86
+     - Access-clearance entries are written once for each pin net whose window holds the
+       node (4,670 entries, 2,524 distinct in HA_1), so the router charges a repeated
+       clearance two or three times.
+     - minor
+     - None yet. It changes prices, not what is legal; the check covers legality.
+     - Nothing.
+   * - 87
+     - A connection's own path is not priced against its own access point, which is
+       claimed only after the path: met1 of that path inside the point's clearance costs
+       nothing in the search (44 of 470 sink searches in HA_1), and only the next round
+       prices it.
+     - minor
+     - None yet.
+     - Nothing.
+   * - 88
+     - A conflict added to the model without writing table entries would go unpriced by
+       the router, and a pad that clashes with li1 was priced only for other nets than
+       its own.
+     - minor
+     - The routing model stops when a conflict of the routing list writes no table
+       entry, and a clashing pad is priced for every net.
+     - ``tests/test_construct.py`` (a rule without entries stops the model; a rule left out
+       of the list leaves the router with no entries of it; one broken access
+       constraint is the whole report).
+   * - 89
+     - A placement that the router cannot settle costs its 150 rounds before CP-SAT
+       starts without a hint (22 s on one HA_1 placement and 70 s on one PA2_1 placement
+       tried by the reviewer; 202 s on APX42_1).
+     - minor
+     - None. The rounds are a count, as the project's limits are.
+     - Nothing.
+   * - 90
+     - The cost weights of node, mcon, vertical li1 and met1 edges are written three
+       times: the model's objective, the router's prices and the wire cost of the report.
+     - minor
+     - None yet.
      - Nothing.

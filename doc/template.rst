@@ -166,7 +166,9 @@ the degrees apart from the path is left out when the layout is drawn, and any ho
 same-net met1 encloses is filled (m1.7).
 
 An input pin must offer access points on at least two distinct met1 tracks, and an
-output pin on one. An access point is a node where an mcon lies inside the pin's li1 and
+output pin on one. The router asks two of an output as well, because with one the
+block's detailed router found no access point for COUT of two PA2_1 instances
+(design review, case 82). An access point is a node where an mcon lies inside the pin's li1 and
 its met1 landing (0.29 by 0.23 um, m1.5 along the track and m1.4 across it) clears the
 rails and all met1 of the cell by m1.2.
 
@@ -181,6 +183,30 @@ because the first stage proves it impossible or finds nothing within its limit, 
 placement is excluded and solved again. The solve report lists every excluded placement
 with its status. After three failed placements of one width the cell is made one column
 wider.
+
+The first stage starts from a constructive routing (``detrak/solve/construct.py``). The
+router works on the routing model itself: its grid nodes and links, each net's window,
+its terminals and their attachments, and its connections (the terminal chain and the
+access points, each with the vertices it may use). Every named conflict of
+``detrak/solve/rules.py`` writes its entries into the model's conflict table as it adds
+its constraints, and the router prices the same entries, so a conflict deleted from the
+model is deleted from the router too. The pads of all gate columns are chosen together,
+as the cheapest choice along the columns that keeps every pad conflict. Nets are then
+routed one at a time, narrowest first, each connection by a shortest path with integer
+costs (2 a node, 6 an mcon, 8 a met1 edge, as the objective counts them). A path may
+break a conflict with another net at a price. After each round every place still in
+conflict has its price raised, the pads are chosen again, and each net in conflict is
+taken up and routed again while the others stay, for at most 150 rounds.
+
+A routing without conflicts becomes a value for every variable of the model, which
+``detrak/solve/check.py`` evaluates against every constraint of the model in Python
+before any solve. A broken constraint is a router fault, reported with the rule or model
+step that added it, and the first stage then runs without a hint, as it does when the
+router leaves conflicts. The hint is never read as a proof of anything, so no placement
+is excluded on its account. Each stage gets one complete hint, hints cleared first: the
+router's for the first stage and the first stage's wiring for the second. The solve
+report gives for each stage the source of its hint, how many variables the stage
+changed and the wire cost of hint and result.
 
 Every cell is its own make job, so ``make -j`` solves the cells side by side, each on one
 core with one CP-SAT worker. ``make solve-report`` prints each cell's width, the status,
@@ -242,10 +268,12 @@ Budgets
 
 A cell of the central list should be solved in 2 minutes of wall time on one core, and
 a cell that takes more than 10 minutes is a listed miss on the pending list with its
-figure. The table is filled from ``make solve-report`` of the build of the commit that
-wrote it, one cell a core (``make -j4`` on the eight-core machine), and the fault rows
-from ``python -m detrak.build`` of each fault's patched copy of the same commit, as
+figure. The tables are filled from ``make solve-report`` of a build of the named commit,
+one cell a core (``make -j4`` on the eight-core machine), and the fault rows from
+``python -m detrak.build`` of each fault's patched copy of the same code, as
 ``signoff run signoff/detrak.toml`` builds it.
+
+Before the constructive routing (commit 0806f9c):
 
 .. list-table::
    :header-rows: 1
@@ -307,10 +335,86 @@ from ``python -m detrak.build`` of each fault's patched copy of the same commit,
      - 7
      - 143
 
-PA2_1 meets the 10-minute limit and misses the 2-minute goal by its pin-access stage,
-which takes 180.6 units. Most crossing nets of HA_1 and PA2_1 still cross the channel
-in met1, because the shortest-wiring stage ends at its limit far from the optimum
-(design review, case 61). The whole ``.ci/run`` under ``taskset -c 0,1`` on a clean
-clone of commit 2589457 took 1,050 s, with PA2_1 built in 334 s and STINV_1 in 35 s,
+The whole ``.ci/run`` under ``taskset -c 0,1`` on a clean clone of commit 2589457 (the
+same code) took 1,050 s, with PA2_1 built in 334 s and STINV_1 in 35 s,
 characterisation in 103 s and 113 s for the two corners side by side, and pytest in
 254 s.
+
+With the constructive routing (this commit), every first stage of these cells is hinted
+by the router, whose rounds are given with the pin-access stage:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell or fault build
+     - sites
+     - placement
+     - pin access
+     - shortest wiring
+     - whole build
+     - nets across the channel in met1
+     - met1 obstructions
+   * - ``detrak__inv_1``
+     - 3
+     - OPTIMAL, 0.004 units
+     - OPTIMAL, 0.002 units (router, 1 round)
+     - OPTIMAL, 1.1 units
+     - 4.1 s
+     - 0
+     - 0
+   * - ``detrak__ha_1``
+     - 13
+     - OPTIMAL, 1.3 units
+     - OPTIMAL, 0.025 units (router, 34 rounds, 6.1 s)
+     - FEASIBLE, 10 units
+     - 58 s
+     - 3
+     - 74
+   * - ``detrak__pa2_1``
+     - 18
+     - OPTIMAL, 16.3 units
+     - OPTIMAL, 0.041 units (router, 46 rounds, 5.3 s)
+     - FEASIBLE, 10 units
+     - 142 s
+     - 8
+     - 127
+   * - ``detrak__stinv_1``
+     - 11
+     - OPTIMAL, 0.4 units
+     - OPTIMAL, 0.018 units (router, 5 rounds, 0.4 s)
+     - FEASIBLE, 10 units
+     - 57 s
+     - 1
+     - 24
+   * - ``detrak__apx42_1`` (not built)
+     - 27
+     - FEASIBLE, 20 units (110 s)
+     - router: 234 conflicts left after 150 rounds (202 s)
+     - not run
+     - not built
+     - not routed
+     - not routed
+   * - fault ``spacing_conflict`` (INV_1 rebuilt)
+     - 3
+     - OPTIMAL
+     - OPTIMAL (router)
+     - OPTIMAL
+     - 4.2 s
+     - 0
+     - 0
+   * - fault ``access_landing_spacing`` (HA_1 rebuilt)
+     - 13
+     - OPTIMAL
+     - OPTIMAL (router)
+     - FEASIBLE
+     - 69 s
+     - 4
+     - 93
+
+The router moves the pin-access stage from up to 180.6 units to under 0.05, and PA2_1
+now misses the 2-minute goal by 22 s, most of it in placement (80 s). The
+shortest-wiring stage changes the router's wiring little or not at all in its 10 units
+(design review, case 81). The APX42_1 row comes from a placement and router run of this
+code by hand at a limit of 30 sites, not from a build: the cell is not routed yet and
+stays on the pending list. Placements of 30 and 34 columns, forced wider, left 248 and
+301 conflicts after 150 rounds.

@@ -15,32 +15,20 @@ MACRO detrak__ha_1
     PORT
       LAYER li1 ;
         RECT 1.885 1.785 2.215 1.955 ;
+        RECT 1.985 1.445 2.155 1.955 ;
+        RECT 1.985 1.445 2.385 1.615 ;
         RECT 1.985 1.785 2.155 2.295 ;
-        RECT 1.985 2.125 2.385 2.295 ;
-        RECT 2.215 2.125 2.615 2.295 ;
-        RECT 2.445 2.125 2.845 2.295 ;
-        RECT 2.675 2.125 3.075 2.295 ;
+        RECT 2.215 1.445 2.615 1.615 ;
+        RECT 2.445 1.445 2.845 1.615 ;
+        RECT 2.675 1.445 3.075 1.615 ;
         RECT 2.845 1.105 3.175 1.275 ;
-        RECT 2.905 2.125 3.305 2.295 ;
-        RECT 3.135 1.105 3.305 1.615 ;
-        RECT 3.135 1.445 3.535 1.615 ;
-        RECT 3.135 2.125 3.535 2.295 ;
-        RECT 3.365 1.445 3.535 1.955 ;
-        RECT 3.365 1.785 3.535 2.295 ;
-        RECT 3.365 1.785 3.765 1.955 ;
-        RECT 3.595 1.785 3.995 1.955 ;
-        RECT 3.825 1.785 4.225 1.955 ;
-        RECT 4.055 1.785 4.455 1.955 ;
-        RECT 4.185 1.785 4.515 1.955 ;
-        RECT 4.285 1.785 4.685 1.955 ;
-        RECT 4.515 1.785 4.915 1.955 ;
-        RECT 4.745 1.445 4.915 1.955 ;
-        RECT 4.745 1.445 5.145 1.615 ;
-        RECT 4.745 1.785 4.915 2.295 ;
-        RECT 4.745 2.125 5.145 2.295 ;
-        RECT 4.975 1.445 5.375 1.615 ;
-        RECT 4.975 2.125 5.145 2.635 ;
-        RECT 4.975 2.465 5.375 2.635 ;
+        RECT 2.905 1.105 3.075 1.615 ;
+        RECT 2.905 1.105 3.305 1.275 ;
+        RECT 3.135 1.105 3.535 1.275 ;
+        RECT 3.365 1.105 3.765 1.275 ;
+        RECT 3.595 1.105 3.995 1.275 ;
+        RECT 3.825 1.105 4.225 1.275 ;
+        RECT 4.205 1.105 4.535 1.275 ;
     END
   END A
   PIN B
@@ -48,30 +36,23 @@ MACRO detrak__ha_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.145 1.105 0.315 1.615 ;
-        RECT 0.145 1.105 0.545 1.275 ;
-        RECT 0.145 1.445 0.315 1.955 ;
-        RECT 0.145 1.785 0.315 2.295 ;
-        RECT 0.145 2.125 0.545 2.295 ;
-        RECT 0.375 1.105 0.775 1.275 ;
-        RECT 0.375 2.125 0.775 2.295 ;
-        RECT 0.605 1.105 1.005 1.275 ;
-        RECT 0.605 2.125 0.775 2.635 ;
-        RECT 0.605 2.465 0.775 2.975 ;
-        RECT 0.835 1.105 1.235 1.275 ;
+        RECT 0.605 1.105 0.775 1.615 ;
+        RECT 0.605 1.445 1.005 1.615 ;
+        RECT 0.835 1.445 1.235 1.615 ;
         RECT 0.965 1.105 1.295 1.275 ;
-        RECT 1.065 0.765 1.235 1.275 ;
-        RECT 1.065 0.765 1.465 0.935 ;
-        RECT 1.295 0.765 1.695 0.935 ;
-        RECT 1.525 0.765 1.925 0.935 ;
-        RECT 1.755 0.765 2.155 0.935 ;
-        RECT 1.985 0.765 2.155 1.275 ;
-        RECT 1.985 1.105 2.155 1.615 ;
-        RECT 1.985 1.445 2.385 1.615 ;
-        RECT 2.215 1.445 2.615 1.615 ;
+        RECT 1.065 1.105 1.235 1.615 ;
+        RECT 1.065 1.445 1.465 1.615 ;
+        RECT 1.295 1.445 1.695 1.615 ;
+        RECT 1.525 1.445 1.695 1.955 ;
+        RECT 1.525 1.785 1.695 2.295 ;
+        RECT 1.525 2.125 1.695 2.635 ;
+        RECT 1.525 2.465 1.925 2.635 ;
+        RECT 1.755 2.465 2.155 2.635 ;
+        RECT 1.985 2.465 2.385 2.635 ;
+        RECT 2.215 2.465 2.615 2.635 ;
         RECT 2.385 1.785 2.715 1.955 ;
-        RECT 2.445 1.445 2.845 1.615 ;
-        RECT 2.675 1.445 2.845 1.955 ;
+        RECT 2.445 1.785 2.615 2.295 ;
+        RECT 2.445 2.125 2.615 2.635 ;
     END
   END B
   PIN COUT
@@ -80,13 +61,17 @@ MACRO detrak__ha_1
     PORT
       LAYER li1 ;
         RECT 5.435 0.255 5.605 0.595 ;
-        RECT 5.435 2.805 5.605 3.315 ;
-        RECT 5.435 2.805 5.835 2.975 ;
         RECT 5.435 3.145 5.605 3.825 ;
         RECT 5.605 0.425 5.665 0.595 ;
+        RECT 5.605 3.145 5.665 3.315 ;
         RECT 5.665 0.425 5.835 0.935 ;
+        RECT 5.665 0.765 5.835 1.275 ;
+        RECT 5.665 1.105 5.835 1.615 ;
+        RECT 5.665 1.445 5.835 1.955 ;
+        RECT 5.665 1.785 5.835 2.295 ;
         RECT 5.665 2.125 5.835 2.635 ;
         RECT 5.665 2.465 5.835 2.975 ;
+        RECT 5.665 2.805 5.835 3.315 ;
     END
   END COUT
   PIN SUM
@@ -94,9 +79,15 @@ MACRO detrak__ha_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.145 2.805 0.315 3.315 ;
-        RECT 0.145 3.145 0.315 3.655 ;
-        RECT 0.315 3.145 0.375 3.655 ;
+        RECT 0.145 0.425 0.315 0.935 ;
+        RECT 0.145 0.765 0.315 1.275 ;
+        RECT 0.145 1.105 0.315 1.615 ;
+        RECT 0.145 1.445 0.315 1.955 ;
+        RECT 0.145 1.785 0.315 2.295 ;
+        RECT 0.145 2.125 0.315 2.635 ;
+        RECT 0.145 3.145 0.315 3.315 ;
+        RECT 0.315 0.425 0.375 0.595 ;
+        RECT 0.315 3.145 0.375 3.315 ;
         RECT 0.375 0.255 0.545 0.595 ;
         RECT 0.375 3.145 0.545 3.825 ;
     END
@@ -140,231 +131,154 @@ MACRO detrak__ha_1
         RECT 0.000 -0.085 5.980 0.085 ;
         RECT 0.000 3.995 5.980 4.165 ;
         RECT 0.505 1.785 0.835 1.955 ;
+        RECT 0.605 1.785 0.775 2.295 ;
+        RECT 0.605 2.125 0.775 2.635 ;
+        RECT 0.605 2.465 0.775 2.975 ;
+        RECT 0.605 2.805 1.005 2.975 ;
         RECT 0.835 -0.085 1.005 0.595 ;
+        RECT 0.835 2.805 1.235 2.975 ;
         RECT 0.835 3.145 1.005 4.165 ;
         RECT 1.005 1.785 1.335 1.955 ;
-        RECT 1.065 1.445 1.235 1.955 ;
-        RECT 1.065 1.785 1.235 2.295 ;
-        RECT 1.065 2.125 1.235 2.635 ;
-        RECT 1.065 2.465 1.235 2.975 ;
+        RECT 1.065 0.765 1.465 0.935 ;
         RECT 1.065 2.805 1.465 2.975 ;
         RECT 1.295 0.255 1.465 0.595 ;
+        RECT 1.295 0.425 1.465 0.935 ;
         RECT 1.295 2.805 1.695 2.975 ;
         RECT 1.295 3.145 1.465 3.825 ;
         RECT 1.465 1.105 1.795 1.275 ;
-        RECT 1.525 1.105 1.695 1.615 ;
-        RECT 1.525 1.445 1.695 1.955 ;
-        RECT 1.525 1.785 1.695 2.295 ;
-        RECT 1.525 2.125 1.695 2.635 ;
-        RECT 1.525 2.465 1.925 2.635 ;
         RECT 1.525 2.805 1.925 2.975 ;
         RECT 1.755 0.255 1.925 0.595 ;
-        RECT 1.755 2.465 2.155 2.635 ;
-        RECT 1.755 2.805 2.155 2.975 ;
+        RECT 1.755 1.105 2.155 1.275 ;
+        RECT 1.755 2.805 1.925 3.315 ;
         RECT 1.755 3.145 1.925 3.825 ;
-        RECT 1.985 2.465 2.385 2.635 ;
-        RECT 1.985 2.805 2.385 2.975 ;
         RECT 2.215 0.255 2.385 0.595 ;
-        RECT 2.215 2.465 2.615 2.635 ;
-        RECT 2.215 2.805 2.385 3.315 ;
-        RECT 2.215 2.805 2.615 2.975 ;
+        RECT 2.215 0.425 2.385 0.935 ;
+        RECT 2.215 0.765 2.615 0.935 ;
         RECT 2.215 3.145 2.385 3.825 ;
         RECT 2.345 1.105 2.675 1.275 ;
-        RECT 2.445 0.765 2.615 1.275 ;
         RECT 2.445 0.765 2.845 0.935 ;
-        RECT 2.445 2.465 2.845 2.635 ;
-        RECT 2.445 2.805 2.845 2.975 ;
         RECT 2.675 -0.085 2.845 0.595 ;
         RECT 2.675 0.765 3.075 0.935 ;
-        RECT 2.675 2.465 3.075 2.635 ;
-        RECT 2.675 2.805 3.075 2.975 ;
         RECT 2.675 3.145 2.845 4.165 ;
         RECT 2.905 0.765 3.305 0.935 ;
-        RECT 2.905 2.465 3.305 2.635 ;
-        RECT 2.905 2.805 3.305 2.975 ;
+        RECT 2.905 1.785 3.075 2.295 ;
+        RECT 2.905 2.125 3.075 2.635 ;
+        RECT 2.905 2.465 3.075 2.975 ;
         RECT 3.135 0.255 3.305 0.595 ;
-        RECT 3.135 2.465 3.535 2.635 ;
+        RECT 3.135 0.765 3.535 0.935 ;
         RECT 3.135 3.145 3.305 3.825 ;
-        RECT 3.135 3.145 3.535 3.315 ;
         RECT 3.305 0.425 3.365 0.595 ;
-        RECT 3.365 0.425 3.765 0.595 ;
-        RECT 3.365 2.465 3.765 2.635 ;
-        RECT 3.365 3.145 3.765 3.315 ;
-        RECT 3.595 0.425 3.765 0.935 ;
-        RECT 3.595 0.765 3.765 1.275 ;
-        RECT 3.595 1.105 3.995 1.275 ;
-        RECT 3.595 2.465 3.765 2.975 ;
-        RECT 3.595 2.805 3.765 3.315 ;
-        RECT 3.825 1.105 3.995 1.615 ;
+        RECT 3.305 3.145 3.365 3.315 ;
+        RECT 3.365 0.425 3.535 0.595 ;
+        RECT 3.365 0.765 3.765 0.935 ;
+        RECT 3.365 2.125 3.535 2.635 ;
+        RECT 3.365 2.125 3.765 2.295 ;
+        RECT 3.365 2.465 3.535 2.975 ;
+        RECT 3.365 2.805 3.535 3.315 ;
+        RECT 3.595 0.765 3.995 0.935 ;
+        RECT 3.595 1.445 3.765 1.955 ;
+        RECT 3.595 1.785 3.765 2.295 ;
+        RECT 3.825 0.765 4.225 0.935 ;
         RECT 4.055 0.255 4.225 0.595 ;
-        RECT 4.055 0.425 4.225 0.935 ;
         RECT 4.055 0.765 4.455 0.935 ;
+        RECT 4.055 1.445 4.455 1.615 ;
         RECT 4.055 3.145 4.225 4.165 ;
-        RECT 4.285 0.765 4.455 1.275 ;
         RECT 4.285 0.765 4.685 0.935 ;
-        RECT 4.285 1.105 4.455 1.615 ;
-        RECT 4.285 2.125 4.455 2.635 ;
-        RECT 4.285 2.465 4.455 2.975 ;
-        RECT 4.285 2.805 4.685 2.975 ;
+        RECT 4.285 1.445 4.455 1.955 ;
+        RECT 4.285 1.785 4.455 2.295 ;
+        RECT 4.285 2.125 4.685 2.295 ;
         RECT 4.515 0.255 4.685 0.595 ;
         RECT 4.515 0.765 4.915 0.935 ;
+        RECT 4.515 2.125 4.685 2.635 ;
+        RECT 4.515 2.125 4.915 2.295 ;
+        RECT 4.515 2.465 4.685 2.975 ;
         RECT 4.515 2.805 4.685 3.315 ;
         RECT 4.515 3.145 4.685 3.825 ;
-        RECT 4.665 1.105 4.995 1.275 ;
-        RECT 4.745 0.765 5.145 0.935 ;
+        RECT 4.645 1.785 4.975 1.955 ;
+        RECT 4.745 0.765 4.915 1.275 ;
+        RECT 4.745 1.105 4.915 1.615 ;
+        RECT 4.745 1.445 4.915 1.955 ;
+        RECT 4.745 2.125 5.145 2.295 ;
         RECT 4.975 -0.085 5.145 0.595 ;
-        RECT 4.975 0.765 5.375 0.935 ;
+        RECT 4.975 2.125 5.375 2.295 ;
         RECT 4.975 3.145 5.145 4.165 ;
-        RECT 5.125 1.785 5.455 1.955 ;
-        RECT 5.205 0.765 5.375 1.275 ;
-        RECT 5.205 1.105 5.605 1.275 ;
-        RECT 5.435 1.105 5.835 1.275 ;
-        RECT 5.435 1.785 5.835 1.955 ;
-        RECT 5.665 1.105 5.835 1.615 ;
-        RECT 5.665 1.445 5.835 1.955 ;
+        RECT 5.145 1.785 5.475 1.955 ;
+        RECT 5.205 1.785 5.375 2.295 ;
     LAYER met1 ;
-        RECT 0.085 2.775 0.375 3.005 ;
-        RECT 0.160 1.460 0.300 1.940 ;
-        RECT 0.160 1.460 0.530 1.600 ;
-        RECT 0.160 1.800 0.300 2.280 ;
-        RECT 0.160 2.140 0.300 2.620 ;
+        RECT 0.085 2.435 0.375 2.665 ;
+        RECT 0.085 3.115 0.375 3.345 ;
         RECT 0.160 2.480 0.300 2.960 ;
-        RECT 0.315 0.395 0.605 0.625 ;
-        RECT 0.390 0.440 0.530 0.920 ;
-        RECT 0.390 0.780 0.530 1.260 ;
-        RECT 0.390 1.120 0.530 1.600 ;
-        RECT 0.545 1.755 0.835 1.985 ;
-        RECT 0.620 1.800 0.760 2.280 ;
-        RECT 0.620 2.140 0.990 2.280 ;
-        RECT 0.850 2.140 1.220 2.280 ;
-        RECT 1.005 1.415 1.295 1.645 ;
+        RECT 0.160 2.820 0.300 3.300 ;
+        RECT 1.005 0.735 1.295 0.965 ;
+        RECT 1.005 1.755 1.295 1.985 ;
+        RECT 1.080 0.780 1.220 1.260 ;
+        RECT 1.080 1.120 1.220 1.600 ;
         RECT 1.080 1.460 1.220 1.940 ;
-        RECT 1.080 1.460 1.450 1.600 ;
-        RECT 1.080 1.800 1.450 1.940 ;
-        RECT 1.080 2.140 1.450 2.280 ;
-        RECT 1.220 1.460 1.310 1.940 ;
-        RECT 1.235 0.395 1.525 0.625 ;
+        RECT 1.080 1.800 1.220 2.280 ;
+        RECT 1.080 2.140 1.220 2.620 ;
+        RECT 1.080 2.480 1.220 2.960 ;
+        RECT 1.080 2.820 1.220 3.300 ;
+        RECT 1.080 3.160 1.450 3.300 ;
         RECT 1.235 3.455 1.525 3.685 ;
-        RECT 1.295 1.415 1.310 1.600 ;
-        RECT 1.310 0.440 1.450 0.920 ;
-        RECT 1.310 0.780 1.450 1.260 ;
-        RECT 1.310 1.120 1.450 1.600 ;
-        RECT 1.310 1.460 1.450 1.940 ;
-        RECT 1.310 2.140 1.680 2.280 ;
+        RECT 1.310 3.160 1.680 3.300 ;
         RECT 1.310 3.500 1.680 3.640 ;
-        RECT 1.540 2.140 1.910 2.280 ;
+        RECT 1.465 2.775 1.755 3.005 ;
+        RECT 1.540 0.440 1.680 0.920 ;
+        RECT 1.540 0.440 1.910 0.580 ;
+        RECT 1.540 0.780 1.680 1.260 ;
+        RECT 1.540 1.120 1.680 1.600 ;
+        RECT 1.540 1.460 1.680 1.940 ;
+        RECT 1.540 1.800 1.680 2.280 ;
+        RECT 1.540 2.140 1.680 2.620 ;
+        RECT 1.540 2.480 1.680 2.960 ;
+        RECT 1.540 3.160 1.910 3.300 ;
         RECT 1.540 3.500 1.910 3.640 ;
+        RECT 1.680 0.440 1.695 0.625 ;
         RECT 1.695 0.395 1.985 0.625 ;
-        RECT 1.695 3.115 1.985 3.345 ;
-        RECT 1.770 0.440 1.910 0.920 ;
-        RECT 1.770 0.780 2.140 0.920 ;
-        RECT 1.770 1.460 1.910 1.940 ;
-        RECT 1.770 1.460 2.140 1.600 ;
-        RECT 1.770 1.800 1.910 2.280 ;
-        RECT 1.770 2.140 1.910 2.620 ;
-        RECT 1.770 2.140 2.140 2.280 ;
-        RECT 1.770 2.480 1.910 2.960 ;
-        RECT 1.770 2.820 1.910 3.300 ;
+        RECT 1.770 3.160 2.140 3.300 ;
         RECT 1.770 3.500 2.140 3.640 ;
-        RECT 1.910 1.600 1.985 1.755 ;
-        RECT 1.910 1.755 1.985 1.800 ;
-        RECT 1.910 1.800 1.985 1.940 ;
-        RECT 1.910 1.940 1.985 1.985 ;
-        RECT 1.910 1.985 1.985 2.140 ;
-        RECT 1.910 2.140 2.000 2.620 ;
-        RECT 1.985 1.600 2.000 1.755 ;
-        RECT 1.985 1.755 2.000 1.800 ;
-        RECT 1.985 1.800 2.000 1.940 ;
-        RECT 1.985 1.940 2.000 1.985 ;
-        RECT 1.985 1.985 2.000 2.140 ;
+        RECT 1.925 1.075 2.215 1.305 ;
         RECT 2.000 0.780 2.140 1.260 ;
-        RECT 2.000 1.120 2.140 1.600 ;
-        RECT 2.000 1.460 2.370 1.600 ;
-        RECT 2.000 1.600 2.140 1.755 ;
-        RECT 2.000 1.755 2.140 1.800 ;
-        RECT 2.000 1.800 2.140 1.940 ;
-        RECT 2.000 1.940 2.140 1.985 ;
-        RECT 2.000 1.985 2.140 2.140 ;
-        RECT 2.000 2.140 2.140 2.620 ;
-        RECT 2.000 2.480 2.370 2.620 ;
+        RECT 2.000 0.780 2.370 0.920 ;
+        RECT 2.000 3.160 2.370 3.300 ;
         RECT 2.000 3.500 2.370 3.640 ;
-        RECT 2.140 1.600 2.230 1.755 ;
-        RECT 2.140 1.755 2.230 1.800 ;
-        RECT 2.140 1.800 2.230 1.940 ;
-        RECT 2.140 1.940 2.230 1.985 ;
-        RECT 2.140 1.985 2.230 2.140 ;
-        RECT 2.140 2.140 2.230 2.620 ;
-        RECT 2.155 0.395 2.445 0.625 ;
-        RECT 2.230 0.440 2.600 0.580 ;
-        RECT 2.230 1.460 2.370 1.940 ;
-        RECT 2.230 1.800 2.370 2.280 ;
-        RECT 2.230 2.140 2.370 2.620 ;
+        RECT 2.155 3.115 2.445 3.345 ;
+        RECT 2.230 0.780 2.600 0.920 ;
+        RECT 2.230 2.480 2.370 2.960 ;
+        RECT 2.230 2.480 2.600 2.620 ;
         RECT 2.230 2.820 2.370 3.300 ;
-        RECT 2.230 2.820 2.600 2.960 ;
-        RECT 2.230 3.160 2.370 3.640 ;
-        RECT 2.445 0.440 2.460 0.625 ;
+        RECT 2.230 3.500 2.600 3.640 ;
+        RECT 2.385 1.075 2.675 1.305 ;
         RECT 2.460 0.440 2.600 0.920 ;
         RECT 2.460 0.440 2.830 0.580 ;
-        RECT 2.460 0.780 2.830 0.920 ;
-        RECT 2.460 2.820 2.830 2.960 ;
-        RECT 2.600 0.440 2.690 0.920 ;
-        RECT 2.690 0.440 2.830 0.920 ;
+        RECT 2.460 1.120 2.600 1.600 ;
+        RECT 2.460 1.460 2.600 1.940 ;
+        RECT 2.460 1.800 2.600 2.280 ;
+        RECT 2.460 2.140 2.600 2.620 ;
+        RECT 2.460 3.500 2.830 3.640 ;
         RECT 2.690 0.440 3.060 0.580 ;
-        RECT 2.690 0.780 2.830 1.260 ;
-        RECT 2.690 1.120 2.830 1.600 ;
-        RECT 2.690 1.460 2.830 1.940 ;
-        RECT 2.690 1.800 2.830 2.280 ;
-        RECT 2.690 2.140 2.830 2.620 ;
-        RECT 2.690 2.480 2.830 2.960 ;
+        RECT 2.690 3.500 3.060 3.640 ;
+        RECT 2.845 0.735 3.135 0.965 ;
+        RECT 2.845 1.755 3.135 1.985 ;
+        RECT 2.845 2.775 3.135 3.005 ;
         RECT 2.920 0.440 3.290 0.580 ;
-        RECT 3.075 0.735 3.365 0.965 ;
-        RECT 3.075 2.775 3.365 3.005 ;
+        RECT 2.920 0.780 3.060 1.260 ;
+        RECT 2.920 1.120 3.060 1.600 ;
+        RECT 2.920 1.460 3.060 1.940 ;
+        RECT 2.920 2.820 3.060 3.300 ;
+        RECT 2.920 3.160 3.060 3.640 ;
         RECT 3.150 0.440 3.520 0.580 ;
-        RECT 3.150 0.780 3.290 1.260 ;
-        RECT 3.150 1.120 3.290 1.600 ;
-        RECT 3.150 1.460 3.290 1.940 ;
-        RECT 3.150 1.800 3.290 2.280 ;
-        RECT 3.150 2.140 3.290 2.620 ;
-        RECT 3.150 2.480 3.290 2.960 ;
-        RECT 3.380 0.440 3.750 0.580 ;
-        RECT 3.535 2.775 3.825 3.005 ;
-        RECT 3.610 0.440 3.980 0.580 ;
+        RECT 3.305 0.395 3.595 0.625 ;
+        RECT 3.380 0.440 3.520 0.920 ;
+        RECT 3.380 0.780 3.750 0.920 ;
+        RECT 3.535 1.415 3.825 1.645 ;
         RECT 3.610 0.780 3.750 1.260 ;
-        RECT 3.610 0.780 3.980 0.920 ;
         RECT 3.610 1.120 3.750 1.600 ;
-        RECT 3.610 1.460 3.750 1.940 ;
-        RECT 3.610 1.800 3.750 2.280 ;
-        RECT 3.610 2.140 3.750 2.620 ;
-        RECT 3.610 2.480 3.750 2.960 ;
-        RECT 3.750 0.780 3.840 1.260 ;
-        RECT 3.750 1.120 3.840 1.600 ;
-        RECT 3.750 1.460 3.765 1.645 ;
-        RECT 3.765 1.415 4.055 1.645 ;
-        RECT 3.840 0.440 4.210 0.580 ;
-        RECT 3.840 0.780 3.980 1.260 ;
-        RECT 3.840 1.120 3.980 1.600 ;
-        RECT 4.070 0.440 4.440 0.580 ;
-        RECT 4.225 1.415 4.515 1.645 ;
-        RECT 4.225 2.095 4.515 2.325 ;
-        RECT 4.300 0.440 4.670 0.580 ;
-        RECT 4.300 0.780 4.440 1.260 ;
-        RECT 4.300 0.780 4.670 0.920 ;
-        RECT 4.300 1.120 4.670 1.260 ;
-        RECT 4.300 1.460 4.670 1.600 ;
-        RECT 4.300 2.140 4.670 2.280 ;
-        RECT 4.515 1.460 4.530 1.645 ;
-        RECT 4.515 2.095 4.530 2.280 ;
-        RECT 4.530 0.440 4.670 0.920 ;
-        RECT 4.530 1.120 4.900 1.260 ;
-        RECT 4.530 1.460 4.670 1.940 ;
-        RECT 4.530 1.800 4.670 2.280 ;
-        RECT 4.685 1.075 4.975 1.305 ;
-        RECT 5.605 0.735 5.895 0.965 ;
-        RECT 5.605 2.095 5.895 2.325 ;
-        RECT 5.680 0.780 5.820 1.260 ;
-        RECT 5.680 1.120 5.820 1.600 ;
-        RECT 5.680 1.460 5.820 1.940 ;
-        RECT 5.680 1.800 5.820 2.280 ;
+        RECT 3.995 0.395 4.285 0.625 ;
+        RECT 3.995 1.415 4.285 1.645 ;
+        RECT 4.070 0.440 4.210 0.920 ;
+        RECT 4.070 0.780 4.210 1.260 ;
+        RECT 4.070 1.120 4.210 1.600 ;
   END
 END detrak__ha_1
 

@@ -14,8 +14,8 @@ MACRO detrak__inv_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.525 1.785 0.855 1.955 ;
-        RECT 0.605 1.445 0.775 1.955 ;
+        RECT 0.525 1.105 0.855 1.275 ;
+        RECT 0.605 0.765 0.775 1.275 ;
     END
   END A
   PIN Y

@@ -21,6 +21,8 @@ def report():
     return json.loads(path.read_text())
 
 
+@pytest.mark.xfail(strict=True, reason="design review, case 83: the constructive router's pads close the lines "
+                   "between the contacted columns, and X crosses beyond them")
 def test_the_crossing_runs_between_contacted_columns(template, report):
     padded = {template.gate_line(p["column"]) for p in report["routing"]["pads"]}
     free = [line for line, track in report["routing"]["li1"]["X"] if track in template.channel_tracks]

@@ -92,7 +92,7 @@ def test_models_do_not_depend_on_string_hashing(path, pins):
 
 
 def test_pin_needs_follow_the_function_table():
-    assert build.pin_needs(cells.get("detrak__inv_1")) == {"A": 2, "Y": 1}
+    assert build.pin_needs(cells.get("detrak__inv_1")) == {"A": 2, "Y": 2}
 
 
 def test_diffusion_break_leaves_two_empty_columns(template):

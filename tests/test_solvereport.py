@@ -139,3 +139,17 @@ def test_routing_edge_that_is_not_a_pair_fails(tmp_path, capsys):
     err = capsys.readouterr().err
     assert code == 1
     assert "routing.met1_vertical.A is not a list of [line, track]" in err
+
+
+def test_hints_and_the_router_are_reported(capsys):
+    code, out, err = run(capsys, "case__hinted")
+    assert code == 0, err
+    lines = block(out, "case__hinted")
+    assert "    router hint, 7 rounds, 0.3 s; hinted by router, 0 variables changed, wire cost 40 in the hint " \
+           "and 40 in the result" in lines
+    assert "    hinted by pin access, 12 variables changed, wire cost 40 in the hint and 34 in the result" in lines
+
+
+def test_a_hint_of_the_wrong_type_fails(capsys):
+    code, _, err = run(capsys, "case__badhint")
+    assert code == 1 and "routing_stages[0].hint is not a name or null" in err

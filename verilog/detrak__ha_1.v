@@ -15,9 +15,9 @@ module detrak__ha_1 (A, B, COUT, SUM, VGND, VNB, VPB, VPWR);
   assign SUM = (A^B);
 
   specify
-    (A => COUT) = (57.995, 35.469);
-    (A => SUM) = (56.680, 62.977);
-    (B => COUT) = (92.472, 78.649);
-    (B => SUM) = (75.749, 85.578);
+    (A => COUT) = (56.224, 33.485);
+    (A => SUM) = (54.372, 63.348);
+    (B => COUT) = (91.236, 76.257);
+    (B => SUM) = (75.118, 86.541);
   endspecify
 endmodule

@@ -12,6 +12,6 @@ module detrak__inv_1 (A, Y, VGND, VNB, VPB, VPWR);
   assign Y = ~A;
 
   specify
-    (A => Y) = (23.803, 18.200);
+    (A => Y) = (23.802, 18.199);
   endspecify
 endmodule

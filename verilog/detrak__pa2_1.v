@@ -16,11 +16,11 @@ module detrak__pa2_1 (X, Y, CIN, COUT, SUM, VGND, VNB, VPB, VPWR);
   assign SUM = ~((X&Y)|((X|Y)&CIN));
 
   specify
-    (X => COUT) = (116.731, 137.337);
-    (X => SUM) = (151.243, 127.083);
-    (Y => COUT) = (134.877, 166.298);
-    (Y => SUM) = (180.205, 145.228);
-    (CIN => COUT) = (57.950, 83.781);
-    (CIN => SUM) = (97.690, 68.294);
+    (X => COUT) = (112.583, 136.611);
+    (X => SUM) = (148.577, 120.707);
+    (Y => COUT) = (132.121, 165.343);
+    (Y => SUM) = (177.309, 140.245);
+    (CIN => COUT) = (56.336, 80.611);
+    (CIN => SUM) = (92.653, 64.466);
   endspecify
 endmodule

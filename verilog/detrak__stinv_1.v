@@ -12,6 +12,6 @@ module detrak__stinv_1 (A, Y, VGND, VNB, VPB, VPWR);
   assign Y = ~A;
 
   specify
-    (A => Y) = (99.168, 51.819);
+    (A => Y) = (94.418, 49.293);
   endspecify
 endmodule

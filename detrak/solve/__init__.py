@@ -5,6 +5,7 @@ import time
 import ortools
 from ortools.sat.python import cp_model
 
+from . import check, construct
 from .place import PlacementError, PlacementModel, fingers
 from .route import RouteModel, RoutingError
 
@@ -47,36 +48,78 @@ def run(model, limit, make=None):
     return engine, engine.StatusName(status)
 
 
-def hint_all(model, engine):
-    """Every variable of a model hinted with its value in a solution, any hint cleared first."""
+def hint_all(model, value):
+    """Every variable of a model hinted, any hint cleared first; value(index) gives the
+    value of the variable of that index."""
     model.ClearHints()
     for index in range(len(model.Proto().variables)):
-        variable = model.GetIntVarFromProtoIndex(index)
-        model.AddHint(variable, engine.Value(variable))
+        model.AddHint(model.GetIntVarFromProtoIndex(index), value(index))
+
+
+def first_hint(router):
+    """The constructive router's wiring as values of every variable of the routing model,
+    checked against every constraint of the model; (values or None, what happened)."""
+    started = time.monotonic()
+    builder = construct.Router(router)
+    found = builder.route()
+    about = {"rounds": found.rounds if found else 0, "wall_seconds": round(time.monotonic() - started, 1)}
+    if found is None:
+        return None, {**about, "result": f"no routing: {builder.failure}"}
+    if found.conflicts:
+        return None, {**about, "result": f"no routing: {found.conflicts} conflicts left after {found.rounds} rounds"}
+    try:
+        values = check.values_of(router.model, construct.assignment(router, found))
+        broken = check.report(router.model, values, router.ranges)
+    except check.CheckError as err:
+        return None, {**about, "result": f"router fault: {err}"}
+    if broken:
+        rules = sorted({rule for rule, _, _ in broken})
+        return None, {**about, "result": f"router fault: {len(broken)} constraints broken, of {', '.join(rules)}",
+                      "broken": [text for _, _, text in broken[:5]]}
+    return values, {**about, "result": "hint"}
+
+
+def compare(router, values, engine):
+    """Variables a stage changed from its hint, and the wire cost of hint and result."""
+    changed = sum(1 for index, value in enumerate(values)
+                  if engine.Value(router.model.GetIntVarFromProtoIndex(index)) != value)
+    hinted = construct.wire_cost(router, lambda literal: values[literal.Index()])
+    result = construct.wire_cost(router, lambda literal: engine.Value(literal))
+    return {"changed": changed, "hint_cost": hinted, "result_cost": result}
 
 
 def route_stages(router, limit, polish_limit):
     """Routing in two stages: any wiring that connects every net and gives every pin its
-    access points, then the shortest, hinted with the first wiring. Returns (engine,
-    stages); engine is None when the first stage finds no wiring, and the second
-    stage's failure keeps the first stage's wiring."""
+    access points, then the shortest. The first stage is hinted with the constructive
+    router's wiring where that holds every constraint, and the second with the first
+    stage's wiring. Returns (engine, stages); engine is None when the first stage finds
+    no wiring, and the second stage's failure keeps the first stage's wiring."""
     stages = []
     model = router.model
 
-    def stage(label, stage_limit):
+    def stage(label, stage_limit, values, source):
         started = time.monotonic()
         engine, status = run(model, stage_limit, route_solver)
-        stages.append({**summary(engine, status, model.HasObjective()), "stage": label,
-                       "wall_seconds": round(time.monotonic() - started, 1)})
+        entry = {**summary(engine, status, model.HasObjective()), "stage": label,
+                 "wall_seconds": round(time.monotonic() - started, 1), "hint": source}
+        if values is not None and status in ACCEPTED:
+            entry.update(compare(router, values, engine))
+        stages.append(entry)
         return engine, status
 
     model.ClearObjective()
-    engine, status = stage("pin access", limit)
+    model.ClearHints()
+    values, about = first_hint(router)
+    if values is not None:
+        hint_all(model, lambda index: values[index])
+    engine, status = stage("pin access", limit, values, "router" if values is not None else None)
+    stages[-1]["router"] = about
     if status not in ACCEPTED:
         return None, stages
     model.Minimize(router.objective)
-    hint_all(model, engine)
-    polished, polish_status = stage("shortest wiring", polish_limit)
+    first = [engine.Value(model.GetIntVarFromProtoIndex(index)) for index in range(len(model.Proto().variables))]
+    hint_all(model, lambda index: first[index])
+    polished, polish_status = stage("shortest wiring", polish_limit, first, "pin access")
     if polish_status == "MODEL_INVALID":
         raise SolveError(f"{router.name}: shortest wiring MODEL_INVALID")
     if polish_status in ACCEPTED:

@@ -40,6 +40,8 @@ class Finger:
 
 def fingers(netlist, template):
     """Fold every device into fingers of equal width that fit its strip."""
+    if not netlist.devices:
+        raise PlacementError(f"{netlist.name}: no transistors to place")
     out = []
     for device in sorted(netlist.devices, key=lambda d: (d.kind, d.name)):
         if device.gate in SUPPLY_NETS:
@@ -61,8 +63,8 @@ def fingers(netlist, template):
             out.append(Finger(len(out), device.name, device.kind, device.gate, device.source,
                               device.drain, width // count))
     for net in crossing_supplies((f.kind, side) for f in out for side in (f.source, f.drain)):
-        if not any(f.kind == strip and net in (f.source, f.drain) for f in out for strip, rail in RAIL_OF.items()
-                   if rail == net):
+        own = next(strip for strip, rail in RAIL_OF.items() if rail == net)
+        if not any(f.kind == own and net in (f.source, f.drain) for f in out):
             raise PlacementError(f"{netlist.name}: {net} has a terminal away from its rail and no contact "
                                  "on the rail to join")
     return out

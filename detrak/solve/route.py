@@ -87,14 +87,28 @@ class RouteModel:
         for net in self.pins:
             if net not in self.nets:
                 raise RoutingError(f"{name}: pin {net} has no device terminal")
-        self._shapes()
+        self.table = {}              # conflict entries by rule, read by the constructive router
+        self.ranges = {}             # constraint indices that each step and rule added
+        self.reified = []            # (literal, [literals]) where the literal is their AND
+        self._section("shapes", self._shapes)
         self._windows()
-        self._variables()
-        self.rule_counts = {rule.__name__: rule(self) for rule in conflicts.ROUTING}
-        self._links()
-        self._access()
-        self._connections()
+        self._section("variables", self._variables)
+        self.rule_counts = {}
+        for rule in conflicts.ROUTING:
+            self.rule_counts[rule.__name__] = self._section(rule.__name__, rule, self)
+            if rule.__name__ not in self.table:
+                raise RoutingError(f"{name}: the conflict {rule.__name__} wrote nothing into the conflict table, "
+                                   "so the constructive router could not price it")
+        self._section("links", self._links)
+        self._section("access", self._access)
+        self._section("connections", self._connections)
         self._objective()
+
+    def _section(self, name, step, *args):
+        first = len(self.model.Proto().constraints)
+        result = step(*args)
+        self.ranges.setdefault(name, []).append((first, len(self.model.Proto().constraints)))
+        return result
 
     # drawn li1 that the routing must respect
     def _shapes(self):
@@ -124,6 +138,7 @@ class RouteModel:
 
         gates = gate_columns(self.placement)
         options, required = pad_options(gates)
+        self.pad_options, self.pad_required = options, required
         self.pad = {}
         self.pad_variant = {}
         for column in range(self.columns):
@@ -157,6 +172,7 @@ class RouteModel:
                         continue
                     if kind == "clash" or other.net != net:
                         m.Add(literal == 0)
+                        self.table.setdefault("pad_shapes", []).append(("pad_off", (column, row, variant)))
                 shapes.append(shape)
             pad_shapes[column, row] = shapes
         for column in gates:
@@ -265,11 +281,13 @@ class RouteModel:
                     both = m.NewBoolVar(f"h_{line}_{track}_{net}")
                     m.AddBoolAnd([self.use[(line, track), net], self.use[right, net]]).OnlyEnforceIf(both)
                     m.AddBoolOr([self.use[(line, track), net].Not(), self.use[right, net].Not()]).OnlyEnforceIf(both.Not())
+                    self.reified.append((both, [self.use[(line, track), net], self.use[right, net]]))
                     self.links[net].append((("li", (line, track)), ("li", right), both))
                     self.links[net].append((("m1", (line, track)), ("m1", right),
                                             self.m1_edge[(line, track), net]))
                 self.links[net].append((("li", (line, track)), ("m1", (line, track)),
                                         self.via[(line, track), net]))
+        self.attachments = {}        # terminal -> [(node, shape)]
         for index, (net, shapes) in enumerate(self.terminals):
             for shape in shapes:
                 for node in sorted(self.window[net]):
@@ -282,7 +300,9 @@ class RouteModel:
                         literal = m.NewBoolVar(f"att_{index}_{node[0]}_{node[1]}_{shape.row}")
                         m.AddBoolAnd([self.use[node, net], shape.present]).OnlyEnforceIf(literal)
                         m.AddBoolOr([self.use[node, net].Not(), shape.present.Not()]).OnlyEnforceIf(literal.Not())
+                        self.reified.append((literal, [self.use[node, net], shape.present]))
                     self.links[net].append((("t", index), ("li", node), literal))
+                    self.attachments.setdefault(index, []).append((node, shape))
 
     def _access(self):
         """Pin access: mcon landings on distinct met1 tracks, clear of every cell met1.
@@ -294,6 +314,7 @@ class RouteModel:
         rails = list(t.rails(self.width).values())
         self.access = {}
         self.sinks = {}
+        clearance = self.table.setdefault("access_clearance", [])
         for net, need in self.pins.items():
             candidates = []
             for node in sorted(self.window[net]):
@@ -308,8 +329,10 @@ class RouteModel:
                     wire = t.met1_wire(other[0], other[0], other[1])
                     if relation(landing, wire, t.m1_s, t.m1_w) != "apart":
                         m.AddImplication(a, self.m1_busy[other].Not())
+                        clearance.append(("access_met1", node, other))
                     if other != node and relation(landing, t.met1_landing(*other), t.m1_s, t.m1_w) != "apart":
                         m.AddImplication(a, self.via_busy[other].Not())
+                        clearance.append(("access_mcon", node, other))
                 candidates.append(node)
             if not candidates:
                 # another placement may leave room: an empty clause
@@ -342,6 +365,8 @@ class RouteModel:
         """
         m = self.model
         self.connections = {}
+        self.plan = {}               # net -> [(first, last, sink index, vertices of the connection)]
+        self.arc_literal = {}        # arc variable index -> the link literal it implies
         for net in self.nets:
             owned = [i for i, (n, _) in enumerate(self.terminals) if n == net]
             owned.sort(key=lambda i: (min(s.rect.x0 for s in self.terminals[i][1]), i))
@@ -352,6 +377,7 @@ class RouteModel:
             arcs = [(a, b, literal) for a, b, literal in self.links[net] if literal is not self.false]
             on_path = {v: [] for v in vertices}
             self.connections[net] = []
+            self.plan[net] = []
             for number, (first, last, sink_index) in enumerate(pairs):
                 label = f"{net}_c{number}"
                 here = {}
@@ -374,6 +400,7 @@ class RouteModel:
                         continue
                     arc = m.NewBoolVar(f"e_{label}_{len(taken)}")
                     m.AddImplication(arc, literal)
+                    self.arc_literal[arc.Index()] = literal
                     m.AddImplication(arc, here[a])
                     m.AddImplication(arc, here[b])
                     incident[a].append(arc)
@@ -390,6 +417,7 @@ class RouteModel:
                     else:
                         m.Add(sum(incident[v]) == 2 * literal)
                 self.connections[net].append(taken)
+                self.plan[net].append((first, last, sink_index, here))
             # nothing drawn of a net lies off its connections
             for node in sorted(self.window[net]):
                 m.AddBoolOr([self.use[node, net].Not()] + on_path[("li", node)])

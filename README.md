@@ -3,8 +3,9 @@
 detrak is a 12-track SKY130 standard-cell library for approximate arithmetic at 0.6 V,
 and the Python generator that draws it. Each cell starts as a hand-written transistor
 schematic in `cells/`. A CP-SAT model places the transistors and routes li1 and met1 on a
-fixed grid, the layout is written as GDS with gdstk, and the same run writes the LEF
-abstract. The cells are extracted, characterised with ngspice at `tt_025C_0v60` and
+fixed grid, starting from the wiring of a constructive router that shares the model's grid,
+conflicts and connections. The layout is written as GDS with gdstk, and the same run writes
+the LEF abstract. The cells are extracted, characterised with ngspice at `tt_025C_0v60` and
 `ss_n40C_0v60`, and described in Liberty and Verilog.
 
 ## Use
