@@ -694,7 +694,10 @@ the cells were built. A case that nothing covers yet says so.
        without conflicts: all four logic cells. Their pin-access stage takes 0.002 to
        0.041 units (PA2_1 180.6 before), and PA2_1 builds in 142 s (441 s before). For
        APX42_1 none yet, also on placements forced to 30 and 34 columns (248 and 301
-       conflicts left): it stays on the pending list with these figures.
+       conflicts left): it stays on the pending list with these figures. Tried on its
+       25-column placement for 100 rounds each, in copies and not kept: 233 conflicts as
+       built, 229 with connections and windows two lines wider, 176 with four lines wider,
+       210 with the widest nets routed first and 192 with a met1 edge priced as a node.
      - ``make solve-report``; for APX42_1 a placement and router run of this code by
        hand, not in CI.
    * - 78

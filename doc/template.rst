@@ -417,4 +417,6 @@ shortest-wiring stage changes the router's wiring little or not at all in its 10
 (design review, case 81). The APX42_1 row comes from a placement and router run of this
 code by hand at a limit of 30 sites, not from a build: the cell is not routed yet and
 stays on the pending list. Placements of 30 and 34 columns, forced wider, left 248 and
-301 conflicts after 150 rounds.
+301 conflicts after 150 rounds. The whole ``.ci/run`` under ``taskset -c 0,1`` on a clean
+clone of commit 3ee1379 took 1,473 s, with PA2_1 built in 106 s, characterisation in
+204 s and 213 s for the two corners side by side, and pytest in 852 s.
