@@ -697,7 +697,8 @@ the cells were built. A case that nothing covers yet says so.
        conflicts left): it stays on the pending list with these figures. Tried on its
        25-column placement for 100 rounds each, in copies and not kept: 233 conflicts as
        built, 229 with connections and windows two lines wider, 176 with four lines wider,
-       210 with the widest nets routed first and 192 with a met1 edge priced as a node.
+       210 with the widest nets routed first, 192 with a met1 edge priced as a node, and
+       205 after 150 rounds with all three of the last together.
      - ``make solve-report``; for APX42_1 a placement and router run of this code by
        hand, not in CI.
    * - 78
