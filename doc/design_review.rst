@@ -698,7 +698,10 @@ the cells were built. A case that nothing covers yet says so.
        25-column placement for 100 rounds each, in copies and not kept: 233 conflicts as
        built, 229 with connections and windows two lines wider, 176 with four lines wider,
        210 with the widest nets routed first, 192 with a met1 edge priced as a node, and
-       205 after 150 rounds with all three of the last together.
+       205 after 150 rounds with all three of the last together. The placement has at
+       most 14 nets over one line. A placement that also kept the most nets over any line
+       low, right after the width, found none in 20 and 60 units at 30 and 32 sites, and
+       at 32 columns only one with 22 nets over a line (308 conflicts left).
      - ``make solve-report``; for APX42_1 a placement and router run of this code by
        hand, not in CI.
    * - 78
