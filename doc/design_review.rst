@@ -818,5 +818,6 @@ the cells were built. A case that nothing covers yet says so.
      - The cost weights of node, mcon, vertical li1 and met1 edges are written three
        times: the model's objective, the router's prices and the wire cost of the report.
      - minor
-     - None yet.
-     - Nothing.
+     - One table of wire costs in the routing model, which the router and the report
+       read. The four cells' layouts are byte for byte the same.
+     - Rebuild of the four cells compared with the build; ``tests/test_construct.py``.

@@ -15,10 +15,10 @@ import heapq
 from dataclasses import dataclass, field
 from itertools import product
 
+from .route import WIRE
+
 ROUNDS = 150
 HARD = 10 ** 15
-# integer costs as the model's objective counts them
-NODE, VIA, VERTICAL, MET1_EDGE = 2, 6, 1, 8
 PRESENT, HISTORY = 4, 3
 CAP = 10 ** 7
 
@@ -124,7 +124,7 @@ class Router:
         for owner in self.fixed.get(node, []):
             if owner is None or owner != net:
                 return HARD
-        price = 0 if net in self.li.get(node, {}) else NODE
+        price = 0 if net in self.li.get(node, {}) else WIRE["li1"]
         clash = len(self._owners(self.li, node, net))
         for other in self.li_pairs.get(node, []):
             clash += len(self._owners(self.li, other, net))
@@ -134,7 +134,7 @@ class Router:
         return price + self.present * clash + self.history.get(("li", node), 0)
 
     def _m1_price(self, node, net):
-        price = 0 if net in self.m1.get(node, {}) else NODE
+        price = 0 if net in self.m1.get(node, {}) else WIRE["met1"]
         clash = len(self._owners(self.m1, node, net))
         for other in self.m1_pairs.get(node, []):
             clash += len(self._owners(self.m1, other, net))
@@ -144,7 +144,7 @@ class Router:
         return price + self.present * clash + self.history.get(("m1", node), 0)
 
     def _via_price(self, node, net):
-        price = 0 if net in self.vias.get(node, {}) else VIA
+        price = 0 if net in self.vias.get(node, {}) else WIRE["mcon"]
         clash = len(self._owners(self.vias, node, net))
         for other in self.via_pairs.get(node, []):
             clash += len(self.vias.get(other, {}))
@@ -166,7 +166,7 @@ class Router:
         if kind == "li":
             price = self._li_price(node, net)
             if vertex[0] == "li":
-                price += VERTICAL if vertex[1][0] == node[0] else 0
+                price += WIRE["li1_vertical"] if vertex[1][0] == node[0] else 0
             else:
                 price += self._via_price(node, net)
             return price
@@ -175,7 +175,7 @@ class Router:
             if vertex[0] == "li":
                 price += self._via_price(node, net)
             else:
-                price += MET1_EDGE
+                price += WIRE["met1_edge"]
             return price
         return None
 
@@ -524,11 +524,12 @@ def wire_cost(model, value):
         for net in model.nets:
             if node not in model.window[net]:
                 continue
-            cost += 2 * value(model.use[node, net]) + 6 * value(model.via[node, net]) + 2 * value(model.m1[node, net])
+            cost += (WIRE["li1"] * value(model.use[node, net]) + WIRE["mcon"] * value(model.via[node, net])
+                     + WIRE["met1"] * value(model.m1[node, net]))
     for literal in model.vertical.values():
         if literal is not model.false:
-            cost += value(literal)
+            cost += WIRE["li1_vertical"] * value(literal)
     for literal in list(model.m1_edge.values()) + list(model.m1_vertical.values()):
         if literal is not model.false:
-            cost += 8 * value(literal)
+            cost += WIRE["met1_edge"] * value(literal)
     return cost

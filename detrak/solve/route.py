@@ -10,6 +10,8 @@ from .place import BODY_NETS, RAIL_OF, SPAN, SUPPLY_NETS, crossing_supplies
 
 
 WINDOW = 3               # lines a net may use beyond its terminals on each side
+# wire cost of the objective, which the constructive router prices alike
+WIRE = {"li1": 2, "mcon": 6, "met1": 2, "li1_vertical": 1, "met1_edge": 8}
 
 
 class RoutingError(Exception):
@@ -430,14 +432,15 @@ class RouteModel:
             for net in self.nets:
                 if node not in self.window[net]:
                     continue
-                cost.append(2 * self.use[node, net] + 6 * self.via[node, net] + 2 * self.m1[node, net])
+                cost.append(WIRE["li1"] * self.use[node, net] + WIRE["mcon"] * self.via[node, net]
+                            + WIRE["met1"] * self.m1[node, net])
                 tie.append(node[0] * self.use[node, net])
         for literal in self.vertical.values():
             if literal is not self.false:
-                cost.append(literal)
+                cost.append(WIRE["li1_vertical"] * literal)
         for literal in list(self.m1_edge.values()) + list(self.m1_vertical.values()):
             if literal is not self.false:
-                cost.append(8 * literal)
+                cost.append(WIRE["met1_edge"] * literal)
         scale = len(self.lines) * len(self.nodes) * max(len(self.nets), 1) + 1
         self.cost = sum(cost)
         self.objective = scale * self.cost + sum(tie)
