@@ -319,10 +319,10 @@ def session_deck(corner, benches, index, runs, leakage):
         # leakage
         if leakage:
             # The power is what the sources deliver: vdd times the supply current and each
-            # input's level times its current. At ss and -40 C the device models send a
-            # fraction of a femtoamp to the global ground past every source (PA2_1 with
-            # X=Y=CIN=0: 0.47 fA of 2.3 fA), which the ground branch does not see; the
-            # sign-off's arcs check counts the sources in the same way.
+            # input's level times its current. At ss and -40 C the source currents do not
+            # sum to zero (PA2_1 with X=Y=CIN=0: 0.47 fA of 2.3 fA, at any tolerance tried),
+            # so the ground branch alone reads low; the sign-off's arcs check also counts
+            # all sources.
             for state, vector in enumerate(states(bench.cell)):
                 lines += [f"alter @{bench.source(pin)}[pwl] = {pwl([(0, level * vdd), (1, level * vdd)])}"
                           for pin, level in vector.items()]

@@ -762,9 +762,10 @@ the cells were built. A case that nothing covers yet says so.
        and marked as an expected failure naming this case.
    * - 84
      - PA2_1's leakage at ss with X=Y=CIN=0, read at the ground rail, came out 0.92 fW
-       where the sign-off's arcs check finds 1.335 fW from all sources. The device models
-       send 0.47 fA to the global ground past every source at that point, so the ground
-       and supply branches differ by a fifth; before the router's layout it stayed
+       where the sign-off's arcs check finds 1.335 fW from all sources. At that point the
+       source currents do not sum to zero (0.47 fA of 2.3 fA, with abstol from 1e-13 to
+       1e-18 and reltol down to 1e-8); where that current goes was not found. The ground
+       and supply branches so differ by a fifth; before the router's layout it stayed
        within the check's tolerance.
      - major
      - Leakage is the power that the sources deliver (supply and inputs), as the sign-off
