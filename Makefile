@@ -66,7 +66,7 @@ block: lib
 
 # the cell reference, from the committed views and a DC run of the extracted netlists
 LOGIC = $(shell $(PY) -m detrak.library logic)
-UNBUILT = detrak__apx42_1
+UNBUILT =
 
 doc: extract
 	$(PY) -m detrak.celldoc --out doc/cells.rst $(LOGIC) --schematic-only $(UNBUILT)

@@ -33,7 +33,7 @@ def build_cell(name, out, rules, template, schematics="cells", max_sites=None, *
     else:
         schematic = netlist.read(Path(schematics) / f"{name}.spice", cell.ports, rules)
         netlist.check_cell_rules(schematic, cell)
-        report = solve(schematic, template, pin_needs(cell), max_sites=max_sites, **limits)
+        report = solve(schematic, template, pin_needs(cell), max_sites=max_sites, paired=cell.paired, **limits)
         drawn = layout.solved(report, template, cell)
         count, least = checks.psdm_clearance(drawn, rules)
         report["psdm_clearance"] = {"poly_contacts": count, "least_nm": least}

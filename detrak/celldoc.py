@@ -27,13 +27,12 @@ ADDED = {
     "detrak__apx42_1": [
         "the paper's 30 come from two 10-transistor XOR blocks and multiplexer OR and AND "
         "blocks, so the counts are not matched device for device; here the input complements "
-        "(8) serve both the multiplexers and CARRY, which is one AOI22 (8)",
-        "4 for X2D and X4D, copies of X2 and X4 as multiplexer data, because an input drives "
-        "only gates",
-        "8 for P and Q restored with their complements (PB, P2, QB, Q2), so that the third "
-        "multiplexer takes neither select nor data from a transmission-gate output",
-        "2 for SUM's own inverter behind the third multiplexer, so that SUM comes from a static "
-        "stage",
+        "(8) serve both the XOR stages and CARRY, which is one AOI22 (8)",
+        "24 for three static XOR stages, each an AOI22 of two signals and their complements, "
+        "in place of transmission-gate multiplexers, so that every column of the cell holds "
+        "one gate net in both strips; the 42-transistor multiplexer circuit found no routing "
+        "(design review, case 91)",
+        "4 for PB and QB, the complements that the third XOR stage takes",
     ],
     "detrak__stinv_1": [
         "4 for the two inverters behind the six-transistor Schmitt core, because in the "

@@ -15,6 +15,9 @@ class Cell:
     outputs: dict = field(default_factory=dict)   # pin -> Liberty expression
     supplies: tuple = SUPPLIES
     about: str = ""
+    # layout style: every column holds one gate net in both strips, as static stages do,
+    # and the placement starts from the schematic's order of devices
+    paired: bool = False
 
     @property
     def ports(self):
@@ -46,7 +49,8 @@ LIBRARY = {
         Cell("detrak__stinv_1", "logic", ("A",), {"Y": "!A"}, about="Schmitt-trigger inverter"),
         # the approximate-arithmetic paper, section 3.3
         Cell("detrak__apx42_1", "logic", ("X1", "X2", "X3", "X4"),
-             {"CARRY": "(X1|X2)&(X3|X4)", "SUM": "(X1^X2)^(X3^X4)"}, about="approximate 4-2 compressor"),
+             {"CARRY": "(X1|X2)&(X3|X4)", "SUM": "(X1^X2)^(X3^X4)"}, about="approximate 4-2 compressor",
+             paired=True),
     )
 }
 

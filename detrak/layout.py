@@ -158,11 +158,12 @@ def _fill(layout, t, layer, spacing, width):
         layout.add(layer, rect, net)
 
 
-def _holes(layout, layer):
-    """Fill every hole that same-net shapes of a layer enclose (m1.7 limits the area of a
-    met1 hole; the routing never needs one). The shapes are cut on the grid of their own
-    edges; a cell of that grid that is empty and not reachable from the outside is a
-    hole, and fails if another net's shape lies in it."""
+def _holes(layout, layer, least):
+    """Fill the holes that same-net shapes of a layer enclose, where no other net lies.
+    The shapes are cut on the grid of their own edges; the cells of that grid that are
+    empty and not reachable from the outside make up the holes, each a connected group.
+    A hole in which another net's shape lies stays open when its area is at least least
+    (nm^2; m1.7 for met1, a ring of a net around another), and fails below it."""
     shapes = layout.shapes.get(layer, [])
     for net in sorted({n for _, n in shapes if n is not None}):
         rects = [r for r, n in shapes if n == net]
@@ -174,26 +175,40 @@ def _holes(layout, layer):
                 for j in range(ys.index(r.y0), ys.index(r.y1)):
                     covered.add((i, j))
         width, height = len(xs) - 1, len(ys) - 1
+
+        def group(seeds, seen):
+            stack = list(seeds)
+            seen.update(stack)
+            found = list(stack)
+            while stack:
+                i, j = stack.pop()
+                for a, b in ((i + 1, j), (i - 1, j), (i, j + 1), (i, j - 1)):
+                    if 0 <= a < width and 0 <= b < height and (a, b) not in covered and (a, b) not in seen:
+                        seen.add((a, b))
+                        stack.append((a, b))
+                        found.append((a, b))
+            return found
+
         outside = set()
-        stack = [(i, j) for i in range(width) for j in range(height)
-                 if (i in (0, width - 1) or j in (0, height - 1)) and (i, j) not in covered]
-        outside.update(stack)
-        while stack:
-            i, j = stack.pop()
-            for a, b in ((i + 1, j), (i - 1, j), (i, j + 1), (i, j - 1)):
-                if 0 <= a < width and 0 <= b < height and (a, b) not in covered and (a, b) not in outside:
-                    outside.add((a, b))
-                    stack.append((a, b))
+        group([(i, j) for i in range(width) for j in range(height)
+               if (i in (0, width - 1) or j in (0, height - 1)) and (i, j) not in covered], outside)
+        seen = set(outside)
         for i in range(width):
             for j in range(height):
-                if (i, j) in covered or (i, j) in outside:
+                if (i, j) in covered or (i, j) in seen:
                     continue
-                hole = Rect(xs[i], ys[j], xs[i + 1], ys[j + 1])
-                for other, owner in shapes:
-                    if owner != net and other.x0 < hole.x1 and hole.x0 < other.x1 \
-                            and other.y0 < hole.y1 and hole.y0 < other.y1:
-                        raise ValueError(f"{layout.name}: {layer} of {owner} lies in a hole of {net}")
-                layout.add(layer, hole, net)
+                cells = [Rect(xs[a], ys[b], xs[a + 1], ys[b + 1]) for a, b in group([(i, j)], seen)]
+                inside = sorted({owner for cell in cells for other, owner in shapes
+                                 if owner != net and other.x0 < cell.x1 and cell.x0 < other.x1
+                                 and other.y0 < cell.y1 and cell.y0 < other.y1}, key=str)
+                area = sum((cell.x1 - cell.x0) * (cell.y1 - cell.y0) for cell in cells)
+                if inside and area >= least:
+                    continue
+                if inside:
+                    raise ValueError(f"{layout.name}: {layer} of {inside[0]} lies in a hole of {net} "
+                                     f"of {area} nm^2, under {least}")
+                for cell in cells:
+                    layout.add(layer, cell, net)
 
 
 def _labels(layout, t, cell, access):
@@ -233,7 +248,7 @@ def solved(report, template, cell):
     _routing(layout, t, routing)
     _fill(layout, t, "li1", t.li_s, t.li_w)
     _fill(layout, t, "met1", t.m1_s, t.m1_w)
-    _holes(layout, "met1")
+    _holes(layout, "met1", round(t.rules.rule["m1.7"] * 1e6))
     layout.access = {net: [tuple(p) for p in points] for net, points in routing["access"].items()}
     _labels(layout, t, cell, layout.access)
     return layout

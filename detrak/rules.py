@@ -16,7 +16,7 @@ RULES = ("difftap.1", "difftap.3", "difftap.8", "difftap.9", "difftap.10", "diff
          "licon.5a", "licon.5c", "licon.7", "licon.8", "licon.8a", "licon.9", "licon.11",
          "licon.14", "npc.1", "npc.2", "npc.enclosure", "nsdm.1", "nsdm.2", "nsdm.5a",
          "psdm.5a", "psd.10b", "lvtn.1a", "lvtn.3a", "lvtn.4b", "li.1", "li.3", "li.5",
-         "li.6", "ct.1", "ct.2", "ct.4", "m1.1", "m1.2", "m1.4", "m1.5", "m1.6", "nwell.1",
+         "li.6", "ct.1", "ct.2", "ct.4", "m1.1", "m1.2", "m1.4", "m1.5", "m1.6", "m1.7", "nwell.1",
          "lu.tap_distance")
 
 BLOCK_TRACKS = ("met2", "met3", "met4", "met5")

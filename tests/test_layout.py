@@ -1,5 +1,7 @@
 """Hole filling of the layout writer (m1.7)."""
 
+HOLE = 140000      # m1.7, 0.14 um^2 in nm^2
+
 import struct
 import time
 
@@ -18,7 +20,7 @@ def ring(drawn, net="X"):
 def test_a_ring_gets_its_hole_filled():
     drawn = layout.Layout("case", 1000, 1000)
     ring(drawn)
-    layout._holes(drawn, "met1")
+    layout._holes(drawn, "met1", HOLE)
     added = drawn.shapes["met1"][4:]
     assert added == [(Rect(200, 200, 400, 400), "X")]
 
@@ -28,7 +30,7 @@ def test_shapes_without_a_hole_are_left_alone():
     drawn.add("met1", Rect(0, 0, 600, 200), "X")
     drawn.add("met1", Rect(0, 0, 200, 600), "X")
     drawn.add("met1", Rect(400, 0, 600, 600), "Y")
-    layout._holes(drawn, "met1")
+    layout._holes(drawn, "met1", HOLE)
     assert len(drawn.shapes["met1"]) == 3
 
 
@@ -36,8 +38,29 @@ def test_another_net_inside_a_hole_fails():
     drawn = layout.Layout("case", 1000, 1000)
     ring(drawn)
     drawn.add("met1", Rect(250, 250, 350, 350), "Y")
-    with pytest.raises(ValueError, match="met1 of Y lies in a hole of X"):
-        layout._holes(drawn, "met1")
+    with pytest.raises(ValueError, match="met1 of Y lies in a hole of X of 40000 nm\\^2, under 140000"):
+        layout._holes(drawn, "met1", HOLE)
+
+
+def test_a_hole_of_the_least_area_around_another_net_stays_open():
+    # the hole is 200 by 200 nm: open at a least area of 40000 nm^2, failing just above
+    drawn = layout.Layout("case", 1000, 1000)
+    ring(drawn)
+    drawn.add("met1", Rect(250, 250, 350, 350), "Y")
+    layout._holes(drawn, "met1", 40000)
+    assert len(drawn.shapes["met1"]) == 5
+    with pytest.raises(ValueError, match="met1 of Y lies in a hole of X of 40000 nm"):
+        layout._holes(drawn, "met1", 40001)
+
+
+def test_a_large_hole_with_no_other_net_is_filled_whole():
+    drawn = layout.Layout("case", 1000, 1000)
+    ring(drawn)
+    drawn.add("met1", Rect(200, 280, 400, 320), "X")
+    layout._holes(drawn, "met1", 10)
+    added = sorted(drawn.shapes["met1"][5:])
+    assert sum((r.x1 - r.x0) * (r.y1 - r.y0) for r, _ in added) == 200 * 200 - 200 * 40
+    assert {net for _, net in added} == {"X"}
 
 
 # two builds of the same cells give the same GDS bytes

@@ -137,15 +137,21 @@ def summary(engine, status, objective=True):
 
 
 def solve(netlist, template, pins, max_sites=None, place_limit=PLACE_LIMIT,
-          route_limit=ROUTE_LIMIT, attempts=ATTEMPTS):
-    """Place and route one cell; returns the solve report, raises SolveError."""
+          route_limit=ROUTE_LIMIT, attempts=ATTEMPTS, paired=False):
+    """Place and route one cell; returns the solve report, raises SolveError. A cell
+    with paired gates holds one gate net in both strips of every column, and its
+    placement starts from the schematic's order of devices."""
     name = netlist.name
     polish_limit = POLISH_LIMIT
     try:
         finger_list = fingers(netlist, template)
     except PlacementError as err:
         raise SolveError(str(err)) from None
-    placer = PlacementModel(name, finger_list, template, max_sites)
+    try:
+        placer = PlacementModel(name, finger_list, template, max_sites, paired)
+        hinted = placer.hint_schematic(netlist.devices)
+    except PlacementError as err:
+        raise SolveError(str(err)) from None
     tried = []
     failed_widths = {}
     for attempt in range(attempts):
@@ -156,7 +162,8 @@ def solve(netlist, template, pins, max_sites=None, place_limit=PLACE_LIMIT,
             raise SolveError(f"{name}: placement {status}"
                              + (f" after {len(tried)} placements did not route ({failed})" if tried else ""))
         placement = placer.result(engine)
-        place_summary = {**summary(engine, status), "wall_seconds": round(time.monotonic() - started, 1)}
+        place_summary = {**summary(engine, status), "wall_seconds": round(time.monotonic() - started, 1),
+                         "paired": paired, "hint_columns": hinted}
         try:
             router = RouteModel(name, placement, template, pins)
         except RoutingError as err:

@@ -11,6 +11,7 @@ SUPPLY_NETS = ("VGND", "VPWR")
 BODY_NETS = ("VNB", "VPB")
 RAIL_OF = {"n": "VGND", "p": "VPWR"}     # the supply whose rail borders each strip
 SPAN = 2                 # lines a connection between two terminals may use beyond them
+HINT_LIMIT = 5.0         # deterministic time units to complete the schematic order's placement
 
 
 class PlacementError(Exception):
@@ -70,11 +71,72 @@ def fingers(netlist, template):
     return out
 
 
+def paired_counts(finger_list):
+    """Gate nets whose fingers are not as many in the n strip as in the p strip."""
+    counts = {}
+    for f in finger_list:
+        counts.setdefault(f.gate, {"n": 0, "p": 0})[f.kind] += 1
+    return sorted(net for net, strips in counts.items() if strips["n"] != strips["p"])
+
+
+def schematic_order(devices, finger_list, gap=2):
+    """A placement of paired gates that follows the schematic: every n finger, in the
+    order of its device in the schematic, is paired with the first p finger of the same
+    gate not yet taken, in the same order, and the pairs stand side by side in that
+    order. Each pair is turned so that it shares its diffusion with the pair before it
+    in both strips where a choice of turns allows, and gap empty columns separate the
+    pairs that share none. Returns [(n finger, p finger, n flip, p flip, column)] and
+    the number of columns; raises PlacementError when a gate has unequal fingers."""
+    unequal = paired_counts(finger_list)
+    if unequal:
+        raise PlacementError(f"gates {', '.join(unequal)} have unequal numbers of n and p fingers, "
+                             "so the gates cannot be paired")
+    rank = {device.name: number for number, device in enumerate(devices)}
+    order = sorted(finger_list, key=lambda f: (rank[f.device], f.index))
+    free = [f for f in order if f.kind == "p"]
+    pairs = []
+    for n in (f for f in order if f.kind == "n"):
+        p = next(f for f in free if f.gate == n.gate)
+        free.remove(p)
+        pairs.append((n, p))
+    turns = [(a, b) for a in (0, 1) for b in (0, 1)]
+
+    def joins(before, after, turn_before, turn_after):
+        return all(b.sides(x)[1] == a.sides(y)[0]
+                   for b, a, x, y in zip(before, after, turn_before, turn_after))
+
+    # fewest empty columns over the turns of every pair, the lower turn on a tie
+    best = [{turn: (0, None) for turn in turns}]
+    for k in range(1, len(pairs)):
+        step = {}
+        for turn in turns:
+            step[turn] = min((best[-1][last][0] + (0 if joins(pairs[k - 1], pairs[k], last, turn) else 1), last)
+                             for last in turns)
+        best.append(step)
+    turn = min(turns, key=lambda t: (best[-1][t][0], t)) if pairs else None
+    chosen = []
+    for k in range(len(pairs) - 1, -1, -1):
+        chosen.append(turn)
+        turn = best[k][turn][1]
+    chosen.reverse()
+    out, column = [], 0
+    for k, ((n, p), (xn, xp)) in enumerate(zip(pairs, chosen)):
+        if k and not joins(pairs[k - 1], pairs[k], chosen[k - 1], (xn, xp)):
+            column += gap
+        out.append((n, p, xn, xp, column))
+        column += 1
+    return out, column
+
+
 class PlacementModel:
-    def __init__(self, name, finger_list, template, max_sites=None):
+    def __init__(self, name, finger_list, template, max_sites=None, paired=False):
         self.name = name
         self.template = template
         self.fingers = finger_list
+        self.paired = paired
+        if paired and paired_counts(finger_list):
+            raise PlacementError(f"{name}: gates {', '.join(paired_counts(finger_list))} have unequal numbers "
+                                 "of n and p fingers, so the gates cannot be paired")
         self.model = cp_model.CpModel()
         sites = max_sites if max_sites is not None else template.max_sites
         by_strip = {s: [f for f in finger_list if f.kind == s] for s in ("n", "p")}
@@ -150,6 +212,10 @@ class PlacementModel:
             m.Add(cut <= on)
             m.Add(cut <= op)
             m.Add(cut + same <= 1)
+            if self.paired:
+                # every column holds one finger in each strip on one gate net
+                m.Add(on == op)
+                m.Add(same == on)
             m.Add(lower + upper == on + op - same)
             m.AddImplication(cut, lower)
             m.AddImplication(cut, upper)
@@ -283,6 +349,35 @@ class PlacementModel:
                     passes.append(literal)
                 m.AddBoolOr(passes)
         return crossing
+
+    def hint_schematic(self, devices, limit=HINT_LIMIT):
+        """Hints every variable with the placement of schematic_order, when the cell pairs
+        its gates and that placement fits and holds every constraint: the fingers are
+        fixed there in a copy of the model, whose solution is the hint. Returns the
+        placement's columns, or what kept it from being a hint."""
+        if not self.paired:
+            return "none: the gates are not paired"
+        placed, used = schematic_order(devices, self.fingers, conflicts.diffusion_gap(self.template))
+        if used > self.columns:
+            return f"none: the schematic order needs {used} columns, over the {self.columns} of the model"
+        where = {}
+        for n, p, xn, xp, column in placed:
+            where[n.index] = (column, xn)
+            where[p.index] = (column, xp)
+        fixed = self.model.Clone()
+        fixed.ClearHints()
+        for (index, column, flip), literal in sorted(self.at.items()):
+            fixed.Add(fixed.GetBoolVarFromProtoIndex(literal.Index()) == int(where[index] == (column, flip)))
+        engine = cp_model.CpSolver()
+        engine.parameters.num_workers = 1
+        engine.parameters.max_deterministic_time = limit
+        status = engine.StatusName(engine.Solve(fixed))
+        if status not in ("OPTIMAL", "FEASIBLE"):
+            return f"none: the schematic order in {used} columns is {status} in the model"
+        self.model.ClearHints()
+        for index in range(len(self.model.Proto().variables)):
+            self.model.AddHint(self.model.GetIntVarFromProtoIndex(index), engine.Value(fixed.GetIntVarFromProtoIndex(index)))
+        return used
 
     def exclude(self, placement):
         """Forbid one placement after its routing failed."""

@@ -71,14 +71,20 @@ def gate_pad_li1_spacing(ctx):
     return added
 
 
+def diffusion_gap(template):
+    """Empty columns that keep two diffusions of a strip difftap.3 apart: one, or two
+    where one leaves them too close."""
+    t = template
+    edge = t.contact // 2 + t.rule["licon.5a"]
+    # the contacts facing each other across one empty column are one site apart
+    return 1 if t.site - 2 * edge >= t.rule["difftap.3"] else 2
+
+
 def diffusion_spacing(ctx):
     """difftap.3: one empty column between two diffusions of a strip leaves them too close."""
     t = ctx.template
-    edge = t.contact // 2 + t.rule["licon.5a"]
-    # the contacts facing each other across one empty column are one site apart
-    gap = t.site - 2 * edge
     added = 0
-    if gap < t.rule["difftap.3"]:
+    if diffusion_gap(t) == 2:
         for strip in ("n", "p"):
             for column in range(ctx.columns - 2):
                 ctx.model.AddBoolOr([ctx.occupied[strip, column].Not(),
