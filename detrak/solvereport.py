@@ -67,6 +67,14 @@ def stage(entry, name, path, where):
 def hint_text(entry, path, where):
     """The stage's hint and the constructive router's outcome, for reports that hold them."""
     parts = []
+    if entry.get("paired"):
+        columns = entry.get("hint_columns")
+        if isinstance(columns, int) and not isinstance(columns, bool):
+            parts.append(f"paired gates, hinted by the schematic order in {columns} columns")
+        elif isinstance(columns, str):
+            parts.append(f"paired gates, no hint ({columns.removeprefix('none: ')})")
+        else:
+            raise ReportError(f"{path}: {where}hint_columns is not a number of columns or a reason")
     if "router" in entry:
         router = value(entry, "router", dict, path, where)
         parts.append(f"router {value(router, 'result', str, path, where + 'router.')}, "

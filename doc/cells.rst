@@ -77,7 +77,7 @@ Half adder with a transmission-gate XOR, with ports A, B, COUT, SUM, VGND, VNB, 
      - 13 sites (5.98 um), 11 columns, 4 diffusion breaks
      - ``lef/detrak__ha_1.lef``
    * - placement
-     - OPTIMAL, 1.302 deterministic units, objective 1014181948, bound 1014181948
+     - OPTIMAL, 2.185 deterministic units, objective 2248051326, bound 2248051326
      - ``build/solve/detrak__ha_1.json``
    * - routing, pin access
      - OPTIMAL, 0.025 deterministic units; the constructive router gave its wiring as the hint after 34 rounds; from the router hint, 0 variables changed and the wire cost stayed at 937, so CP-SAT only confirmed the hinted wiring
@@ -136,7 +136,7 @@ Approximate full adder PA2, with ports X, Y, CIN, COUT, SUM, VGND, VNB, VPB, VPW
      - 18 sites (8.28 um), 16 columns, 6 diffusion breaks
      - ``lef/detrak__pa2_1.lef``
    * - placement
-     - OPTIMAL, 16.329 deterministic units, objective 3292937156, bound 3292937156
+     - OPTIMAL, 16.154 deterministic units, objective 11584481924, bound 11584481924
      - ``build/solve/detrak__pa2_1.json``
    * - routing, pin access
      - OPTIMAL, 0.041 deterministic units; the constructive router gave its wiring as the hint after 46 rounds; from the router hint, 28 variables changed and the wire cost stayed at 1572
@@ -236,13 +236,56 @@ Transistors added:
 ``detrak__apx42_1``
 -------------------
 
-Approximate 4-2 compressor, with ports X1, X2, X3, X4, CARRY, SUM, VGND, VNB, VPB, VPWR. Its layout is not built yet, so the figures below come from the function table and the schematic ``cells/detrak__apx42_1.spice``, which holds 42 transistors (the paper: 30, section 3.3).
+Approximate 4-2 compressor, with ports X1, X2, X3, X4, CARRY, SUM, VGND, VNB, VPB, VPWR.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - source
+   * - output CARRY
+     - ``((X1|X2)&(X3|X4))``
+     - function table
+   * - output SUM
+     - ``((X1^X2)^(X3^X4))``
+     - function table
+   * - transistors
+     - 44 (the paper: 30, section 3.3)
+     - ``cells/detrak__apx42_1.spice``
+   * - width
+     - 36 sites (16.56 um), 34 columns, 14 diffusion breaks
+     - ``lef/detrak__apx42_1.lef``
+   * - placement
+     - FEASIBLE, 20.0 deterministic units, objective 156665111008, bound 114581135153
+     - ``build/solve/detrak__apx42_1.json``
+   * - routing, pin access
+     - OPTIMAL, 0.077 deterministic units; the constructive router gave its wiring as the hint after 14 rounds; from the router hint, 16 variables changed and the wire cost stayed at 2019
+     - ``build/solve/detrak__apx42_1.json``
+   * - routing, shortest wiring
+     - FEASIBLE, 10.0 deterministic units, objective 2646237777, bound 5242724; from the pin access hint, 0 variables changed and the wire cost stayed at 2019, so CP-SAT only confirmed the hinted wiring
+     - ``build/solve/detrak__apx42_1.json``
+   * - cut columns
+     - none
+     - ``build/solve/detrak__apx42_1.json``
+   * - pin capacitance, tt_025C_0v60
+     - X1 4.67 fF, X2 4.77 fF, X3 4.34 fF, X4 5.01 fF
+     - ``lib/detrak__tt_025C_0v60.lib``
+   * - worst delay, tt_025C_0v60
+     - 144.0 ns at the library's middle slew and load, 458.9 ns over the table
+     - ``lib/detrak__tt_025C_0v60.lib``
+   * - pin capacitance, ss_n40C_0v60
+     - X1 4.38 fF, X2 4.45 fF, X3 4.04 fF, X4 4.68 fF
+     - ``lib/detrak__ss_n40C_0v60.lib``
+   * - worst delay, ss_n40C_0v60
+     - 10981.8 ns at the library's middle slew and load, 37858.4 ns over the table
+     - ``lib/detrak__ss_n40C_0v60.lib``
+   * - DC levels, tt_025C_0v60
+     - as the function table
+     - ``python -m detrak.dclogic detrak__apx42_1``
 
 Transistors added:
 
-* the paper's 30 come from two 10-transistor XOR blocks and multiplexer OR and AND blocks, so the counts are not matched device for device; here the input complements (8) serve both the multiplexers and CARRY, which is one AOI22 (8)
-* 4 for X2D and X4D, copies of X2 and X4 as multiplexer data, because an input drives only gates
-* 8 for P and Q restored with their complements (PB, P2, QB, Q2), so that the third multiplexer takes neither select nor data from a transmission-gate output
-* 2 for SUM's own inverter behind the third multiplexer, so that SUM comes from a static stage
-
-A DC run of the schematic at tt_025C_0v60 gives the function table's levels for every vector. The same run of the extracted netlist waits for the layout.
+* the paper's 30 come from two 10-transistor XOR blocks and multiplexer OR and AND blocks, so the counts are not matched device for device; here the input complements (8) serve both the XOR stages and CARRY, which is one AOI22 (8)
+* 24 for three static XOR stages, each an AOI22 of two signals and their complements, in place of transmission-gate multiplexers, so that every column of the cell holds one gate net in both strips; the 42-transistor multiplexer circuit found no routing (design review, case 91)
+* 4 for PB and QB, the complements that the third XOR stage takes

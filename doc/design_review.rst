@@ -271,8 +271,8 @@ the cells were built. A case that nothing covers yet says so.
        next wire closed the ring again.
      - serious
      - Every hole of same-net met1 is filled when the layout is drawn; a hole holding
-       another net stops the build. The dropping of ring edges, a first fix that the
-       filling made redundant, was taken out.
+       another net stops the build (since case 94, only a hole under m1.7). The dropping
+       of ring edges, a first fix that the filling made redundant, was taken out.
      - ``tests/test_layout.py``; drc of ``signoff run signoff/detrak.toml``.
    * - 32
      - Degree constraints allow a cycle apart from a path. While access connections
@@ -690,8 +690,10 @@ the cells were built. A case that nothing covers yet says so.
        here the constructive router left 234 conflicts after its 150 rounds (202 s), so
        the stage would run without a hint.
      - blocking
-     - The constructive router now hints the first stage of every cell that it routes
-       without conflicts: all four logic cells. Their pin-access stage takes 0.002 to
+     - Mended by redrawing APX42_1 as static stages with paired gates (case 91): it
+       routes in 14 router rounds and builds in 118 s. Before that, the constructive
+       router hinted the first stage of every cell that it routed without conflicts,
+       all four logic cells then. Their pin-access stage takes 0.002 to
        0.041 units (PA2_1 180.6 before), and PA2_1 builds in 142 s (441 s before). For
        APX42_1 none yet, also on placements forced to 30 and 34 columns (248 and 301
        conflicts left): it stays on the pending list with these figures. Tried on its
@@ -822,3 +824,114 @@ the cells were built. A case that nothing covers yet says so.
      - One table of wire costs in the routing model, which the router and the report
        read. The four cells' layouts are byte for byte the same.
      - Rebuild of the four cells compared with the build; ``tests/test_construct.py``.
+   * - 91
+     - The 42-transistor circuit of APX42_1 found no routing (case 77). Its three
+       transmission-gate multiplexers give most columns two gate nets, one in each strip,
+       so both contact rows hold pads there. The same function drawn as static AOI22
+       stages (44 transistors) under the free placement, 27 columns after 60 units
+       (209 s), still had the two strips' gates out of step in most columns, and the
+       router left 143 conflicts after 150 rounds. On a placement of the same stages by
+       hand with one gate net in every column the router settled in 29 rounds.
+     - blocking
+     - APX42_1 is the static circuit, and a cell can ask for paired gates: every column
+       holds one gate net in both strips, and the placement starts from the schematic's
+       order of devices, which the schematic lists stage by stage. The router settles in
+       14 rounds, and the cell is clean in DRC and LVS.
+     - ``tests/test_paired.py``; ``signoff run signoff/detrak.toml``.
+   * - 92
+     - The hand placement above left one empty column between stages, which leaves two
+       diffusions 0.17 um apart (difftap.3 asks 0.27), so it was not a legal placement.
+       Hinting only the fingers' columns, CP-SAT found no placement at all in 20 units
+       (UNKNOWN, at 28 and at 34 columns).
+     - major
+     - The schematic order leaves the diffusion gap of the rule table (two columns here),
+       and its hint is completed by solving a copy of the model with the fingers fixed
+       there, so that every variable is hinted.
+     - ``tests/test_paired.py`` (the gap of two columns, and of one where the rules allow).
+   * - 93
+     - Paired gates cost width. No order of an AOI22 ends on a supply in both strips, so
+       each of the six joins between stages is an empty gap of two columns: 34 columns
+       and 36 sites (16.56 um, 67.6 um^2), against 27 sites for the multiplexer circuit's
+       unrouted placement. ``max_solve_sites`` is raised from 24 to 36 for it.
+     - minor
+     - None yet. Stages that share a supply in both strips at their ends (NAND2, NOR2,
+       inverters) would save gaps but need more devices; not tried.
+     - ``make solve-report``.
+   * - 94
+     - The first build of the static APX42_1 stopped in the layout writer: the router's
+       SUM wiring closed a met1 ring (lines 42 to 48, tracks 4 to 9) around QB's met1,
+       and the writer filled every hole and refused one with another net inside. The
+       router charges a met1 edge or a vertical li1 step again when a second connection
+       of the same net takes it, so a parallel path costs almost as much as reuse.
+       Charging such steps once removed the ring, but PA2_1 then kept 20 conflicts after
+       150 rounds (145 rounds to settle with met1 edges alone), so it was not kept.
+     - major
+     - The layout writer leaves a hole open when another net's shape lies in it and its
+       area is at least m1.7 (0.14 um^2), and still fails below that; holes with no other
+       net are filled as before. The ring is DRC clean. The router's double charge stays
+       open.
+     - ``tests/test_layout.py`` (a hole at the least area open, one just above it failing);
+       drc of ``signoff run signoff/detrak.toml``.
+   * - 95
+     - APX42_1's shortest-wiring stage changes none of the router's wiring in its 10
+       units (wire cost 2,019 before and after), so CP-SAT only confirms it, as for most
+       cells (case 81).
+     - minor
+     - None yet.
+     - ``make solve-report``.
+   * - 96
+     - Review of the paired placement: commit 7926c42 put APX42_1 into the sign-off
+       configuration without its committed LEF, Verilog, Liberty, cell reference and
+       pending rows, so ``make doc`` and sign-off would fail on a clean clone.
+     - major
+     - The views, ``doc/cells.rst`` and the pending list are committed with the cell.
+     - ``signoff run signoff/detrak.toml`` (lef, rebuilt).
+   * - 97
+     - Review: the paired tests still passed with the pairing constraint removed, with no
+       hint added, or with the hint's copy of the model not fixing the fingers.
+     - major
+     - Tests force a cut gate and a half-empty column into paired and unpaired models,
+       and compare every hinted finger with the schematic order. The column's occupancy
+       being equal in both strips follows from the pairing and the equal counts, so
+       removing that constraint alone changes no result and no test sees it.
+     - ``tests/test_paired.py``.
+   * - 98
+     - Review: APX42_1's hint takes all 34 columns of its model, and without it the
+       placement is UNKNOWN after 20 units, so one site less or one more gap would fail
+       the placement with no word of the hint. After a routing failure the excluded
+       placement is the hinted one, so a second attempt starts from a hint that is no
+       longer legal.
+     - major
+     - A paired placement that fails names why it had no hint. The rest stays: the
+       second attempt has not been needed, and its hint is only a start.
+     - ``tests/test_paired.py`` (a paired placement too narrow for its schematic order).
+   * - 99
+     - Review: the schematic order joined neighbours of different widths, which the
+       model refuses, so a NAND2 with p devices of 1.55 and 1.0 um had no hint although a
+       four-column placement exists.
+     - minor
+     - Neighbours join only with the same net and the same width.
+     - ``tests/test_paired.py``.
+   * - 100
+     - Review: every hole of the layout tests was one grid cell, so judging a hole by its
+       first cell alone, or filling the cells of a hole without the other net, passed.
+       APX42_1's ring around QB is one hole of 152 grid cells (1,913,775 nm^2).
+     - minor
+     - A test with a hole of many cells, the other net in one of them, and every cell
+       under the least area while the whole is above it.
+     - ``tests/test_layout.py``.
+   * - 101
+     - Review: ``max_solve_sites`` applies to every cell, so HA_1's placement model grows
+       from 22 to 29 columns and PA2_1's from 22 to 34, which changes their objective
+       weights. Their LEFs came out the same as the committed ones.
+     - minor
+     - None. A limit of its own for each cell was not thought worth the extra key.
+     - ``make solve-report``; rebuilt of ``signoff run signoff/detrak.toml``.
+   * - 102
+     - Review: the row template still said every hole is filled, case 31 that a hole
+       holding another net stops the build, and the cell reference cited case 91 before
+       the row existed. The reviewer's KLayout run of the kit's deck on APX42_1 found no
+       m1.7 item; the deck counts a hole's whole area, island included, as the writer does.
+     - minor
+     - The row template and case 31 say what the writer does now; case 91 is written.
+     - Nothing beyond the document.

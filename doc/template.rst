@@ -121,6 +121,15 @@ poly.7 needs beside the wider gate comes within poly.4 of the narrower gate. One
 column between two diffusions leaves them 0.21 um apart (their facing contacts are one
 site apart), under difftap.3, so a diffusion break costs two columns.
 
+A cell may pair its gates (``paired`` in the function table), as APX42_1 does. Every
+column of such a cell then holds one finger in each strip on one gate net, so it needs
+one pad, and the placement starts from the schematic's order of devices. Each n device,
+in that order, is paired with the first p device of the same gate, the pairs are turned
+to share contacts with their left neighbours where they can, and a break of two columns
+separates the pairs that share nothing. That placement, completed by CP-SAT with the
+fingers fixed, hints the placement model, which then shortens it where it can. A cell
+whose gates have unequal numbers of n and p fingers cannot pair them and is refused.
+
 n fingers sit on the bottom of the n strip and p fingers on the top of the p strip.
 Contact stacks are spaced by licon.2 and kept licon.5c inside the diffusion, and their
 li1 stops 0.17 um short of the rails unless the contact is on the supply of its own
@@ -162,8 +171,10 @@ each access point by a connection from the net's first terminal. A connection is
 in the model: its two ends meet one drawn arc and every other node on it meets two or
 none. A connection between two terminals keeps to their lines and two more on either
 side. Every node that a net draws lies on one of its connections. A cycle that satisfies
-the degrees apart from the path is left out when the layout is drawn, and any hole that
-same-net met1 encloses is filled (m1.7).
+the degrees apart from the path is left out when the layout is drawn. A hole that
+same-net met1 encloses is filled (m1.7), unless another net's met1 lies in it and the
+hole is at least 0.14 um^2, which leaves a legal ring. A smaller hole around another net
+stops the build.
 
 An input pin must offer access points on at least two distinct met1 tracks, and an
 output pin on one. The router asks two of an output as well, because with one the
@@ -318,6 +329,14 @@ Before the constructive routing (commit 0806f9c):
      - 48 s
      - 3 (VPWR among them)
      - 119
+   * - ``detrak__apx42_1``, 42-transistor multiplexer circuit
+     - 28
+     - FEASIBLE
+     - UNKNOWN at 200 units on every placement tried, about 650 s each
+     - not run
+     - not built
+     - not routed
+     - not routed
    * - fault ``spacing_conflict`` (INV_1 rebuilt)
      - 3
      - OPTIMAL
@@ -340,8 +359,12 @@ same code) took 1,050 s, with PA2_1 built in 334 s and STINV_1 in 35 s,
 characterisation in 103 s and 113 s for the two corners side by side, and pytest in
 254 s.
 
-With the constructive routing (this commit), every first stage of these cells is hinted
-by the router, whose rounds are given with the pin-access stage:
+With the constructive routing, every first stage of these cells is hinted by the router,
+whose rounds are given with the pin-access stage. APX42_1 is drawn as static stages with
+paired gates, and its placement starts from the schematic's order of devices (design
+review, case 91). Figures from ``make solve-report`` of a build of commit 7926c42
+(``make -j8``), and the fault rows from ``python -m detrak.build`` of each fault's patched
+copy of that commit:
 
 .. list-table::
    :header-rows: 1
@@ -359,47 +382,47 @@ by the router, whose rounds are given with the pin-access stage:
      - OPTIMAL, 0.004 units
      - OPTIMAL, 0.002 units (router, 1 round)
      - OPTIMAL, 1.1 units
-     - 4.1 s
+     - 2.4 s
      - 0
      - 0
    * - ``detrak__ha_1``
      - 13
-     - OPTIMAL, 1.3 units
-     - OPTIMAL, 0.025 units (router, 34 rounds, 6.1 s)
+     - OPTIMAL, 2.2 units
+     - OPTIMAL, 0.025 units (router, 34 rounds, 1.3 s)
      - FEASIBLE, 10 units
-     - 58 s
+     - 36 s
      - 3
      - 74
    * - ``detrak__pa2_1``
      - 18
-     - OPTIMAL, 16.3 units
-     - OPTIMAL, 0.041 units (router, 46 rounds, 5.3 s)
+     - OPTIMAL, 16.2 units (55 s)
+     - OPTIMAL, 0.041 units (router, 46 rounds, 1.6 s)
      - FEASIBLE, 10 units
-     - 142 s
+     - 92 s
      - 8
      - 127
    * - ``detrak__stinv_1``
      - 11
      - OPTIMAL, 0.4 units
-     - OPTIMAL, 0.018 units (router, 5 rounds, 0.4 s)
+     - OPTIMAL, 0.018 units (router, 5 rounds, 0.1 s)
      - FEASIBLE, 10 units
-     - 57 s
+     - 34 s
      - 1
      - 24
-   * - ``detrak__apx42_1`` (not built)
-     - 27
-     - FEASIBLE, 20 units (110 s)
-     - router: 234 conflicts left after 150 rounds (202 s)
-     - not run
-     - not built
-     - not routed
-     - not routed
+   * - ``detrak__apx42_1``, 44 transistors in static stages
+     - 36
+     - FEASIBLE, 20 units (57 s), from the schematic order in 34 columns
+     - OPTIMAL, 0.077 units (router, 14 rounds, 1.3 s)
+     - FEASIBLE, 10 units
+     - 118 s
+     - 8
+     - 132
    * - fault ``spacing_conflict`` (INV_1 rebuilt)
      - 3
      - OPTIMAL
      - OPTIMAL (router)
      - OPTIMAL
-     - 4.2 s
+     - 2.2 s
      - 0
      - 0
    * - fault ``access_landing_spacing`` (HA_1 rebuilt)
@@ -407,16 +430,17 @@ by the router, whose rounds are given with the pin-access stage:
      - OPTIMAL
      - OPTIMAL (router)
      - FEASIBLE
-     - 69 s
+     - 35 s
      - 4
      - 93
 
-The router moves the pin-access stage from up to 180.6 units to under 0.05, and PA2_1
-now misses the 2-minute goal by 22 s, most of it in placement (80 s). The
-shortest-wiring stage changes the router's wiring little or not at all in its 10 units
-(design review, case 81). The APX42_1 row comes from a placement and router run of this
-code by hand at a limit of 30 sites, not from a build: the cell is not routed yet and
-stays on the pending list. Placements of 30 and 34 columns, forced wider, left 248 and
-301 conflicts after 150 rounds. The whole ``.ci/run`` under ``taskset -c 0,1`` on a clean
-clone of commit 3ee1379 took 1,473 s, with PA2_1 built in 106 s, characterisation in
-204 s and 213 s for the two corners side by side, and pytest in 852 s.
+The router moves the pin-access stage from up to 180.6 units to under 0.1, and every cell
+now meets the 2-minute goal in this build, APX42_1 by 2 s. The shortest-wiring stage
+changes the router's wiring little or not at all in its 10 units (design review, cases 81
+and 95). Raising ``max_solve_sites`` from 24 to 36 for APX42_1 also widened the placement
+models of the other cells, so HA_1's placement takes 2.2 units where it took 1.3. At
+commit 3ee1379, before APX42_1 was routed, the router left 234 conflicts after 150 rounds
+on the multiplexer circuit's placement of 27 sites (202 s). The whole ``.ci/run`` under
+``taskset -c 0,1`` on a clean clone of commit 3ee1379 took 1,473 s, with PA2_1 built in
+106 s, characterisation in 204 s and 213 s for the two corners side by side, and pytest in
+852 s.

@@ -80,3 +80,17 @@ def test_two_builds_give_equal_gds(tmp_path):
         start = data.index(bytes.fromhex("001c0102"))
         fields = struct.unpack(">12h", data[start + 4:start + 28])
         assert fields == (70, 1, 1, 0, 0, 0) * 2
+
+
+def test_a_hole_of_many_grid_cells_is_judged_whole():
+    # a stub of the ring's net cuts the hole into grid cells of at most 125000 nm^2;
+    # the hole is 350000 nm^2 whole, with the other net in one cell only
+    drawn = layout.Layout("case", 1000, 1000)
+    for rect in (Rect(0, 0, 1000, 200), Rect(0, 800, 1000, 1000), Rect(0, 0, 200, 1000),
+                 Rect(800, 0, 1000, 1000), Rect(200, 450, 300, 550)):
+        drawn.add("met1", rect, "X")
+    drawn.add("met1", Rect(600, 600, 700, 700), "Y")
+    layout._holes(drawn, "met1", HOLE)
+    assert len(drawn.shapes["met1"]) == 6
+    with pytest.raises(ValueError, match="met1 of Y lies in a hole of X of 350000 nm"):
+        layout._holes(drawn, "met1", 350001)

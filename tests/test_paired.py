@@ -4,6 +4,7 @@ column, starting from the schematic's order of devices."""
 from pathlib import Path
 
 import pytest
+from ortools.sat.python import cp_model
 
 from detrak import netlist
 from detrak.solve import SolveError, solve
@@ -82,3 +83,63 @@ def test_a_schematic_order_wider_than_the_model_is_no_hint(template):
     assert model.columns == 4
     assert model.hint_schematic(pair.devices) == ("none: the schematic order needs 6 columns, over the 4 "
                                                  "of the model")
+
+
+def test_pairs_of_unequal_widths_share_no_contact(template):
+    nand = case("detrak__nand2_widths")
+    placed, used = place.schematic_order(nand.devices, place.fingers(nand, template))
+    assert columns_of(placed) == [0, 3] and used == 4
+
+
+def solved(model):
+    engine = cp_model.CpSolver()
+    engine.parameters.num_workers = 1
+    engine.parameters.max_deterministic_time = 5.0
+    return engine.StatusName(engine.Solve(model))
+
+
+def finger(model, device):
+    return next(f for f in model.fingers if f.device == device)
+
+
+@pytest.mark.parametrize("paired, status", [(False, "OPTIMAL"), (True, "INFEASIBLE")])
+def test_paired_columns_hold_one_gate_in_both_strips(template, paired, status):
+    nand = case("detrak__nand2")
+    # the n device of A and the p device of B in one column: a cut gate
+    model = place.PlacementModel(nand.name, place.fingers(nand, template), template, paired=paired)
+    n, p = finger(model, "XNA"), finger(model, "XPB")
+    model.model.AddBoolOr([model.at[n.index, 1, x] for x in (0, 1)])
+    model.model.AddBoolOr([model.at[p.index, 1, x] for x in (0, 1)])
+    assert solved(model.model) == status
+
+
+@pytest.mark.parametrize("paired, status", [(False, "OPTIMAL"), (True, "INFEASIBLE")])
+@pytest.mark.parametrize("full, empty", [("n", "p"), ("p", "n")])
+def test_paired_columns_are_never_half_empty(template, paired, status, full, empty):
+    nand = case("detrak__nand2")
+    model = place.PlacementModel(nand.name, place.fingers(nand, template), template, paired=paired)
+    model.model.Add(model.occupied[full, 0] == 1)
+    model.model.Add(model.occupied[empty, 0] == 0)
+    assert solved(model.model) == status
+
+
+def test_the_hint_is_the_schematic_order(template):
+    pair = case("detrak__nand2pair")
+    model = place.PlacementModel(pair.name, place.fingers(pair, template), template, paired=True)
+    assert model.hint_schematic(pair.devices) == 6
+    hint = dict(zip(model.model.Proto().solution_hint.vars, model.model.Proto().solution_hint.values))
+    assert len(hint) == len(model.model.Proto().variables)
+    placed, _ = place.schematic_order(pair.devices, model.fingers)
+    where = {}
+    for n, p, xn, xp, column in placed:
+        where[n.index] = (column, xn)
+        where[p.index] = (column, xp)
+    for (index, column, flip), literal in model.at.items():
+        assert hint[literal.Index()] == int(where[index] == (column, flip)), (index, column, flip)
+
+
+def test_a_paired_placement_that_fails_says_why_no_hint(template):
+    pair = case("detrak__nand2pair")
+    with pytest.raises(SolveError, match="placement INFEASIBLE; no hint: the schematic order needs 6 "
+                                         "columns, over the 3 of the model"):
+        solve(pair, template, {}, max_sites=5, paired=True)

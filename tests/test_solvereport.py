@@ -153,3 +153,17 @@ def test_hints_and_the_router_are_reported(capsys):
 def test_a_hint_of_the_wrong_type_fails(capsys):
     code, _, err = run(capsys, "case__badhint")
     assert code == 1 and "routing_stages[0].hint is not a name or null" in err
+
+
+def test_the_schematic_order_of_paired_gates_is_reported(capsys):
+    code, out, err = run(capsys, "case__paired", "case__paired_nohint", "case__hinted")
+    assert code == 0, err
+    assert "    paired gates, hinted by the schematic order in 6 columns" in block(out, "case__paired")
+    assert ("    paired gates, no hint (the schematic order needs 40 columns, over the 34 of the model)"
+            in block(out, "case__paired_nohint"))
+    assert not any("paired" in line for line in block(out, "case__hinted"))
+
+
+def test_hint_columns_of_the_wrong_type_fail(capsys):
+    code, _, err = run(capsys, "case__paired_bad")
+    assert code == 1 and "placement_solve.hint_columns is not a number of columns or a reason" in err

@@ -160,7 +160,8 @@ def solve(netlist, template, pins, max_sites=None, place_limit=PLACE_LIMIT,
         if status not in ACCEPTED:
             failed = ", ".join(sorted({item["status"] for item in tried}))
             raise SolveError(f"{name}: placement {status}"
-                             + (f" after {len(tried)} placements did not route ({failed})" if tried else ""))
+                             + (f" after {len(tried)} placements did not route ({failed})" if tried else "")
+                             + (f"; no hint: {hinted.removeprefix('none: ')}" if paired and not isinstance(hinted, int) else ""))
         placement = placer.result(engine)
         place_summary = {**summary(engine, status), "wall_seconds": round(time.monotonic() - started, 1),
                          "paired": paired, "hint_columns": hinted}

@@ -84,8 +84,8 @@ def schematic_order(devices, finger_list, gap=2):
     order of its device in the schematic, is paired with the first p finger of the same
     gate not yet taken, in the same order, and the pairs stand side by side in that
     order. Each pair is turned so that it shares its diffusion with the pair before it
-    in both strips where a choice of turns allows, and gap empty columns separate the
-    pairs that share none. Returns [(n finger, p finger, n flip, p flip, column)] and
+    in both strips where a choice of turns allows (same net, same width), and gap empty
+    columns separate the pairs that share none. Returns [(n finger, p finger, n flip, p flip, column)] and
     the number of columns; raises PlacementError when a gate has unequal fingers."""
     unequal = paired_counts(finger_list)
     if unequal:
@@ -102,7 +102,7 @@ def schematic_order(devices, finger_list, gap=2):
     turns = [(a, b) for a in (0, 1) for b in (0, 1)]
 
     def joins(before, after, turn_before, turn_after):
-        return all(b.sides(x)[1] == a.sides(y)[0]
+        return all(b.sides(x)[1] == a.sides(y)[0] and b.width == a.width
                    for b, a, x, y in zip(before, after, turn_before, turn_after))
 
     # fewest empty columns over the turns of every pair, the lower turn on a tie
