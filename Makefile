@@ -95,12 +95,16 @@ own:
 	$(PY) -m detrak.pinaccess $(addprefix lef/,$(addsuffix .lef,$(CELLS)))
 	$(PY) -m detrak.blockbench --dir build/block --pending signoff/pending
 
+# pytest runs beside the own checks and signoff, which only read what was built, and
+# its report is printed once both are done
 check: $(STAMP)
-	$(MAKE) test
-	$(MAKE) own
-	$(MAKE) signoff
-	@echo "signoff/pending:"
-	@cat signoff/pending
+	@mkdir -p build
+	@$(MAKE) --no-print-directory test > build/pytest.txt 2>&1 & tests=$$!; \
+	status=0; { $(MAKE) own && $(MAKE) signoff; } || status=1; \
+	wait $$tests || status=1; \
+	echo "pytest:"; cat build/pytest.txt; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
 
 clean:
 	rm -rf build

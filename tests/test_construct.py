@@ -189,7 +189,12 @@ def test_a_conflict_that_writes_no_table_entry_stops_the_model(template, monkeyp
 def test_one_broken_access_constraint_is_the_whole_report(routed):
     model, routing = routed
     values = check.values_of(model.model, construct.assignment(model, routing))
-    for literal in model.access.values():
+    # an access point on li1 that its net draws breaks at most the clearance and the choice
+    # of a sink; each report reads the whole model, so those points are tried first
+    drawn = [literal for (node, net), literal in sorted(model.access.items())
+             if values[model.use[node, net].Index()]]
+    first = {literal.Index() for literal in drawn}
+    for literal in drawn + [literal for literal in model.access.values() if literal.Index() not in first]:
         if values[literal.Index()]:
             continue
         values[literal.Index()] = 1

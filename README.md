@@ -13,8 +13,9 @@ the LEF abstract. The cells are extracted, characterised with ngspice at `tt_025
 On a fresh machine, from the project's root:
 
     make                # sets up .venv and builds the library into build/
-    make check          # runs pytest, the project's own checks and signoff on what was
-                        # just built, then prints signoff/pending
+    make check          # runs pytest beside the project's own checks and signoff on
+                        # what was just built, then prints the pytest report and
+                        # signoff/pending
     make solve-report   # prints each cell's width, solve stages with their status and
                         # times, met1 nets across the gate channel and met1 obstructions
 
