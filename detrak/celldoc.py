@@ -53,6 +53,10 @@ ADDED = {
         "inverter on COUT (the paper inverts COUT)",
     ],
 }
+# the paper's error tables, kept as printed
+PAPER_TABLES = {
+    "detrak__apx42_1": ("tests/fixtures/apx42_paper_table3.tsv", "Table 3, section 3.3"),
+}
 PAPER_ERRORS = {
     # the approximate-arithmetic paper, section 4.2 (and in words in section 3.2)
     "detrak__pa2_1": [{"X": 0, "Y": 0, "CIN": 0}, {"X": 1, "Y": 0, "CIN": 1}],
@@ -213,7 +217,9 @@ def section(name, build, dc):
         lines.append("")
         lines += [f"* {reason}" for reason in reasons]
         lines.append("")
-    if all(pin in cell.outputs for pin in cells.ADDER_WEIGHTS):
+    if name in PAPER_TABLES:
+        lines += paper_comparison(name, cell, dc)
+    elif cells.weights_of(cell):
         lines += errors(name, cell, dc)
     return lines
 
@@ -249,6 +255,101 @@ def errors(name, cell, dc, drawn="the circuit as drawn"):
     return lines
 
 
+def read_paper_table(path, cell):
+    """{input bits: (sum, carry, difference)} of a paper's error table kept as printed:
+    comment lines, a header of the inputs then sum, carry and difference, and a row for
+    each vector printed, of 0 and 1 and a whole difference."""
+    path = spice.ROOT / path
+    try:
+        lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    except OSError as err:
+        raise DocError(f"{path}: {err.strerror}") from None
+    header = list(cell.inputs) + ["sum", "carry", "difference"]
+    if not lines or lines[0].split() != header:
+        raise DocError(f"{path}: the header is not {' '.join(header)}")
+    rows = {}
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if len(words) != len(header) or any(word not in ("0", "1") for word in words[:-1]) \
+                or not words[-1].isdigit():
+            raise DocError(f"{path}: row {number} is not {len(header) - 1} values of 0 or 1 and a "
+                           f"difference: {line.strip()!r}")
+        bits = tuple(int(word) for word in words[:len(cell.inputs)])
+        if bits in rows:
+            raise DocError(f"{path}: row {number} repeats {''.join(map(str, bits))}")
+        rows[bits] = tuple(int(word) for word in words[len(cell.inputs):])
+    if not rows:
+        raise DocError(f"{path}: no rows")
+    return rows
+
+
+def paper_comparison(name, cell, dc, path=None):
+    """The error table from the function table, beside the paper's, row by row."""
+    kept, where = PAPER_TABLES[name]
+    path = path or kept
+    paper = read_paper_table(path, cell)
+    ours = cells.error_table(cell)
+    carry, total = [pin for pin in cells.weights_of(cell) if pin != "SUM"][0], "SUM"
+    lines = [f"Errors against the exact count of ones ({' + '.join(cell.inputs)} against "
+             f"2 {carry} + {total}), from the function table, and the paper's error table ({where}) "
+             "as printed, whose difference column is repeated as the value its own sum and carry give:", "",
+             ".. list-table::", "   :header-rows: 1", "",
+             "   * - " + "".join(cell.inputs), f"     - {total}", f"     - {carry}", "     - exact",
+             "     - difference", "     - paper sum", "     - paper carry", "     - paper difference",
+             "     - from its sum and carry"]
+    missing, outputs_differ, errors_differ, inconsistent = [], [], [], []
+    for vector, outputs, value, exact in ours:
+        bits = tuple(vector.values())
+        label = "".join(map(str, bits))
+        difference = exact - value
+        lines += [f"   * - {label}", f"     - {outputs[total]}", f"     - {outputs[carry]}", f"     - {exact}",
+                  f"     - {difference}"]
+        if bits not in paper:
+            missing.append(label)
+            lines += ["     - not printed"] * 4
+            continue
+        printed_sum, printed_carry, printed_difference = paper[bits]
+        own = exact - (2 * printed_carry + printed_sum)
+        lines += [f"     - {printed_sum}", f"     - {printed_carry}", f"     - {printed_difference}",
+                  f"     - {own}"]
+        if (printed_sum, printed_carry) != (outputs[total], outputs[carry]):
+            outputs_differ.append(label)
+        if (printed_difference != 0) != (difference != 0):
+            errors_differ.append(label)
+        if printed_difference != abs(own):
+            inconsistent.append(label)
+    errors_ours = ["".join(map(str, v.values())) for v, _, value, exact in ours if value != exact]
+    errors_paper = ["".join(map(str, bits)) for bits, (_, _, d) in sorted(paper.items()) if d]
+    lines += ["",
+              f"The equations give {len(errors_ours)} errors of the 16 vectors ({', '.join(errors_ours)}); "
+              f"the paper's table lists {len(errors_paper)} ({', '.join(errors_paper)}) in "
+              f"{len(paper)} rows."]
+    if missing:
+        lines[-1] += f" It prints no row for {', '.join(missing)}."
+    if outputs_differ:
+        lines.append(f"Its {total} or {carry} differs from the equations in the rows "
+                     f"{', '.join(outputs_differ)}.")
+    if errors_differ:
+        lines.append(f"It marks an error differently from the equations in the rows {', '.join(errors_differ)}.")
+    if inconsistent:
+        lines.append(f"Its difference is not the one that its own sum and carry give in the rows "
+                     f"{', '.join(inconsistent)}.")
+    if dc is not None:
+        measured = {tuple(v.values()): got for v, _, got, _ in dc[name]}
+        if any(None in got.values() for got in measured.values()):
+            lines.append(f"The DC run at {TYPICAL} gave an output with no level, so the circuit's table "
+                         "is not computed.")
+        else:
+            circuit = cells.error_table(cell, lambda vector: measured[tuple(vector.values())])
+            same = [row[1:] for row in circuit] == [row[1:] for row in ours]
+            lines.append(f"A DC run of the extracted netlist at {TYPICAL} over all 16 vectors gives "
+                         + ("the same table." if same else "another table, in the rows " + ", ".join(
+                             "".join(map(str, a[0].values())) for a, b in zip(circuit, ours) if a[1:] != b[1:])
+                            + "."))
+    lines.append("")
+    return lines
+
+
 def unbuilt(name, folder):
     """A cell whose layout is not built yet: its schematic, and a DC run of the schematic."""
     cell = cells.get(name)
@@ -271,7 +372,7 @@ def unbuilt(name, folder):
                     f"other levels for {'; '.join(vector_text(v) for v, _, _ in bad)}.")
                  + " The same run of the extracted netlist waits for the layout.")
     lines.append("")
-    if all(pin in cell.outputs for pin in cells.ADDER_WEIGHTS):
+    if cells.weights_of(cell):
         lines += errors(name, cell, {name: table}, drawn="the schematic")
     return lines
 

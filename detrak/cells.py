@@ -196,26 +196,40 @@ def unate(cell, output, pin):
 # compressor), against the exact count of its inputs that are 1
 
 ADDER_WEIGHTS = {"COUT": 2, "SUM": 1}
+COMPRESSOR_WEIGHTS = {"CARRY": 2, "SUM": 1}
 
 
-def adder_errors(cell, outputs_of=None):
-    """Input vectors where the cell's weighted outputs differ from the exact sum.
+def weights_of(cell):
+    """Output weights of an adder or a 4-2 compressor, or None for other cells."""
+    for weights in (ADDER_WEIGHTS, COMPRESSOR_WEIGHTS):
+        if set(weights) == set(cell.outputs):
+            return weights
+    return None
+
+
+def error_table(cell, outputs_of=None):
+    """Every input vector with the weighted outputs against the exact count of ones.
 
     outputs_of(vector) gives the outputs to judge (the function table by default, or
-    levels read from a simulation); returns (vector, outputs, exact, distance) rows.
+    levels read from a simulation); returns (vector, outputs, value, exact) rows.
     """
     outputs_of = outputs_of or cell.evaluate
-    missing = [pin for pin in ADDER_WEIGHTS if pin not in cell.outputs]
-    if missing:
-        raise ValueError(f"{cell.name} has no {' '.join(missing)} output: not an adder")
+    weights = weights_of(cell)
+    if weights is None:
+        raise ValueError(f"{cell.name} has neither COUT and SUM nor CARRY and SUM outputs: not an adder "
+                         "or a compressor")
     rows = []
     for vector, _ in cell.truth_table():
         outputs = outputs_of(vector)
-        if any(outputs.get(pin) not in (0, 1) for pin in ADDER_WEIGHTS):
+        if any(outputs.get(pin) not in (0, 1) for pin in weights):
             raise ValueError(f"{cell.name}: no logic level for {vector}: {outputs}")
-        value = sum(weight * outputs[pin] for pin, weight in ADDER_WEIGHTS.items())
-        exact = sum(vector.values())
-        if value != exact:
-            rows.append((dict(vector), {pin: outputs[pin] for pin in ADDER_WEIGHTS}, exact,
-                         abs(value - exact)))
+        value = sum(weight * outputs[pin] for pin, weight in weights.items())
+        rows.append((dict(vector), {pin: outputs[pin] for pin in weights}, value, sum(vector.values())))
     return rows
+
+
+def adder_errors(cell, outputs_of=None):
+    """Input vectors where the cell's weighted outputs differ from the exact count of
+    ones, as (vector, outputs, exact, distance) rows."""
+    return [(vector, outputs, exact, abs(value - exact))
+            for vector, outputs, value, exact in error_table(cell, outputs_of) if value != exact]

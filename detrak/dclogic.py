@@ -113,12 +113,13 @@ def report(cell, table, corner):
         outs = " ".join(f"{pin}={'-' if got[pin] is None else got[pin]} ({volts[pin]:.4f} V)" for pin in got)
         flag = "" if got == expected else "  differs from the function table"
         lines.append(f"  {inputs}: {outs}{flag}")
-    if all(pin in cell.outputs for pin in cells.ADDER_WEIGHTS) and not mismatches(table):
+    if cells.weights_of(cell) and not mismatches(table):
         by_vector = {tuple(v.values()): got for v, _, got, _ in table}
         errors = cells.adder_errors(cell, lambda vector: by_vector[tuple(vector.values())])
         listed = "; ".join(" ".join(f"{k}={v}" for k, v in vector.items()) + f" (distance {d})"
                            for vector, _, _, d in errors) or "none"
-        lines.append(f"  adder errors against the exact sum: {listed}")
+        kind = "adder" if cells.weights_of(cell) == cells.ADDER_WEIGHTS else "compressor"
+        lines.append(f"  {kind} errors against the exact count of ones: {listed}")
     return "\n".join(lines)
 
 

@@ -289,3 +289,168 @@ Transistors added:
 * the paper's 30 come from two 10-transistor XOR blocks and multiplexer OR and AND blocks, so the counts are not matched device for device; here the input complements (8) serve both the XOR stages and CARRY, which is one AOI22 (8)
 * 24 for three static XOR stages, each an AOI22 of two signals and their complements, in place of transmission-gate multiplexers, so that every column of the cell holds one gate net in both strips; the 42-transistor multiplexer circuit found no routing (design review, case 91)
 * 4 for PB and QB, the complements that the third XOR stage takes
+
+Errors against the exact count of ones (X1 + X2 + X3 + X4 against 2 CARRY + SUM), from the function table, and the paper's error table (Table 3, section 3.3) as printed, whose difference column is repeated as the value its own sum and carry give:
+
+.. list-table::
+   :header-rows: 1
+
+   * - X1X2X3X4
+     - SUM
+     - CARRY
+     - exact
+     - difference
+     - paper sum
+     - paper carry
+     - paper difference
+     - from its sum and carry
+   * - 0000
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - 0001
+     - 1
+     - 0
+     - 1
+     - 0
+     - 1
+     - 0
+     - 0
+     - 0
+   * - 0010
+     - 1
+     - 0
+     - 1
+     - 0
+     - 1
+     - 0
+     - 0
+     - 0
+   * - 0011
+     - 0
+     - 0
+     - 2
+     - 2
+     - 0
+     - 0
+     - 0
+     - 2
+   * - 0100
+     - 1
+     - 0
+     - 1
+     - 0
+     - 1
+     - 0
+     - 0
+     - 0
+   * - 0101
+     - 0
+     - 1
+     - 2
+     - 0
+     - 0
+     - 1
+     - 0
+     - 0
+   * - 0110
+     - 0
+     - 1
+     - 2
+     - 0
+     - not printed
+     - not printed
+     - not printed
+     - not printed
+   * - 0111
+     - 1
+     - 1
+     - 3
+     - 0
+     - 0
+     - 1
+     - 1
+     - 1
+   * - 1000
+     - 1
+     - 0
+     - 1
+     - 0
+     - 1
+     - 0
+     - 0
+     - 0
+   * - 1001
+     - 0
+     - 1
+     - 2
+     - 0
+     - 0
+     - 1
+     - 0
+     - 0
+   * - 1010
+     - 0
+     - 1
+     - 2
+     - 0
+     - 0
+     - 1
+     - 0
+     - 0
+   * - 1011
+     - 1
+     - 1
+     - 3
+     - 0
+     - 0
+     - 1
+     - 1
+     - 1
+   * - 1100
+     - 0
+     - 0
+     - 2
+     - 2
+     - 0
+     - 0
+     - 1
+     - 2
+   * - 1101
+     - 1
+     - 1
+     - 3
+     - 0
+     - 1
+     - 1
+     - 0
+     - 0
+   * - 1110
+     - 1
+     - 1
+     - 3
+     - 0
+     - 1
+     - 1
+     - 0
+     - 0
+   * - 1111
+     - 0
+     - 1
+     - 4
+     - 2
+     - 1
+     - 1
+     - 1
+     - 1
+
+The equations give 3 errors of the 16 vectors (0011, 1100, 1111); the paper's table lists 4 (0111, 1011, 1100, 1111) in 15 rows. It prints no row for 0110.
+Its SUM or CARRY differs from the equations in the rows 0111, 1011, 1111.
+It marks an error differently from the equations in the rows 0011, 0111, 1011.
+Its difference is not the one that its own sum and carry give in the rows 0011, 1100.
+A DC run of the extracted netlist at tt_025C_0v60 over all 16 vectors gives the same table.

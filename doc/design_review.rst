@@ -935,3 +935,39 @@ the cells were built. A case that nothing covers yet says so.
      - minor
      - The row template and case 31 say what the writer does now; case 91 is written.
      - Nothing beyond the document.
+   * - 103
+     - The approximate-arithmetic paper's error table of the compressor (Table 3) does not
+       follow its own equations: it prints 15 rows (none for 0110), lists 0111, 1011, 1100
+       and 1111 as errors where the equations give 0011, 1100 and 1111, gives a SUM or
+       CARRY other than the equations' in 0111, 1011 and 1111, and its difference in 0011
+       and 1100 is not the one its own sum and carry give.
+     - minor
+     - The library follows the equations of its section on the proposed compressor. The
+       cell reference shows both tables row by row and names every difference; the
+       paper's rows are kept as printed and compared, never asserted.
+     - ``make doc``; ``tests/test_errortable.py`` (the equations' errors by hand, and the
+       comparison on tables made for the test).
+   * - 104
+     - The fault ``apx42_schematic_swap`` rebuilds APX42_1 from the swapped schematic with
+       a fresh solve, not from the cell's own solution relabelled as a complete hint: the
+       solve takes about 2 minutes (155 s in a patched copy, one core), and a hint would
+       not shorten it, because every limit is a count of deterministic units.
+     - minor
+     - None. The fault run takes about 3 minutes with both faults.
+     - faults of ``signoff run signoff/detrak.toml``.
+   * - 105
+     - The fault ``apx42_layout_swap`` rebuilds no cell: it swaps the two labels in the
+       GDS that the build left, because a label swap needs no solve.
+     - minor
+     - None.
+     - faults of ``signoff run signoff/detrak.toml``.
+   * - 106
+     - The compressor's error table has no gate of its own in ``make check``. It is
+       computed from the function table, and the sign-off's logic check already
+       simulates all 16 vectors of the extracted netlist against that table at both
+       corners; a gate on the same levels would repeat that check.
+     - minor
+     - The DC run of ``make doc`` recomputes the table from the extracted netlist and
+       says whether it is the same; ``python -m detrak.dclogic`` prints the errors it
+       finds.
+     - ``make doc``; logic of ``signoff run signoff/detrak.toml``.

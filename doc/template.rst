@@ -433,6 +433,22 @@ copy of that commit:
      - 35 s
      - 4
      - 93
+   * - fault ``apx42_schematic_swap`` (APX42_1 rebuilt, patched copy of commit 40b57fc)
+     - 36
+     - FEASIBLE, 20 units (74 s)
+     - OPTIMAL (router, 14 rounds)
+     - FEASIBLE
+     - 155 s
+     - 8
+     - 132
+   * - fault ``apx42_layout_swap`` (labels swapped in the built GDS)
+     - 36
+     - no solve
+     - no solve
+     - no solve
+     - no build
+     - 8
+     - 132
 
 The router moves the pin-access stage from up to 180.6 units to under 0.1, and every cell
 now meets the 2-minute goal in this build, APX42_1 by 2 s. The shortest-wiring stage
