@@ -971,3 +971,11 @@ the cells were built. A case that nothing covers yet says so.
        says whether it is the same; ``python -m detrak.dclogic`` prints the errors it
        finds.
      - ``make doc``; logic of ``signoff run signoff/detrak.toml``.
+   * - 107
+     - The first reader of a paper's error table took only 0 and 1 in every column, so the
+       table that the equations give, with differences of 2 at 0011, 1100 and 1111, was
+       refused as garbled.
+     - minor
+     - The difference column takes any whole number; the inputs, sum and carry take 0
+       and 1 only.
+     - ``tests/test_errortable.py``.
