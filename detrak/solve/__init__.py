@@ -6,10 +6,9 @@ import ortools
 from ortools.sat.python import cp_model
 
 from . import check, construct
-from .place import PlacementError, PlacementModel, fingers
+from .place import SEED, PlacementError, PlacementModel, fingers
 from .route import RouteModel, RoutingError
 
-SEED = 1
 PLACE_LIMIT = 20.0       # deterministic time units
 ROUTE_LIMIT = 250.0      # a wiring with pin access is looked for within this
 POLISH_LIMIT = 10.0      # then its wire is shortened, starting from it
@@ -161,7 +160,8 @@ def solve(netlist, template, pins, max_sites=None, place_limit=PLACE_LIMIT,
             failed = ", ".join(sorted({item["status"] for item in tried}))
             raise SolveError(f"{name}: placement {status}"
                              + (f" after {len(tried)} placements did not route ({failed})" if tried else "")
-                             + (f"; no hint: {hinted.removeprefix('none: ')}" if paired and not isinstance(hinted, int) else ""))
+                             + (f"; no hint: {hinted.removeprefix('none: ')}"
+                                if paired and not isinstance(hinted, int) else ""))
         placement = placer.result(engine)
         place_summary = {**summary(engine, status), "wall_seconds": round(time.monotonic() - started, 1),
                          "paired": paired, "hint_columns": hinted}

@@ -12,6 +12,7 @@ BODY_NETS = ("VNB", "VPB")
 RAIL_OF = {"n": "VGND", "p": "VPWR"}     # the supply whose rail borders each strip
 SPAN = 2                 # lines a connection between two terminals may use beyond them
 HINT_LIMIT = 5.0         # deterministic time units to complete the schematic order's placement
+SEED = 1                 # CP-SAT seed of every solve
 
 
 class PlacementError(Exception):
@@ -370,13 +371,15 @@ class PlacementModel:
             fixed.Add(fixed.GetBoolVarFromProtoIndex(literal.Index()) == int(where[index] == (column, flip)))
         engine = cp_model.CpSolver()
         engine.parameters.num_workers = 1
+        engine.parameters.random_seed = SEED
         engine.parameters.max_deterministic_time = limit
         status = engine.StatusName(engine.Solve(fixed))
         if status not in ("OPTIMAL", "FEASIBLE"):
             return f"none: the schematic order in {used} columns is {status} in the model"
         self.model.ClearHints()
         for index in range(len(self.model.Proto().variables)):
-            self.model.AddHint(self.model.GetIntVarFromProtoIndex(index), engine.Value(fixed.GetIntVarFromProtoIndex(index)))
+            variable = self.model.GetIntVarFromProtoIndex(index)
+            self.model.AddHint(variable, engine.Value(fixed.GetIntVarFromProtoIndex(index)))
         return used
 
     def exclude(self, placement):
