@@ -459,4 +459,9 @@ commit 3ee1379, before APX42_1 was routed, the router left 234 conflicts after 1
 on the multiplexer circuit's placement of 27 sites (202 s). The whole ``.ci/run`` under
 ``taskset -c 0,1`` on a clean clone of commit 3ee1379 took 1,473 s, with PA2_1 built in
 106 s, characterisation in 204 s and 213 s for the two corners side by side, and pytest in
-852 s.
+852 s. On a clean clone of commit 40b57fc, with APX42_1 in the library, it took 3,481 s:
+characterisation 1,377 s and 1,451 s (APX42_1 makes 448 of each corner's 616 transients),
+and pytest 977 s, 586 s of it in one test. Commit ccf130c runs pytest beside the own checks
+and signoff and shortens that test to 6 s, and its run under ``taskset -c 2,3`` took
+2,617 s, with pytest 397 s and characterisation 1,583 s and 1,627 s while another run held
+two more cores.
