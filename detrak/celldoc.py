@@ -224,17 +224,25 @@ def section(name, build, dc):
     return lines
 
 
+def measured_outputs(dc, name):
+    """outputs_of(vector) from a DC run's levels, or None when an output had no level."""
+    measured = {tuple(v.values()): got for v, _, got, _ in dc[name]}
+    if any(None in got.values() for got in measured.values()):
+        return None
+    return lambda vector: measured[tuple(vector.values())]
+
+
 def errors(name, cell, dc, drawn="the circuit as drawn"):
     lines = []
     table = cells.adder_errors(cell)
     listed = "; ".join(f"{vector_text(v)} (exact {e}, distance {d})" for v, _, e, d in table) or "none"
     lines.append(f"Adder errors from the function table: {listed}.")
     if dc is not None:
-        measured = {tuple(v.values()): got for v, _, got, _ in dc[name]}
-        if any(None in got.values() for got in measured.values()):
+        outputs_of = measured_outputs(dc, name)
+        if outputs_of is None:
             lines.append("Adder errors of the circuit: not computed, an output had no level.")
         else:
-            circuit = cells.adder_errors(cell, lambda vector: measured[tuple(vector.values())])
+            circuit = cells.adder_errors(cell, outputs_of)
             text = "; ".join(vector_text(v) for v, _, _, _ in circuit) or "none"
             lines.append(f"Adder errors of {drawn} (DC run at {TYPICAL}): {text}.")
     if name in PAPER_ERRORS:
@@ -289,10 +297,12 @@ def paper_comparison(name, cell, dc, path=None):
     path = path or kept
     paper = read_paper_table(path, cell)
     ours = cells.error_table(cell)
-    carry, total = [pin for pin in cells.weights_of(cell) if pin != "SUM"][0], "SUM"
+    total = "SUM"
+    carry = next(pin for pin in cells.weights_of(cell) if pin != total)
     lines = [f"Errors against the exact count of ones ({' + '.join(cell.inputs)} against "
-             f"2 {carry} + {total}), from the function table, and the paper's error table ({where}) "
-             "as printed, whose difference column is repeated as the value its own sum and carry give:", "",
+             f"2 {carry} + {total}), from the function table, beside the paper's error table ({where}) "
+             "as printed, with one more column for the difference that the paper's own sum and carry "
+             "give:", "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - " + "".join(cell.inputs), f"     - {total}", f"     - {carry}", "     - exact",
              "     - difference", "     - paper sum", "     - paper carry", "     - paper difference",
@@ -321,7 +331,8 @@ def paper_comparison(name, cell, dc, path=None):
     errors_ours = ["".join(map(str, v.values())) for v, _, value, exact in ours if value != exact]
     errors_paper = ["".join(map(str, bits)) for bits, (_, _, d) in sorted(paper.items()) if d]
     lines += ["",
-              f"The equations give {len(errors_ours)} errors of the 16 vectors ({', '.join(errors_ours)}); "
+              f"The equations give {len(errors_ours)} errors of the {len(ours)} vectors "
+              f"({', '.join(errors_ours)}); "
               f"the paper's table lists {len(errors_paper)} ({', '.join(errors_paper)}) in "
               f"{len(paper)} rows."]
     if missing:
@@ -335,17 +346,15 @@ def paper_comparison(name, cell, dc, path=None):
         lines.append(f"Its difference is not the one that its own sum and carry give in the rows "
                      f"{', '.join(inconsistent)}.")
     if dc is not None:
-        measured = {tuple(v.values()): got for v, _, got, _ in dc[name]}
-        if any(None in got.values() for got in measured.values()):
+        outputs_of = measured_outputs(dc, name)
+        if outputs_of is None:
             lines.append(f"The DC run at {TYPICAL} gave an output with no level, so the circuit's table "
                          "is not computed.")
         else:
-            circuit = cells.error_table(cell, lambda vector: measured[tuple(vector.values())])
-            same = [row[1:] for row in circuit] == [row[1:] for row in ours]
-            lines.append(f"A DC run of the extracted netlist at {TYPICAL} over all 16 vectors gives "
-                         + ("the same table." if same else "another table, in the rows " + ", ".join(
-                             "".join(map(str, a[0].values())) for a, b in zip(circuit, ours) if a[1:] != b[1:])
-                            + "."))
+            circuit = cells.error_table(cell, outputs_of)
+            other = ["".join(map(str, a[0].values())) for a, b in zip(circuit, ours) if a[1:] != b[1:]]
+            lines.append(f"A DC run of the extracted netlist at {TYPICAL} over all {len(ours)} vectors gives "
+                         + (f"another table, in the rows {', '.join(other)}." if other else "the same table."))
     lines.append("")
     return lines
 

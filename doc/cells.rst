@@ -290,7 +290,7 @@ Transistors added:
 * 24 for three static XOR stages, each an AOI22 of two signals and their complements, in place of transmission-gate multiplexers, so that every column of the cell holds one gate net in both strips; the 42-transistor multiplexer circuit found no routing (design review, case 91)
 * 4 for PB and QB, the complements that the third XOR stage takes
 
-Errors against the exact count of ones (X1 + X2 + X3 + X4 against 2 CARRY + SUM), from the function table, and the paper's error table (Table 3, section 3.3) as printed, whose difference column is repeated as the value its own sum and carry give:
+Errors against the exact count of ones (X1 + X2 + X3 + X4 against 2 CARRY + SUM), from the function table, beside the paper's error table (Table 3, section 3.3) as printed, with one more column for the difference that the paper's own sum and carry give:
 
 .. list-table::
    :header-rows: 1

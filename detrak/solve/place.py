@@ -72,12 +72,15 @@ def fingers(netlist, template):
     return out
 
 
-def paired_counts(finger_list):
-    """Gate nets whose fingers are not as many in the n strip as in the p strip."""
+def require_pairs(finger_list, name=None):
+    """Raises PlacementError when a gate net has not as many n fingers as p fingers."""
     counts = {}
     for f in finger_list:
         counts.setdefault(f.gate, {"n": 0, "p": 0})[f.kind] += 1
-    return sorted(net for net, strips in counts.items() if strips["n"] != strips["p"])
+    unequal = sorted(net for net, strips in counts.items() if strips["n"] != strips["p"])
+    if unequal:
+        raise PlacementError((f"{name}: " if name else "") + f"gates {', '.join(unequal)} have unequal "
+                             "numbers of n and p fingers, so the gates cannot be paired")
 
 
 def schematic_order(devices, finger_list, gap=2):
@@ -88,10 +91,7 @@ def schematic_order(devices, finger_list, gap=2):
     in both strips where a choice of turns allows (same net, same width), and gap empty
     columns separate the pairs that share none. Returns [(n finger, p finger, n flip, p flip, column)] and
     the number of columns; raises PlacementError when a gate has unequal fingers."""
-    unequal = paired_counts(finger_list)
-    if unequal:
-        raise PlacementError(f"gates {', '.join(unequal)} have unequal numbers of n and p fingers, "
-                             "so the gates cannot be paired")
+    require_pairs(finger_list)
     rank = {device.name: number for number, device in enumerate(devices)}
     order = sorted(finger_list, key=lambda f: (rank[f.device], f.index))
     free = [f for f in order if f.kind == "p"]
@@ -135,9 +135,8 @@ class PlacementModel:
         self.template = template
         self.fingers = finger_list
         self.paired = paired
-        if paired and paired_counts(finger_list):
-            raise PlacementError(f"{name}: gates {', '.join(paired_counts(finger_list))} have unequal numbers "
-                                 "of n and p fingers, so the gates cannot be paired")
+        if paired:
+            require_pairs(finger_list, name)
         self.model = cp_model.CpModel()
         sites = max_sites if max_sites is not None else template.max_sites
         by_strip = {s: [f for f in finger_list if f.kind == s] for s in ("n", "p")}
