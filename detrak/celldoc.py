@@ -1,10 +1,4 @@
-"""The cell reference doc/cells.rst: python -m detrak.celldoc [--out doc/cells.rst] CELL ...
-
-Every figure comes from a named source: the function table, the hand-written schematic
-cells/CELL.spice, the solve report build/solve/CELL.json and the LEF lef/CELL.lef of the
-build, the committed Liberty lib/detrak__CORNER.lib, and a DC run of the extracted
-netlist build/extracted/CELL.spice (python -m detrak.dclogic) at the typical corner.
-"""
+"""The cell reference: python -m detrak.celldoc [--out doc/cells.rst] CELL ..."""
 
 import argparse
 import json
@@ -19,6 +13,7 @@ TYPICAL = CORNERS[0]
 
 # transistor counts of the approximate-arithmetic paper, and why the library's differ
 PAPER = {
+    "detrak__pa1_1": (14, "section 3.1"),
     "detrak__pa2_1": (20, "section 3.2"),
     "detrak__apx42_1": (30, "section 3.3"),
 }
@@ -45,6 +40,16 @@ ADDED = {
         "2 for COUT's own inverter after the NAND2, so that COUT is a static stage and "
         "the series n-channel pair, not a series p-channel pair, carries the AND",
     ],
+    "detrak__pa1_1": [
+        "the paper gives its circuit as a figure only, described as a transmission-gate "
+        "multiplexer for the XNOR and inverters, so the counts are not matched device for "
+        "device; here 14 transistors make XB and YB (4), the multiplexer (4), SUM's NAND2 "
+        "with CIN (4) and SUM's inverter (2)",
+        "2 for Y2, a second copy of Y: an input drives only gates, so the multiplexer's data "
+        "Y comes from an inverter of YB",
+        "2 for the inverter that restores COUT from XB, because an output is never a bare "
+        "wire to an input (the paper connects the carry to X)",
+    ],
     "detrak__pa2_1": [
         "2 for the inverter that drives COUT from the carry node M, because a "
         "transmission gate is never the last stage (the paper takes COUT from the "
@@ -55,6 +60,7 @@ ADDED = {
 }
 # the paper's error tables, kept as printed
 PAPER_TABLES = {
+    "detrak__pa1_1": ("tests/fixtures/pa1_paper_table1.tsv", "Table 1, section 3.1"),
     "detrak__apx42_1": ("tests/fixtures/apx42_paper_table3.tsv", "Table 3, section 3.3"),
 }
 PAPER_ERRORS = {
@@ -291,6 +297,10 @@ def read_paper_table(path, cell):
     return rows
 
 
+def rows_text(labels):
+    return ("the row " if len(labels) == 1 else "the rows ") + ", ".join(labels)
+
+
 def paper_comparison(name, cell, dc, path=None):
     """The error table from the function table, beside the paper's, row by row."""
     kept, where = PAPER_TABLES[name]
@@ -327,7 +337,7 @@ def paper_comparison(name, cell, dc, path=None):
         if (printed_difference != 0) != (difference != 0):
             errors_differ.append(label)
         if printed_difference != abs(own):
-            inconsistent.append(label)
+            inconsistent.append(f"{label} ({printed_difference} printed, {abs(own)} from them)")
     errors_ours = ["".join(map(str, v.values())) for v, _, value, exact in ours if value != exact]
     errors_paper = ["".join(map(str, bits)) for bits, (_, _, d) in sorted(paper.items()) if d]
     lines += ["",
@@ -338,13 +348,13 @@ def paper_comparison(name, cell, dc, path=None):
     if missing:
         lines[-1] += f" It prints no row for {', '.join(missing)}."
     if outputs_differ:
-        lines.append(f"Its {total} or {carry} differs from the equations in the rows "
-                     f"{', '.join(outputs_differ)}.")
+        lines.append(f"Its {total} or {carry} differs from the equations in {rows_text(outputs_differ)}.")
+    elif not missing:
+        lines.append(f"Its {total} and {carry} are those of the equations in every row.")
     if errors_differ:
-        lines.append(f"It marks an error differently from the equations in the rows {', '.join(errors_differ)}.")
+        lines.append(f"It marks an error differently from the equations in {rows_text(errors_differ)}.")
     if inconsistent:
-        lines.append(f"Its difference is not the one that its own sum and carry give in the rows "
-                     f"{', '.join(inconsistent)}.")
+        lines.append(f"Its difference is not the one that its own sum and carry give in {rows_text(inconsistent)}.")
     if dc is not None:
         outputs_of = measured_outputs(dc, name)
         if outputs_of is None:

@@ -46,6 +46,10 @@ LIBRARY = {
         Cell("detrak__pa2_1", "logic", ("X", "Y", "CIN"),
              {"COUT": "(X&Y)|((X|Y)&CIN)", "SUM": "!((X&Y)|((X|Y)&CIN))"},
              about="approximate full adder PA2"),
+        # the approximate-arithmetic paper, section 3.1: TGA1's sum without its term X !Y,
+        # and the carry taken from X
+        Cell("detrak__pa1_1", "logic", ("X", "Y", "CIN"),
+             {"COUT": "X", "SUM": "!(X^Y)&CIN"}, about="approximate full adder PA1"),
         Cell("detrak__stinv_1", "logic", ("A",), {"Y": "!A"}, about="Schmitt-trigger inverter"),
         # the approximate-arithmetic paper, section 3.3
         Cell("detrak__apx42_1", "logic", ("X1", "X2", "X3", "X4"),

@@ -5,7 +5,7 @@ import itertools
 import math
 import sys
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import cells, lef, liberty, spice
@@ -395,6 +395,23 @@ class Session:
     leakage: dict      # cell name -> [(when, watts)]
     transients: int
     seconds: float
+    cells: dict = field(default_factory=dict)    # cell name -> (transients, seconds)
+
+
+def run_seconds(names, finished, started):
+    """Transients and seconds of each cell in one session, from the time each run's data
+    was written; a run is charged from the end of the run before it."""
+    if len(names) != len(finished):
+        raise CharacteriseError(f"{len(finished)} finishing times for {len(names)} transients")
+    found = {}
+    last = started
+    for name, end in zip(names, finished):
+        if end < last:
+            raise CharacteriseError(f"a transient of {name} finished before the one ahead of it")
+        count, seconds = found.get(name, (0, 0.0))
+        found[name] = (count + 1, seconds + end - last)
+        last = end
+    return found
 
 
 def simulate(benches, corner, folder, rows=None, leakage=True, index=None):
@@ -411,8 +428,9 @@ def simulate(benches, corner, folder, rows=None, leakage=True, index=None):
     runs = [run for bench in benches for run in schedule(bench, index, rows)]
     for bench in benches:
         (folder / f"{bench.tag}.sp").write_text(bench_deck(corner, bench))
+    session_start = time.time()
     text = spice.run(session_deck(corner, benches, index, runs, leakage), folder, "session")
-    measures = {}
+    measures, finished = {}, []
     for number, run in enumerate(runs):
         path = folder / f"tran{number}.txt"
         try:
@@ -420,9 +438,11 @@ def simulate(benches, corner, folder, rows=None, leakage=True, index=None):
         except spice.SpiceError as error:
             raise CharacteriseError(str(error)) from None
         measures[run.bench.cell.name, run.case, run.row] = measure(run, columns, corner.vdd, index)
+        finished.append(path.stat().st_mtime)
         path.unlink()
     found = leakage_of(text, benches) if leakage else {}
-    return Session(measures, found, len(runs), time.monotonic() - started)
+    per_cell = run_seconds([run.bench.cell.name for run in runs], finished, session_start)
+    return Session(measures, found, len(runs), time.monotonic() - started, per_cell)
 
 
 # tables
@@ -527,7 +547,8 @@ def characterise(names, corner_name, out="build/lib", work="build/characterise",
         folder = spice.ROOT / work / corner.name
         part = simulate(group, corner, folder if number == 0 else folder / f"index{number}", index=own)
         session = Session(session.measures | part.measures, session.leakage | part.leakage,
-                          session.transients + part.transients, session.seconds + part.seconds)
+                          session.transients + part.transients, session.seconds + part.seconds,
+                          session.cells | part.cells)
     views = [view(cell, [case for bench in benches if bench.cell.name == cell.name for case in bench.cases],
                   session, corner, index_of(corner, cell.name), area(cell.name)) for cell in cell_list]
     path = spice.ROOT / out / f"detrak__{corner.name}.lib"
@@ -549,6 +570,8 @@ def main(argv=None):
             path, session = characterise(args.cells, name, args.out, args.work, args.extracted)
             shown = path.relative_to(spice.ROOT) if path.is_relative_to(spice.ROOT) else path
             print(f"{name}: {session.transients} transients in {session.seconds:.1f} s, wrote {shown}")
+            for cell_name, (count, seconds) in session.cells.items():
+                print(f"{name} {cell_name}: {count} transients, {seconds:.1f} s")
     except (CharacteriseError, spice.SpiceError, liberty.LibertyError, KeyError, ValueError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1

@@ -1,15 +1,4 @@
-"""DC logic levels of an extracted cell over its whole truth table at one corner.
-
-python -m detrak.dclogic CELL --corner CORNER [--netlist PATH]
-
-One copy of the cell is placed for every input vector, with its inputs tied to the
-supply or to ground (the deck of the vmin bench, run at the corner's vdd only). Each
-output is read as 1 above 90% of the supply, 0 below 10%, and as no level between.
-The command prints every vector with its levels, the vectors where a level differs from
-the function table, and, for an adder, the vectors where the weighted outputs differ
-from the exact sum; it exits non-zero if any output has no level or differs from the
-function table.
-"""
+"""DC logic levels of a cell over its truth table: python -m detrak.dclogic CELL [--corner CORNER] [--netlist PATH]"""
 
 import argparse
 import math
@@ -19,6 +8,7 @@ from pathlib import Path
 from . import cells, spice, vmin
 
 HIGH, LOW = vmin.HIGH, vmin.LOW
+TYPICAL = "tt_025C_0v60"
 
 
 class LogicError(Exception):
@@ -106,8 +96,8 @@ def read(path, cell, vdd):
     return levels(cell, measured, numbers[1])
 
 
-def report(cell, table, corner):
-    lines = [f"{cell.name} at {corner}: DC levels of the extracted netlist"]
+def report(cell, table, corner, source="the extracted netlist"):
+    lines = [f"{cell.name} at {corner}: DC levels of {source}"]
     for vector, expected, got, volts in table:
         inputs = " ".join(f"{k}={v}" for k, v in vector.items())
         outs = " ".join(f"{pin}={'-' if got[pin] is None else got[pin]} ({volts[pin]:.4f} V)" for pin in got)
@@ -124,9 +114,9 @@ def report(cell, table, corner):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m detrak.dclogic", description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(prog="python -m detrak.dclogic", description="DC logic levels of a cell over its truth table")
     parser.add_argument("cell")
-    parser.add_argument("--corner", required=True)
+    parser.add_argument("--corner", default=TYPICAL)
     parser.add_argument("--netlist")
     parser.add_argument("--dir")
     args = parser.parse_args(argv)
@@ -136,7 +126,7 @@ def main(argv=None):
     except (LogicError, vmin.VminError) as err:
         print(f"dclogic {args.cell}: {err}", file=sys.stderr)
         return 1
-    print(report(cell, table, args.corner))
+    print(report(cell, table, args.corner, args.netlist or "the extracted netlist"))
     bad = mismatches(table)
     if bad:
         print(f"dclogic {args.cell}: {len(bad)} vectors differ from the function table", file=sys.stderr)

@@ -173,6 +173,156 @@ Adder errors of the circuit as drawn (DC run at tt_025C_0v60): X=0 Y=0 CIN=0; X=
 Adder errors as the paper lists them (section 4.2): X=0 Y=0 CIN=0; X=1 Y=0 CIN=1.
 Difference: the paper lists X=1 Y=0 CIN=1, which the equations give no error for; the equations give X=1 Y=1 CIN=1, which the paper does not list. At X=1 Y=0 CIN=1 the carry is 1 and SUM = !COUT = 0, which is the exact sum bit.
 
+``detrak__pa1_1``
+-----------------
+
+Approximate full adder PA1, with ports X, Y, CIN, COUT, SUM, VGND, VNB, VPB, VPWR.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - source
+   * - output COUT
+     - ``X``
+     - function table
+   * - output SUM
+     - ``(!(X^Y)&CIN)``
+     - function table
+   * - transistors
+     - 18 (the paper: 14, section 3.1)
+     - ``cells/detrak__pa1_1.spice``
+   * - width
+     - 13 sites (5.98 um), 11 columns, 4 diffusion breaks
+     - ``lef/detrak__pa1_1.lef``
+   * - placement
+     - OPTIMAL, 1.649 deterministic units, objective 2452065967, bound 2452065967
+     - ``build/solve/detrak__pa1_1.json``
+   * - routing, pin access
+     - OPTIMAL, 0.024 deterministic units; the constructive router gave its wiring as the hint after 18 rounds; from the router hint, 0 variables changed and the wire cost stayed at 776, so CP-SAT only confirmed the hinted wiring
+     - ``build/solve/detrak__pa1_1.json``
+   * - routing, shortest wiring
+     - FEASIBLE, 10.264 deterministic units, objective 53352138, bound 412530; from the pin access hint, 0 variables changed and the wire cost stayed at 776, so CP-SAT only confirmed the hinted wiring
+     - ``build/solve/detrak__pa1_1.json``
+   * - cut columns
+     - 1, 4
+     - ``build/solve/detrak__pa1_1.json``
+   * - pin capacitance, tt_025C_0v60
+     - X 4.55 fF, Y 2.72 fF, CIN 2.47 fF
+     - ``lib/detrak__tt_025C_0v60.lib``
+   * - worst delay, tt_025C_0v60
+     - 97.3 ns at the library's middle slew and load, 284.1 ns over the table
+     - ``lib/detrak__tt_025C_0v60.lib``
+   * - pin capacitance, ss_n40C_0v60
+     - X 4.31 fF, Y 2.56 fF, CIN 2.30 fF
+     - ``lib/detrak__ss_n40C_0v60.lib``
+   * - worst delay, ss_n40C_0v60
+     - 7262.3 ns at the library's middle slew and load, 23392.4 ns over the table
+     - ``lib/detrak__ss_n40C_0v60.lib``
+   * - DC levels, tt_025C_0v60
+     - as the function table
+     - ``python -m detrak.dclogic detrak__pa1_1``
+
+Transistors added:
+
+* the paper gives its circuit as a figure only, described as a transmission-gate multiplexer for the XNOR and inverters, so the counts are not matched device for device; here 14 transistors make XB and YB (4), the multiplexer (4), SUM's NAND2 with CIN (4) and SUM's inverter (2)
+* 2 for Y2, a second copy of Y: an input drives only gates, so the multiplexer's data Y comes from an inverter of YB
+* 2 for the inverter that restores COUT from XB, because an output is never a bare wire to an input (the paper connects the carry to X)
+
+Errors against the exact count of ones (X + Y + CIN against 2 COUT + SUM), from the function table, beside the paper's error table (Table 1, section 3.1) as printed, with one more column for the difference that the paper's own sum and carry give:
+
+.. list-table::
+   :header-rows: 1
+
+   * - XYCIN
+     - SUM
+     - COUT
+     - exact
+     - difference
+     - paper sum
+     - paper carry
+     - paper difference
+     - from its sum and carry
+   * - 000
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - 001
+     - 1
+     - 0
+     - 1
+     - 0
+     - 1
+     - 0
+     - 0
+     - 0
+   * - 010
+     - 0
+     - 0
+     - 1
+     - 1
+     - 0
+     - 0
+     - 1
+     - 1
+   * - 011
+     - 0
+     - 0
+     - 2
+     - 2
+     - 0
+     - 0
+     - 1
+     - 2
+   * - 100
+     - 0
+     - 1
+     - 1
+     - -1
+     - 0
+     - 1
+     - 1
+     - -1
+   * - 101
+     - 0
+     - 1
+     - 2
+     - 0
+     - 0
+     - 1
+     - 0
+     - 0
+   * - 110
+     - 0
+     - 1
+     - 2
+     - 0
+     - 0
+     - 1
+     - 1
+     - 0
+   * - 111
+     - 1
+     - 1
+     - 3
+     - 0
+     - 1
+     - 1
+     - 0
+     - 0
+
+The equations give 3 errors of the 8 vectors (010, 011, 100); the paper's table lists 4 (010, 011, 100, 110) in 8 rows.
+Its SUM and COUT are those of the equations in every row.
+It marks an error differently from the equations in the row 110.
+Its difference is not the one that its own sum and carry give in the rows 011 (1 printed, 2 from them), 110 (1 printed, 0 from them).
+A DC run of the extracted netlist at tt_025C_0v60 over all 8 vectors gives the same table.
+
 ``detrak__stinv_1``
 -------------------
 
@@ -452,5 +602,5 @@ Errors against the exact count of ones (X1 + X2 + X3 + X4 against 2 CARRY + SUM)
 The equations give 3 errors of the 16 vectors (0011, 1100, 1111); the paper's table lists 4 (0111, 1011, 1100, 1111) in 15 rows. It prints no row for 0110.
 Its SUM or CARRY differs from the equations in the rows 0111, 1011, 1111.
 It marks an error differently from the equations in the rows 0011, 0111, 1011.
-Its difference is not the one that its own sum and carry give in the rows 0011, 1100.
+Its difference is not the one that its own sum and carry give in the rows 0011 (0 printed, 2 from them), 1100 (1 printed, 2 from them).
 A DC run of the extracted netlist at tt_025C_0v60 over all 16 vectors gives the same table.

@@ -19,8 +19,11 @@ conflict table and the Python check of its hint (cases 77 to 84), a third review
 had no part in them read the changes, ran the router and the check on the fixture and on
 15 placements of its own, planted seven bugs in a copy against the tests and built the
 access fault's HA_1, but ran neither the sign-off nor the whole suite. Its findings are
-cases 85 to 90 and the expected-failure mark of case 83. The other cases were found while
-the cells were built. A case that nothing covers yet says so.
+cases 85 to 90 and the expected-failure mark of case 83. Cases 111 to 114 are the survivors
+of a spacing-conflict draw at the fourth review of the plan, whose reasons were found from
+the solver models of the half adder case and a NAND2 and from routing solves on the
+stored placements of the built cells. The other cases were found while the cells were
+built. A case that nothing covers yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -979,3 +982,86 @@ the cells were built. A case that nothing covers yet says so.
      - The difference column takes any whole number; the inputs, sum and carry take 0
        and 1 only.
      - ``tests/test_errortable.py``.
+   * - 108
+     - PA1's carry is the input X, and a cell output may not be a bare wire to an input:
+       the pin would carry the load, and no NLDM table could describe the cell.
+     - serious
+     - COUT is restored by an inverter on XB, the complement of X that the multiplexer
+       already needs, so the restoring stage costs two transistors and COUT follows X
+       through two inverters. Y2, the copy of Y that the multiplexer takes as data, costs
+       two more, so the cell has 18 transistors against the paper's 14.
+     - ``tests/test_netlist.py`` (the cell rules on every schematic); lvs, logic and arcs
+       of ``detrak__pa1_1`` in ``signoff run signoff/detrak.toml``.
+   * - 109
+     - The first PA1 schematic, with CIN next to SB in the n stack of SUM's NAND2, left the
+       constructive router 10 conflicts after 150 rounds, so CP-SAT found the pin-access
+       wiring unhinted in 26.2 units and the build took 100 s on one core. Other circuits
+       were tried on the same code: the multiplexer gated by Y with data from XB and X2
+       (15 conflicts left, 145 s), and a static complex gate SB = !(CIN (X Y + XB YB)),
+       also 18 transistors and no transmission gate (router hint, 15 sites and 107 s
+       unpaired, 17 sites and 127 s paired).
+     - minor
+     - CIN sits at the foot of the stack and N next to SB: the router hints after 18
+       rounds, 13 sites, built in under a minute. CIN, the late input of an adder chain, then
+       switches the lower device of the stack, which its arcs in the Liberty carry. The
+       router's failure on the first order stays open.
+     - ``make solve-report``; the budget table of the row template.
+   * - 110
+     - The two swap faults of PA1 rely on the cell being asymmetric in X and Y. SUM, the
+       XNOR of X and Y gated by CIN, is symmetric, so a swap of the two in the schematic
+       changes only COUT, which follows X: 4 of the 8 vectors, 13 of the logic check's 27
+       steps at tt_025C_0v60. Had COUT been taken from a symmetric function, the
+       schematic swap would pass the logic check unseen. In the layout, X drives four
+       gates (XB's inverter and one device of each multiplexer branch) and Y two (YB's
+       inverter), so LVS tells them apart by structure whatever the function.
+     - minor
+     - None needed: both faults are caught, with the design as it is. The faults'
+       comments say which output and structure each relies on.
+     - faults ``pa1_layout_swap`` (LVS: port X lacks gates of both devices) and
+       ``pa1_schematic_swap`` (logic: COUT) of ``signoff run signoff/detrak.toml``.
+   * - 111
+     - A spacing-conflict deletion drawn at random (seed 20261221) removed
+       ``gate_pad_spacing`` (poly.2) from the placement model, and every layout stayed
+       the same. Each of its clauses is one that ``gate_pad_li1_spacing`` adds: pads of
+       the two rows keep 0.35 um against poly.2 (0.21 um) in every form, and in one row
+       li.3 allows only the pair of forms tl, tr, which poly.2 allows as well.
+     - minor
+     - None: the conflict stays in the model, and the survivor on the pending list.
+     - ``tests/test_draw_survivors.py`` (the clauses of both rules in the placement model
+       of a NAND2, the pad gaps across rows, the pairs of forms apart in one row);
+       ``todo:draw:gate_pad_spacing_placement``.
+   * - 112
+     - The same draw removed ``gate_pad_spacing`` from the routing model, and every layout
+       stayed the same. Its clauses and table entries are among those of
+       ``gate_pad_li1_spacing`` (260 of 300 on the half adder case), so the constructive
+       router reads the same pad pairs, and CP-SAT's presolve drops the clauses as
+       duplicates.
+     - minor
+     - None: the conflict stays in the model, and the survivor on the pending list.
+     - ``tests/test_draw_survivors.py`` (the clauses in the routing model of the half
+       adder case, the router's pad pairs without the entries);
+       ``todo:draw:gate_pad_spacing_routing``.
+   * - 113
+     - The same draw removed ``met1_landing_spacing`` (m1.2), and HA_1, PA2_1, STINV_1 and
+       APX42_1 changed but stayed DRC clean with two access points a pin. In the routing
+       model the conflict is implied by ``met1_neighbour_nodes`` together with via -> m1
+       and one net a met1 node. Its table entries price a via beside another net's met1 a
+       second time in the constructive router, and without them the router leaves HA_1 8
+       conflicts after 150 rounds and no hint (wire cost 937 to 1,998); PA2_1, STINV_1 and
+       APX42_1 change by another hint or another search path.
+     - minor
+     - None: the conflict stays in the model and in the router's table, and the survivor
+       on the pending list.
+     - ``tests/test_draw_survivors.py`` (the implication shown by CP-SAT on the half adder
+       case with each part left out, the router's price with and without the entries, no
+       hint without them); ``todo:draw:met1_landing_spacing``.
+   * - 114
+     - The same draw removed the rail clearance of access candidates in
+       ``RouteModel._access``, and every layout stayed the same. No grid node lies on a
+       rail track, and the landing on track 1 or 10 keeps 0.155 um from its rail against
+       m1.2 (0.14 um), so the check refuses no candidate on this template.
+     - minor
+     - None. The row stays until a template puts a usable track within m1.2 of a rail.
+     - ``tests/test_draw_survivors.py`` (the least landing-to-rail gap, landings on the
+       rail tracks refused, every window node a candidate);
+       ``todo:draw:access_rail_clearance``.

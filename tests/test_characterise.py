@@ -336,3 +336,20 @@ def test_a_slow_cell_without_slews_for_the_corner_fails(monkeypatch):
     monkeypatch.setitem(characterise.SLOW_EDGES, "detrak__inv_1", {"ss_n40C_0v60": (1, 2, 3, 4, 5, 6, 7)})
     with pytest.raises(CharacteriseError, match="no slow-edge slews of detrak__inv_1"):
         characterise.index_of(spice.corner("tt_025C_0v60"), "detrak__inv_1")
+
+
+# time of each cell in a session
+
+def test_each_run_is_charged_from_the_end_of_the_one_before():
+    found = characterise.run_seconds(["a", "a", "b", "a"], [12.0, 15.0, 25.0, 26.5], 10.0)
+    assert found == {"a": (3, 6.5), "b": (1, 10.0)}
+
+
+@pytest.mark.parametrize("names, finished, words", [
+    (["a", "b"], [12.0, 11.0], "a transient of b finished before the one ahead of it"),
+    (["a"], [9.0], "a transient of a finished before"),
+    (["a", "b"], [12.0], "1 finishing times for 2 transients"),
+])
+def test_run_times_out_of_order_or_missing_fail(names, finished, words):
+    with pytest.raises(characterise.CharacteriseError, match=words):
+        characterise.run_seconds(names, finished, 10.0)

@@ -9,6 +9,7 @@ from detrak import celldoc, cells
 
 CASES = Path(__file__).parent / "cases" / "celldoc"
 APX42 = "detrak__apx42_1"
+PA1 = "detrak__pa1_1"
 
 
 def bits(vector):
@@ -26,6 +27,20 @@ def test_compressor_errors_by_hand():
     assert table["1111"] == ({"CARRY": 1, "SUM": 0}, 2, 4)
 
 
+def test_pa1_table_by_hand():
+    # SUM = (X XNOR Y) CIN and COUT = X, counted by hand as X Y CIN: SUM COUT, 2 COUT + SUM, ones
+    by_hand = {
+        "000": (0, 0, 0, 0), "001": (1, 0, 1, 1), "010": (0, 0, 0, 1), "011": (0, 0, 0, 2),
+        "100": (0, 1, 2, 1), "101": (0, 1, 2, 2), "110": (0, 1, 2, 2), "111": (1, 1, 3, 3),
+    }
+    table = {bits(v): (o["SUM"], o["COUT"], value, exact)
+             for v, o, value, exact in cells.error_table(cells.get(PA1))}
+    assert table == by_hand
+    errors = cells.adder_errors(cells.get(PA1))
+    assert [(bits(v), exact, distance) for v, _, exact, distance in errors] == [
+        ("010", 1, 1), ("011", 2, 2), ("100", 1, 1)]
+
+
 def test_error_tables_refuse_other_cells_and_missing_levels():
     with pytest.raises(ValueError, match="not an adder or a compressor"):
         cells.error_table(cells.get("detrak__inv_1"))
@@ -41,14 +56,15 @@ def test_a_table_equal_to_the_equations_names_no_difference():
     text = comparison("apx42_equal.tsv")
     assert "the paper's table lists 3 (0011, 1100, 1111) in 16 rows." in text
     assert "differs" not in text and "not printed" not in text and "differently" not in text
+    assert "Its SUM and CARRY are those of the equations in every row." in text
 
 
 def test_a_flipped_sum_and_a_missing_row_are_named():
     text = comparison("apx42_one_row_off.tsv")
     assert "It prints no row for 1010." in text
-    assert "Its SUM or CARRY differs from the equations in the rows 0101." in text
+    assert "Its SUM or CARRY differs from the equations in the row 0101." in text
     assert "It marks an error differently" not in text
-    assert "Its difference is not the one that its own sum and carry give in the rows 0101." in text
+    assert "Its difference is not the one that its own sum and carry give in the row 0101 (0 printed, 1 from them)." in text
 
 
 @pytest.mark.parametrize("name, words", [

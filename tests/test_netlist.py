@@ -41,7 +41,8 @@ def test_missing_file_fails():
 
 def test_every_cell_keeps_the_cell_rules():
     from detrak import cells as table
-    for name in ("detrak__inv_1", "detrak__ha_1", "detrak__pa2_1", "detrak__stinv_1", "detrak__apx42_1"):
+    for name in ("detrak__inv_1", "detrak__ha_1", "detrak__pa2_1", "detrak__pa1_1", "detrak__stinv_1",
+                 "detrak__apx42_1"):
         cell = table.get(name)
         netlist.check_cell_rules(netlist.read(ROOT / "cells" / f"{name}.spice", cell.ports), cell)
 
