@@ -465,3 +465,91 @@ and pytest 977 s, 586 s of it in one test. Commit ccf130c runs pytest beside the
 and signoff and shortens that test to 6 s, and its run under ``taskset -c 2,3`` took
 2,617 s, with pytest 397 s and characterisation 1,583 s and 1,627 s while another run held
 two more cores.
+
+PA1_1 joins the library with commit 74f271b. Its figures come from ``make solve-report``
+of the build in the whole ``.ci/run`` of that commit on a clean clone under ``taskset -c
+0,1`` (two cell jobs at a time, one core each), and the fault row from ``python -m
+detrak.build`` of the patched copy of the same commit on one core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell or fault build
+     - sites
+     - placement
+     - pin access
+     - shortest wiring
+     - whole build
+     - nets across the channel in met1
+     - met1 obstructions
+   * - ``detrak__pa1_1``
+     - 13
+     - OPTIMAL, 1.6 units (7.6 s)
+     - OPTIMAL, 0.024 units (router, 18 rounds, 0.5 s)
+     - FEASIBLE, 10 units
+     - 38 s
+     - 4
+     - 57
+   * - fault ``pa1_schematic_swap`` (PA1_1 rebuilt from the swapped schematic)
+     - 13
+     - OPTIMAL, 1.7 units
+     - OPTIMAL (router, 18 rounds)
+     - FEASIBLE
+     - 45 s
+     - 4
+     - 57
+   * - fault ``pa1_layout_swap`` (labels swapped in the built GDS)
+     - 13
+     - no solve
+     - no solve
+     - no solve
+     - no build
+     - 4
+     - 57
+
+PA1_1 meets the 2-minute goal. The other cells' builds in the same run took 3.6 s (INV_1),
+45 s (HA_1), 104 s (PA2_1), 33 s (STINV_1) and 122 s (APX42_1), which is over the goal by
+2 s. Both corners are characterised side by side, each in one ngspice session, and the
+characteriser prints each cell's transients and the time of its runs (a run is charged
+from the end of the run before it, so the time of loading a cell's circuit falls on its
+first run):
+
+.. list-table:: Characterisation in the run of commit 74f271b
+   :header-rows: 1
+
+   * - cell
+     - transients a corner
+     - tt_025C_0v60
+     - ss_n40C_0v60
+   * - ``detrak__inv_1``
+     - 14
+     - 1.3 s
+     - 1.3 s
+   * - ``detrak__ha_1``
+     - 56
+     - 34.9 s
+     - 36.6 s
+   * - ``detrak__pa2_1``
+     - 84
+     - 78.6 s
+     - 95.7 s
+   * - ``detrak__pa1_1``
+     - 112
+     - 64.1 s
+     - 71.0 s
+   * - ``detrak__apx42_1``
+     - 448
+     - 931.8 s
+     - 933.2 s
+   * - ``detrak__stinv_1``
+     - 14
+     - 6.3 s
+     - 6.2 s
+   * - session
+     - 728
+     - 1,128.9 s
+     - 1,154.5 s
+
+The session's time beyond the sum of its cells is the leakage runs and the reading of the
+deck. The whole ``.ci/run`` took 2,467 s, with pytest 560 s beside the own checks and
+``signoff run`` (faults 214 s).
