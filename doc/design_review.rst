@@ -1065,3 +1065,10 @@ built. A case that nothing covers yet says so.
      - ``tests/test_draw_survivors.py`` (the least landing-to-rail gap, landings on the
        rail tracks refused, every window node a candidate);
        ``todo:draw:access_rail_clearance``.
+   * - 115
+     - The solve report merged the rule counts of the placement and routing models into
+       one table, and the two pad rules, which both models hold, kept only the routing
+       model's counts. Found by reading the code while the draw survivors were traced.
+     - minor
+     - The report keeps the counts of each model under its own key.
+     - ``tests/test_solver.py`` (both models' counts of ``gate_pad_spacing``).

@@ -33,6 +33,9 @@ def test_inverter_fits_three_sites(template):
     assert report["placement"]["width"] == 3 * template.site
     assert report["routing_solve"]["status"] in ("OPTIMAL", "FEASIBLE")
     assert report["ortools"] and "bound" in report["routing_solve"]
+    # the pad rules are in both models, each with its own count
+    assert set(report["rules"]) == {"placement", "routing"}
+    assert "gate_pad_spacing" in report["rules"]["placement"] and "gate_pad_spacing" in report["rules"]["routing"]
 
 
 def test_width_cap_one_site_short_is_infeasible(template):
