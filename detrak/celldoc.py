@@ -8,8 +8,8 @@ from pathlib import Path
 from . import cells, characterise, dclogic, lef, liberty, netlist, spice, stinv
 
 GENERATOR = "python -m detrak.celldoc"
-CORNERS = ("tt_025C_0v60", "ss_n40C_0v60")
-TYPICAL = CORNERS[0]
+TYPICAL = dclogic.TYPICAL
+CORNERS = (TYPICAL, "ss_n40C_0v60")
 
 # transistor counts of the approximate-arithmetic paper, and why the library's differ
 PAPER = {

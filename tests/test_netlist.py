@@ -40,11 +40,11 @@ def test_missing_file_fails():
 # cell rules
 
 def test_every_cell_keeps_the_cell_rules():
-    from detrak import cells as table
-    for name in ("detrak__inv_1", "detrak__ha_1", "detrak__pa2_1", "detrak__pa1_1", "detrak__stinv_1",
-                 "detrak__apx42_1"):
-        cell = table.get(name)
-        netlist.check_cell_rules(netlist.read(ROOT / "cells" / f"{name}.spice", cell.ports), cell)
+    from detrak import cells as table, library
+    logic = [table.get(name) for name in library.cell_names() if table.get(name).kind == "logic"]
+    assert "detrak__pa1_1" in [cell.name for cell in logic]
+    for cell in logic:
+        netlist.check_cell_rules(netlist.read(ROOT / "cells" / f"{cell.name}.spice", cell.ports), cell)
 
 
 def test_an_output_driving_a_gate_fails():
