@@ -16,7 +16,7 @@ RULES := detrak/rules/sky130_12t.toml
 SOURCES := $(addprefix detrak/,build.py cells.py checks.py layout.py lef.py netlist.py rules.py) \
   $(wildcard detrak/solve/*.py)
 
-.PHONY: all venv cells solve-report structures extract lib verilog block pictures views doc check test own signoff clean
+.PHONY: all venv cells solve-report structures extract lib screencheck verilog block pictures views doc check test own signoff clean
 
 all: verilog structures block
 
@@ -49,6 +49,14 @@ lib: extract
 	@pids=""; for corner in $(CORNERS); do \
 	  $(PY) -m detrak.characterise --corner $$corner --out build/lib $(CELLS) & pids="$$pids $$!"; \
 	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
+
+# every side state at every slew for the cells named (CELLS=...), against the screened
+# tables that make lib left in build/lib
+screencheck: extract
+	@pids=""; for corner in $(CORNERS); do \
+	  $(PY) -m detrak.screencheck --corner $$corner $(CELLS) > build/screencheck.$$corner.txt 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	cat $(foreach corner,$(CORNERS),build/screencheck.$(corner).txt); exit $$status
 
 verilog: lib
 	$(PY) -m detrak.verilog --lib $(TYPICAL) --out build/verilog $(CELLS)

@@ -258,11 +258,11 @@ class Transient:
     probes: list       # (what, copy, output or pin), in wrdata column order
 
 
-def schedule(bench, index, rows):
+def schedule(bench, index, rows, chosen=None):
     start = index.settle / 100
     found = []
     for row in rows:
-        for case in bench.cases:
+        for case in (bench.cases if chosen is None else chosen):
             probes = []
             for copy in range(COPIES):
                 probes += [("output", copy, output) for output, _ in case.switching]
@@ -291,48 +291,44 @@ def bench_deck(corner, bench):
     return "\n".join(lines) + "\n"
 
 
-def session_deck(corner, benches, index, runs, leakage):
-    """The control script that sources each cell's circuit in turn; runs are numbered in this order."""
-    vdd = corner.vdd
-    lines = [f"* characterisation at {corner.name}", ".control", "set wr_singlescale", "set wr_vecnames"]
-    number = 0
-    for bench in benches:
-        lines.append(f"source {bench.tag}.sp")
-        for copy in range(COPIES):
-            lines += [f"alter {bench.load(copy, output)} = {index.loads[copy]:.9g}" for output in bench.cell.outputs]
+# session commands
 
-        # transients
-        for run in (run for run in runs if run.bench is bench):
-            for pin, level in run.case.before:
-                before = level * vdd
-                points = [(0, before), (1, before)]
-                if pin == run.case.pin:
-                    after = run.case.edge * vdd
-                    points = [(0, before), (run.start, before), (run.start + index.ramp(run.row), after), (1, after)]
-                lines.append(f"alter @{bench.source(pin)}[pwl] = {pwl(points)}")
-            longest = run.window / STEPS
-            probes = " ".join(bench.probe(what, copy, pin) for what, copy, pin in run.probes)
-            lines += [f"tran {longest / 10:.6g} {run.window:.9g} 0 {longest:.6g}",
-                      f"wrdata tran{number}.txt {probes}", "destroy all"]
-            number += 1
+def load_commands(bench, index):
+    lines = [f"source {bench.tag}.sp"]
+    for copy in range(COPIES):
+        lines += [f"alter {bench.load(copy, output)} = {index.loads[copy]:.9g}" for output in bench.cell.outputs]
+    return lines
 
-        # leakage
-        if leakage:
-            # The power is what the sources deliver: vdd times the supply current and each
-            # input's level times its current. At ss and -40 C the source currents do not
-            # sum to zero (PA2_1 with X=Y=CIN=0: 0.47 fA of 2.3 fA, at any tolerance tried),
-            # so the ground branch alone reads low; the sign-off's arcs check also counts
-            # all sources.
-            for state, vector in enumerate(states(bench.cell)):
-                lines += [f"alter @{bench.source(pin)}[pwl] = {pwl([(0, level * vdd), (1, level * vdd)])}"
-                          for pin, level in vector.items()]
-                terms = [f"-{vdd:g}*i({bench.supply(0)})"]
-                terms += [f"v({bench.driver(pin)})*i({bench.ammeter(0, pin)})" for pin in bench.cell.inputs]
-                name = f"leak_{bench.tag}_s{state}"
-                lines += ["op", f"let {name} = {' + '.join(terms)}", f"print {name}", "destroy all"]
-        lines.append("remcirc")
-    lines += ["quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+
+def run_commands(run, number, index, vdd):
+    bench, lines = run.bench, []
+    for pin, level in run.case.before:
+        before = level * vdd
+        points = [(0, before), (1, before)]
+        if pin == run.case.pin:
+            after = run.case.edge * vdd
+            points = [(0, before), (run.start, before), (run.start + index.ramp(run.row), after), (1, after)]
+        lines.append(f"alter @{bench.source(pin)}[pwl] = {pwl(points)}")
+    longest = run.window / STEPS
+    probes = " ".join(bench.probe(what, copy, pin) for what, copy, pin in run.probes)
+    return lines + [f"tran {longest / 10:.6g} {run.window:.9g} 0 {longest:.6g}",
+                    f"wrdata tran{number}.txt {probes}", "destroy all"]
+
+
+def leakage_commands(bench, vdd):
+    # The power is what the sources deliver: vdd times the supply current and each input's
+    # level times its current. At ss and -40 C the source currents do not sum to zero
+    # (PA2_1 with X=Y=CIN=0: 0.47 fA of 2.3 fA, at any tolerance tried), so the ground
+    # branch alone reads low; the sign-off's arcs check also counts all sources.
+    lines = []
+    for state, vector in enumerate(states(bench.cell)):
+        lines += [f"alter @{bench.source(pin)}[pwl] = {pwl([(0, level * vdd), (1, level * vdd)])}"
+                  for pin, level in vector.items()]
+        terms = [f"-{vdd:g}*i({bench.supply(0)})"]
+        terms += [f"v({bench.driver(pin)})*i({bench.ammeter(0, pin)})" for pin in bench.cell.inputs]
+        name = f"leak_{bench.tag}_s{state}"
+        lines += ["op", f"let {name} = {' + '.join(terms)}", f"print {name}", "destroy all"]
+    return lines
 
 
 # measurement
@@ -389,60 +385,124 @@ def leakage_of(text, benches):
     return found
 
 
-@dataclass
-class Session:
-    measures: dict     # (cell name, case, row) -> Measure
-    leakage: dict      # cell name -> [(when, watts)]
-    transients: int
-    seconds: float
-    cells: dict = field(default_factory=dict)    # cell name -> (transients, seconds)
+# screening
+
+def screening_rows(index):
+    """The middle and the longest slew."""
+    last = len(index.slews) - 1
+    return sorted({last // 2, last})
 
 
-def run_seconds(names, finished, started):
-    """Transients and seconds of each cell in one session, from the time each run's data
-    was written; a run is charged from the end of the run before it."""
-    if len(names) != len(finished):
-        raise CharacteriseError(f"{len(finished)} finishing times for {len(names)} transients")
+def side_groups(cases_run):
+    """Side states of each input edge, output and output edge."""
     found = {}
-    last = started
-    for name, end in zip(names, finished):
-        if end < last:
-            raise CharacteriseError(f"a transient of {name} finished before the one ahead of it")
-        count, seconds = found.get(name, (0, 0.0))
-        found[name] = (count + 1, seconds + end - last)
-        last = end
+    for case in cases_run:
+        for output, edge in case.switching:
+            found.setdefault((case.pin, case.edge, output, edge), []).append(case)
     return found
 
 
-def simulate(benches, corner, folder, rows=None, leakage=True, index=None):
-    """One ngspice session for the benches at one corner, a circuit each."""
-    index = index or index_of(corner)
-    rows = list(range(len(index.slews))) if rows is None else list(rows)
-    started = time.monotonic()
-    if not benches:
-        return Session({}, {}, 0, 0.0)
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    for stale in folder.glob("tran*.txt"):
-        stale.unlink()
-    runs = [run for bench in benches for run in schedule(bench, index, rows)]
-    for bench in benches:
-        (folder / f"{bench.tag}.sp").write_text(bench_deck(corner, bench))
-    session_start = time.time()
-    text = spice.run(session_deck(corner, benches, index, runs, leakage), folder, "session")
-    measures, finished = {}, []
-    for number, run in enumerate(runs):
-        path = folder / f"tran{number}.txt"
+def slowest_side_states(name, cases_run, measures, rows):
+    """The side states that are the slowest of their group in delay or slew at some load of the rows."""
+    chosen = set()
+    for (_, _, output, _), members in side_groups(cases_run).items():
+        for row in rows:
+            missing = [case for case in members if (name, case, row) not in measures]
+            if missing:
+                raise CharacteriseError(f"{name}: {missing[0]} was not screened at row {row}")
+            for kind in ("delays", "slews"):
+                for copy in range(COPIES):
+                    chosen.add(max(members, key=lambda case: getattr(measures[name, case, row], kind)[output][copy]))
+    return [case for case in cases_run if case in chosen]
+
+
+@dataclass
+class Session:
+    measures: dict = field(default_factory=dict)    # (cell name, case, row) -> Measure
+    leakage: dict = field(default_factory=dict)     # cell name -> [(when, watts)]
+    full: dict = field(default_factory=dict)        # cell name -> cases run at every row
+    cells: dict = field(default_factory=dict)       # cell name -> (screening runs, table runs, seconds)
+
+    @property
+    def screening(self):
+        return sum(screening for screening, _, _ in self.cells.values())
+
+    @property
+    def table(self):
+        return sum(table for _, table, _ in self.cells.values())
+
+    @property
+    def transients(self):
+        return self.screening + self.table
+
+    @property
+    def seconds(self):
+        return sum(seconds for _, _, seconds in self.cells.values())
+
+
+def _transients(ngspice, runs, folder, corner, first):
+    """Measures of the runs, sent as one batch; transient files are numbered from first."""
+    if not runs:
+        return {}
+    index = {run.bench.cell.name: index_of(corner, run.bench.cell.name) for run in runs}
+    commands = []
+    for number, run in enumerate(runs, first):
+        commands += run_commands(run, number, index[run.bench.cell.name], corner.vdd)
+    ngspice.send(commands)
+    found = {}
+    for number, run in enumerate(runs, first):
+        path = Path(folder) / f"tran{number}.txt"
         try:
             columns = spice.columns(path, len(run.probes) + 1)
         except spice.SpiceError as error:
             raise CharacteriseError(str(error)) from None
-        measures[run.bench.cell.name, run.case, run.row] = measure(run, columns, corner.vdd, index)
-        finished.append(path.stat().st_mtime)
+        found[run.bench.cell.name, run.case, run.row] = measure(run, columns, corner.vdd, index[run.bench.cell.name])
         path.unlink()
-    found = leakage_of(text, benches) if leakage else {}
-    per_cell = run_seconds([run.bench.cell.name for run in runs], finished, session_start)
-    return Session(measures, found, len(runs), time.monotonic() - started, per_cell)
+    return found
+
+
+def simulate(benches, corner, folder, rows=None, leakage=True, screen=True):
+    """One ngspice session for the benches at one corner, a circuit each.
+
+    With rows, every side state is run at those rows only; else the side states are
+    screened, or with screen False run at every row.
+    """
+    session = Session()
+    if not benches:
+        return session
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in folder.glob("tran*.txt"):
+        stale.unlink()
+    for bench in benches:
+        (folder / f"{bench.tag}.sp").write_text(bench_deck(corner, bench))
+    number = 0
+    with spice.Pipe(folder, "session") as ngspice:
+        ngspice.send(["set wr_singlescale", "set wr_vecnames"])
+        for bench in benches:
+            started = time.monotonic()
+            name, index = bench.cell.name, index_of(corner, bench.cell.name)
+            every = list(range(len(index.slews)))
+            first = list(rows) if rows is not None else screening_rows(index) if screen else every
+            ngspice.send(load_commands(bench, index))
+
+            runs = schedule(bench, index, first)
+            session.measures |= _transients(ngspice, runs, folder, corner, number)
+            number += len(runs)
+            chosen, rest = bench.cases, []
+            if rows is None and screen:
+                chosen = slowest_side_states(name, bench.cases, session.measures, first)
+                rest = schedule(bench, index, [row for row in every if row not in first], chosen)
+                session.measures |= _transients(ngspice, rest, folder, corner, number)
+                number += len(rest)
+            session.full[name] = list(chosen)
+            screening, table = (len(runs), len(rest)) if rows is None and screen else (0, len(runs))
+
+            if leakage:
+                session.leakage |= leakage_of(ngspice.send(leakage_commands(bench, corner.vdd)), [bench])
+            ngspice.send(["remcirc"])
+            session.cells[name] = (screening, table, time.monotonic() - started)
+    return session
 
 
 # tables
@@ -503,7 +563,18 @@ def area(name, folders=("build/lef", "lef")):
     raise CharacteriseError(f"no LEF view of {name} in {' or '.join(folders)}")
 
 
+def side_states(cases_run, output, pin, sense=None):
+    """{'rise': [...], 'fall': [...]}: the side inputs of the cases behind each table of an arc."""
+    found = {}
+    for edge, word in ((1, "rise"), (0, "fall")):
+        found[word] = [" ".join(f"{name}={level}" for name, level in case.before if name != pin)
+                       for case in cases_run if case.pin == pin and (output, edge) in case.switching
+                       and same_sense(case, output, sense)]
+    return found
+
+
 def view(cell, cases_run, session, corner, index, area_um2):
+    """Liberty view from the side states in cases_run, each run at every row."""
     if cell.kind != "logic":
         return liberty.View(cell.name, area_um2, cell.supplies)
     rows = list(range(len(index.slews)))
@@ -519,41 +590,32 @@ def view(cell, cases_run, session, corner, index, area_um2):
             tables, energy = arc_tables(cell, cases_run, session, output, pin, rows)
             result.power.append(liberty.Power(output, pin, energy))
             if sense != "non_unate":
-                result.timing.append(liberty.Timing(output, pin, sense, tables))
+                result.timing.append(liberty.Timing(output, pin, sense, tables, side_states(cases_run, output, pin)))
                 continue
             # one group a sense, each from its slowest side state, as the kit writes an XOR
             for one in ("positive_unate", "negative_unate"):
                 tables, _ = arc_tables(cell, cases_run, session, output, pin, rows, one)
-                result.timing.append(liberty.Timing(output, pin, one, tables))
+                result.timing.append(liberty.Timing(output, pin, one, tables,
+                                                    side_states(cases_run, output, pin, one)))
     result.leakage = list(session.leakage.get(cell.name, []))
     if not result.leakage:
         raise CharacteriseError(f"{cell.name}: no leakage was simulated")
     return result
 
 
-def characterise(names, corner_name, out="build/lib", work="build/characterise", extracted="build/extracted"):
+def characterise(names, corner_name, out="build/lib", work="build/characterise", extracted="build/extracted",
+                 screen=True):
     """Write out/detrak__CORNER.lib; returns (path, session)."""
     corner = spice.corner(corner_name)
     index = index_of(corner)
     cell_list = [cells.get(name) for name in names]
     benches = prepare(cell_list, spice.ROOT / extracted)
-
-    # one ngspice session for each slew index, the library's first
-    groups = {}
-    for bench in benches:
-        groups.setdefault(index_of(corner, bench.cell.name), []).append(bench)
-    session = Session({}, {}, 0, 0.0)
-    for number, (own, group) in enumerate(sorted(groups.items(), key=lambda item: item[0] != index)):
-        folder = spice.ROOT / work / corner.name
-        part = simulate(group, corner, folder if number == 0 else folder / f"index{number}", index=own)
-        session = Session(session.measures | part.measures, session.leakage | part.leakage,
-                          session.transients + part.transients, session.seconds + part.seconds,
-                          session.cells | part.cells)
-    views = [view(cell, [case for bench in benches if bench.cell.name == cell.name for case in bench.cases],
-                  session, corner, index_of(corner, cell.name), area(cell.name)) for cell in cell_list]
+    session = simulate(benches, corner, spice.ROOT / work / corner.name, screen=screen)
+    views = [view(cell, session.full.get(cell.name, []), session, corner, index_of(corner, cell.name),
+                  area(cell.name)) for cell in cell_list]
     path = spice.ROOT / out / f"detrak__{corner.name}.lib"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(liberty.write(corner, index.slews, index.loads, views))
+    path.write_text(liberty.write(corner, index.slews, index.loads, views, screen))
     return path, session
 
 
@@ -564,14 +626,17 @@ def main(argv=None):
     parser.add_argument("--corner", action="append", default=None)
     parser.add_argument("--work", default="build/characterise")
     parser.add_argument("--extracted", default="build/extracted")
+    parser.add_argument("--every-side-state", dest="screen", action="store_false",
+                        help="run every side state at every slew, without screening")
     args = parser.parse_args(argv)
     try:
         for name in args.corner or [corner.name for corner in spice.corners()]:
-            path, session = characterise(args.cells, name, args.out, args.work, args.extracted)
+            path, session = characterise(args.cells, name, args.out, args.work, args.extracted, args.screen)
             shown = path.relative_to(spice.ROOT) if path.is_relative_to(spice.ROOT) else path
-            print(f"{name}: {session.transients} transients in {session.seconds:.1f} s, wrote {shown}")
-            for cell_name, (count, seconds) in session.cells.items():
-                print(f"{name} {cell_name}: {count} transients, {seconds:.1f} s")
+            print(f"{name}: {session.screening} screening and {session.table} table runs in "
+                  f"{session.seconds:.1f} s, wrote {shown}")
+            for cell_name, (screening, table, seconds) in session.cells.items():
+                print(f"{name} {cell_name}: {screening} screening and {table} table runs, {seconds:.1f} s")
     except (CharacteriseError, spice.SpiceError, liberty.LibertyError, KeyError, ValueError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1

@@ -24,6 +24,7 @@ class Timing:
     related: str
     sense: str
     tables: dict                 # DELAY_TABLES name -> rows of seconds
+    states: dict = field(default_factory=dict)      # rise, fall -> side states the tables are from
 
 
 @dataclass
@@ -175,7 +176,11 @@ def _cell(view, slews, loads):
                   '      related_ground_pin : "VGND";', '      related_power_pin : "VPWR";',
                   f"      max_capacitance : {number(loads[-1] / CAPACITANCE)};"]
         for timing in (t for t in view.timing if t.pin == pin):
-            lines += ["      timing () {", f'        related_pin : "{timing.related}";',
+            lines.append("      timing () {")
+            if any(state for states in timing.states.values() for state in states):
+                told = "; ".join(f"{edge} from {', '.join(states)}" for edge, states in timing.states.items())
+                lines.append(f"        /* {told} */")
+            lines += [f'        related_pin : "{timing.related}";',
                       f'        timing_sense : "{timing.sense}";', '        timing_type : "combinational";']
             for kind in DELAY_TABLES:
                 _table(lines, kind, delay, slews, loads, timing.tables[kind], TIME, 8)
@@ -193,14 +198,20 @@ def _cell(view, slews, loads):
     return lines
 
 
-def write(corner, slews, loads, views):
+def write(corner, slews, loads, views, screened=True):
     """Whole library text; slews in seconds, loads in farads."""
     if len(slews) < 2 or len(loads) < 2:
         raise LibertyError("a table needs at least two slews and two loads")
     for index in (slews, loads):
         if any(b <= a for a, b in zip(index, index[1:])) or index[0] <= 0:
             raise LibertyError(f"index {index} does not rise from above zero")
-    lines = ["/* written by python -m detrak.characterise from build/extracted */"]
+    lines = ["/* written by python -m detrak.characterise from build/extracted; each timing table is the",
+             "   entry by entry maximum of the side states named in its group, run at every slew, and"]
+    if screened:
+        lines += ["   the other side states were run at the middle and longest slew only, where none was",
+                  "   the slowest at any load; internal power is the mean of the same side states */"]
+    else:
+        lines += ["   no side state was left out; internal power is the mean of the same side states */"]
     lines += _header(corner, slews, loads)
     for view in views:
         lines += _cell(view, slews, loads)

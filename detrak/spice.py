@@ -2,8 +2,10 @@
 
 import math
 import os
+import queue
 import re
 import subprocess
+import threading
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -124,6 +126,85 @@ def run(deck, folder, name, timeout_runs=None, init=SPICEINIT):
     if done.returncode != 0 or problems:
         raise SpiceError(f"ngspice failed on {path}: {problems[:3] or ['exit code ' + str(done.returncode)]}")
     return text
+
+
+class Pipe:
+    """One ngspice process in pipe mode, fed commands in batches; the characteriser decides
+    its later runs from the data of earlier ones without loading the models again."""
+
+    def __init__(self, folder, name, init=SPICEINIT):
+        self.folder = Path(folder)
+        self.name = name
+        spiceinit(self.folder, init)
+        self.process = subprocess.Popen(
+            ["ngspice", "-p"], cwd=self.folder, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT, text=True, bufsize=1,
+            env=os.environ | {"SPICE_USERINIT_DIR": str(self.folder), "OMP_NUM_THREADS": "1"})
+        self.text = []
+        self.batches = 0
+        self._lines = queue.Queue()
+        self._reader = threading.Thread(target=self._read, daemon=True)
+        self._reader.start()
+
+    def _read(self):
+        for line in self.process.stdout:
+            self._lines.put(line)
+        self._lines.put(None)
+
+    def send(self, commands):
+        """Run the commands and return what ngspice printed for them."""
+        self.batches += 1
+        mark = f"detrak_batch_{self.batches}_done"
+        try:
+            self.process.stdin.write("\n".join([*commands, f"echo {mark}"]) + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise SpiceError(f"ngspice of {self.folder / self.name} stopped before batch {self.batches}") from None
+        printed = []
+        while True:
+            line = self._lines.get()
+            if line is None:
+                self.text += printed
+                raise SpiceError(f"ngspice of {self.folder / self.name} stopped in batch {self.batches}, "
+                                 f"exit code {self.process.wait()}")
+            if line.strip() == mark:
+                break
+            printed.append(line)
+        self.text += printed
+        text = "".join(printed)
+        problems = [m.group(0).strip() for m in _ERROR.finditer(text)]
+        if problems:
+            raise SpiceError(f"ngspice failed in batch {self.batches} of {self.folder / self.name}: {problems[:3]}")
+        return text
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
+        code = self.process.wait()
+        self._reader.join()
+        while not self._lines.empty():
+            line = self._lines.get()
+            if line is not None:
+                self.text.append(line)
+        (self.folder / f"{self.name}.log").write_text("".join(self.text))
+        if code != 0:
+            raise SpiceError(f"ngspice of {self.folder / self.name} ended with exit code {code}")
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, error, trace):
+        if kind is None:
+            self.close()
+            return False
+        self.process.kill()
+        self.process.wait()
+        self._reader.join()
+        (self.folder / f"{self.name}.log").write_text("".join(self.text))
+        return False
 
 
 _VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|failed)\s*$", re.M)

@@ -228,7 +228,7 @@ def made_up_session(cell, delay_of=lambda case: 1e-9):
             {"Y": [delay] * characterise.COPIES}, {"Y": [delay / 2] * characterise.COPIES},
             [1e-15] * characterise.COPIES, 2e-15 * (1 if case.edge else -1))
     leakage = {cell.name: [(characterise.when(state), 1e-15) for state in characterise.states(cell)]}
-    return characterise.Session(measures, leakage, len(measures), 0.0)
+    return characterise.Session(measures, leakage)
 
 
 def side(case):
@@ -338,18 +338,79 @@ def test_a_slow_cell_without_slews_for_the_corner_fails(monkeypatch):
         characterise.index_of(spice.corner("tt_025C_0v60"), "detrak__inv_1")
 
 
-# time of each cell in a session
+# screening of side states
 
-def test_each_run_is_charged_from_the_end_of_the_one_before():
-    found = characterise.run_seconds(["a", "a", "b", "a"], [12.0, 15.0, 25.0, 26.5], 10.0)
-    assert found == {"a": (3, 6.5), "b": (1, 10.0)}
+def screened_session(cell, delay_of, rows):
+    """Every case at the rows, with the delay delay_of(case, row) on every copy and half of it as slew."""
+    measures = {}
+    for case in characterise.cases(cell):
+        for row in rows:
+            delay = delay_of(case, row)
+            measures[cell.name, case, row] = characterise.Measure(
+                {"Y": [delay] * characterise.COPIES}, {"Y": [delay / 2] * characterise.COPIES},
+                [1e-15] * characterise.COPIES, 2e-15)
+    return characterise.Session(measures, {cell.name: [("", 1e-15)]})
 
 
-@pytest.mark.parametrize("names, finished, words", [
-    (["a", "b"], [12.0, 11.0], "a transient of b finished before the one ahead of it"),
-    (["a"], [9.0], "a transient of a finished before"),
-    (["a", "b"], [12.0], "1 finishing times for 2 transients"),
-])
-def test_run_times_out_of_order_or_missing_fail(names, finished, words):
-    with pytest.raises(characterise.CharacteriseError, match=words):
-        characterise.run_seconds(names, finished, 10.0)
+def sides(cases_run, pin):
+    return sorted(tuple(level for name, level in case.before if name != pin) for case in cases_run if case.pin == pin)
+
+
+def test_screening_rows_are_the_middle_and_longest_slew():
+    assert characterise.screening_rows(characterise.INDEX[TYPICAL]) == [3, 6]
+    assert characterise.screening_rows(characterise.index_of(spice.corner(SLOW), "detrak__stinv_1")) == [3, 6]
+
+
+@pytest.mark.parametrize("slow", [(0, 1), (1, 0)])
+def test_slowest_of_unequal_delays_is_run_in_full_in_both_orders(slow):
+    # C switches Y with A, B at 00, 01 and 10
+    def delay_of(case, row):
+        return 5e-9 if case.pin == "C" and sides([case], "C")[0] == slow else 3e-9
+    session = screened_session(AOI21, delay_of, [3, 6])
+    chosen = characterise.slowest_side_states(AOI21.name, characterise.cases(AOI21), session.measures, [3, 6])
+    assert sides(chosen, "C") == [slow, slow]
+
+
+def test_side_state_slower_only_at_the_long_slew_reaches_the_table():
+    # A=0 B=1 is slower at the long slew, A=1 B=0 at every other
+    rows = list(range(7))
+
+    def delay_of(case, row):
+        if case.pin != "C":
+            return 1e-9
+        side = sides([case], "C")[0]
+        if side == (0, 1):
+            return 9e-9 if row == 6 else 2e-9
+        return 4e-9 if side == (1, 0) else 1e-9
+    session = screened_session(AOI21, delay_of, rows)
+    chosen = characterise.slowest_side_states(AOI21.name, characterise.cases(AOI21), session.measures, [3, 6])
+    assert sides(chosen, "C") == [(0, 1), (0, 1), (1, 0), (1, 0)]
+    tables, _ = characterise.arc_tables(AOI21, chosen, session, "Y", "C", rows)
+    assert [values[0] for values in tables["cell_rise"]] == [4e-9] * 6 + [9e-9]
+    states = characterise.side_states(chosen, "Y", "C")
+    assert states["rise"] == ["A=0 B=1", "A=1 B=0"]
+
+
+def test_group_with_one_side_state_is_run_in_full():
+    # A switches Y only with B=1 and C=0
+    session = screened_session(AOI21, lambda case, row: 2e-9, [3, 6])
+    chosen = characterise.slowest_side_states(AOI21.name, characterise.cases(AOI21), session.measures, [3, 6])
+    assert sides(chosen, "A") == [(1, 0), (1, 0)]
+    assert sides(chosen, "B") == [(1, 0), (1, 0)]
+
+
+def test_side_state_missing_from_the_screening_fails():
+    session = screened_session(AOI21, lambda case, row: 2e-9, [3])
+    with pytest.raises(CharacteriseError, match="aoi21_case: .* was not screened at row 6"):
+        characterise.slowest_side_states(AOI21.name, characterise.cases(AOI21), session.measures, [3, 6])
+
+
+def test_screening_run_that_never_crosses_names_cell_pin_and_side_state():
+    bench = characterise.prepare([AOI21], CASES)[0]
+    index = characterise.INDEX[TYPICAL]
+    case = find(bench, "C", 1, A=0, B=1)
+    run = next(run for run in characterise.schedule(bench, index, [6]) if run.case == case)
+    # Y falls, and a trace that stays low has reached its rail but never crossed on the way
+    columns = [[0.0, run.window]] + [[0.0, 0.0] for _ in run.probes]
+    with pytest.raises(CharacteriseError, match=r"aoi21_case C rise with A=0 B=1 at slew 1\.8e-07 s.*never crosses"):
+        characterise.measure(run, columns, 0.6, index)
