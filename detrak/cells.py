@@ -50,6 +50,11 @@ LIBRARY = {
         # and the carry taken from X
         Cell("detrak__pa1_1", "logic", ("X", "Y", "CIN"),
              {"COUT": "X", "SUM": "!(X^Y)&CIN"}, about="approximate full adder PA1"),
+        # Design and Analysis of Low Leakage 1-Bit Adder for Inexact Computing, section II:
+        # the conventional mirror adder, the exact reference
+        Cell("detrak__mfa_1", "logic", ("X", "Y", "CIN"),
+             {"COUT": "(X&Y)|((X|Y)&CIN)", "SUM": "X^Y^CIN"}, about="exact mirror full adder",
+             paired=True),
         Cell("detrak__stinv_1", "logic", ("A",), {"Y": "!A"}, about="Schmitt-trigger inverter"),
         # the approximate-arithmetic paper, section 3.3
         Cell("detrak__apx42_1", "logic", ("X1", "X2", "X3", "X4"),

@@ -12,7 +12,7 @@ Design
 ``python -m detrak.rowtest`` generates from the cell list of ``signoff/detrak.toml``: every
 logic cell is placed in eight chains of eight stages between the block's ports. Each
 output of a stage drives the input of the same position in the next stage, inputs beyond
-the outputs (CIN of PA1 and PA2) share one port a chain, and the outputs of the last
+the outputs (CIN of PA1, PA2 and MFA) share one port a chain, and the outputs of the last
 stage go to ports. A cell of the list without an entry in the typical Liberty stops the
 generator. The 4x4 multipliers join the top once
 their cells exist.

@@ -10,6 +10,7 @@ from detrak import celldoc, cells
 CASES = Path(__file__).parent / "cases" / "celldoc"
 APX42 = "detrak__apx42_1"
 PA1 = "detrak__pa1_1"
+MFA = "detrak__mfa_1"
 
 
 def bits(vector):
@@ -39,6 +40,31 @@ def test_pa1_table_by_hand():
     errors = cells.adder_errors(cells.get(PA1))
     assert [(bits(v), exact, distance) for v, _, exact, distance in errors] == [
         ("010", 1, 1), ("011", 2, 2), ("100", 1, 1)]
+
+
+def test_mfa_table_by_hand_has_no_error():
+    # the exact full adder, counted by hand as X Y CIN: SUM COUT, 2 COUT + SUM, ones
+    by_hand = {
+        "000": (0, 0, 0, 0), "001": (1, 0, 1, 1), "010": (1, 0, 1, 1), "011": (0, 1, 2, 2),
+        "100": (1, 0, 1, 1), "101": (0, 1, 2, 2), "110": (0, 1, 2, 2), "111": (1, 1, 3, 3),
+    }
+    table = {bits(v): (o["SUM"], o["COUT"], value, exact)
+             for v, o, value, exact in cells.error_table(cells.get(MFA))}
+    assert table == by_hand
+    assert cells.adder_errors(cells.get(MFA)) == []
+
+
+def test_mfa_errors_from_levels_name_one_wrong_vector():
+    # the same table read from levels, with SUM wrong at 110 only
+    cell = cells.get(MFA)
+
+    def levels(vector):
+        outputs = cell.evaluate(vector)
+        if bits(vector) == "110":
+            outputs["SUM"] = 1
+        return outputs
+    errors = cells.adder_errors(cell, levels)
+    assert [(bits(v), exact, distance) for v, _, exact, distance in errors] == [("110", 2, 1)]
 
 
 def test_error_tables_refuse_other_cells_and_missing_levels():
