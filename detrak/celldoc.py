@@ -11,11 +11,15 @@ GENERATOR = "python -m detrak.celldoc"
 TYPICAL = dclogic.TYPICAL
 CORNERS = (TYPICAL, "ss_n40C_0v60")
 
-# transistor counts of the approximate-arithmetic paper, and why the library's differ
+LEAKAGE_PAPER = "Design and Analysis of Low Leakage 1-Bit Adder for Inexact Computing"
+
+# transistor counts of the papers, and why the library's differ; the approximate-arithmetic
+# paper is the one named by no title
 PAPER = {
     "detrak__pa1_1": (14, "section 3.1"),
     "detrak__pa2_1": (20, "section 3.2"),
     "detrak__apx42_1": (30, "section 3.3"),
+    "detrak__mfa_1": ("24 in the text, 28 in Table II", "section II", LEAKAGE_PAPER),
 }
 ADDED = {
     "detrak__inv_1": [],
@@ -50,6 +54,14 @@ ADDED = {
         "2 for the inverter that restores COUT from XB, because an output is never a bare "
         "wire to an input (the paper connects the carry to X)",
     ],
+    "detrak__mfa_1": [
+        "the paper shows the conventional mirror adder as a figure only, so the counts are "
+        "not matched device for device; here its carry stage (10) makes COUTB and its sum "
+        "stage (14) makes SB, the 24 of the text",
+        "4 for the inverters that drive COUT from COUTB and SUM from SB, which the 28 of "
+        "Table II hold, because both stages give complements and COUTB drives the sum "
+        "stage, so neither can be an output",
+    ],
     "detrak__pa2_1": [
         "2 for the inverter that drives COUT from the carry node M, because a "
         "transmission gate is never the last stage (the paper takes COUT from the "
@@ -75,6 +87,14 @@ class DocError(Exception):
 
 def vector_text(vector):
     return " ".join(f"{k}={v}" for k, v in vector.items())
+
+
+def paper_count(name):
+    """The paper's transistor count of a cell, as the parenthesis after the library's, or ""."""
+    if name not in PAPER:
+        return ""
+    count, where, *title = PAPER[name]
+    return f" ({title[0]}, {where}: {count})" if title else f" (the paper: {count}, {where})"
 
 
 def solve_report(name, build):
@@ -144,8 +164,7 @@ def section(name, build, dc):
              f"{cell.about[0].upper() + cell.about[1:]}, with ports {', '.join(cell.ports)}.", ""]
     rows = [(f"output {pin}", f"``{cells.render(expr, 'liberty')}``", "function table")
             for pin, expr in cell.outputs.items()]
-    paper = PAPER.get(name)
-    count = str(len(schematic.devices)) + (f" (the paper: {paper[0]}, {paper[1]})" if paper else "")
+    count = str(len(schematic.devices)) + paper_count(name)
     rows.append(("transistors", count, f"``cells/{name}.spice``"))
     placement = report["placement"]
     rows.append(("width", f"{count_sites} sites ({width:.2f} um), {placement['columns']} columns, "
@@ -374,12 +393,11 @@ def unbuilt(name, folder):
     cell = cells.get(name)
     schematic = netlist.read(spice.ROOT / "cells" / f"{name}.spice", cell.ports)
     title = f"``{name}``"
-    paper = PAPER.get(name)
     lines = [title, "-" * len(title), "",
              f"{cell.about[0].upper() + cell.about[1:]}, with ports {', '.join(cell.ports)}. Its layout "
              "is not built yet, so the figures below come from the function table and the "
              f"schematic ``cells/{name}.spice``, which holds {len(schematic.devices)} transistors"
-             + (f" (the paper: {paper[0]}, {paper[1]})." if paper else "."), ""]
+             + paper_count(name) + ".", ""]
     reasons = ADDED.get(name, [])
     if reasons:
         lines += ["Transistors added:", ""] + [f"* {reason}" for reason in reasons] + [""]

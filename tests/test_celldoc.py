@@ -59,3 +59,11 @@ def test_an_unknown_capacitance_unit_fails():
     lib = liberty.parse(text().replace('"pf"', '"nf"'))
     with pytest.raises(celldoc.DocError):
         celldoc.capacitance_scale(lib)
+
+
+def test_paper_counts_name_the_paper_where_it_is_not_the_first():
+    assert celldoc.paper_count("detrak__pa1_1") == " (the paper: 14, section 3.1)"
+    assert celldoc.paper_count("detrak__mfa_1") == (
+        " (Design and Analysis of Low Leakage 1-Bit Adder for Inexact Computing, section II: "
+        "24 in the text, 28 in Table II)")
+    assert celldoc.paper_count("detrak__inv_1") == ""
