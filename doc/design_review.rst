@@ -1072,3 +1072,35 @@ built. A case that nothing covers yet says so.
      - minor
      - The report keeps the counts of each model under its own key.
      - ``tests/test_solver.py`` (both models' counts of ``gate_pad_spacing``).
+   * - 116
+     - MFA_1, the mirror adder with paired gates and its devices in the order of the
+       schematic, builds in 169 to 180 s on one core of the shared machine, over the
+       2-minute goal of a central cell. The placement runs to its limit of 20 units (95 to
+       103 s, FEASIBLE): the schematic order gives the least width of 16 columns at once,
+       and CP-SAT then improves only the span and the tie-break, with its bound far below.
+       The constructive router hints after 15 rounds on the first order tried, and the
+       shortest-wiring stage takes its 10 units (about 50 s) to lower the wire cost from
+       768 to 764. Under the free placement the cell has the same 16 columns, but the
+       placement takes 184 s, the router 71 rounds and the wiring costs 1,455. With
+       ``--max-sites 18`` the paired build takes 158 s.
+     - minor
+     - The cell keeps paired gates. No other order was tried: the router settled on the
+       first, and the placement time is set by its limit, which is a count, not by the
+       order. MFA_1 is a core cell, not a central one. Two builds gave the same GDS and
+       LEF byte for byte.
+     - ``make solve-report``.
+   * - 117
+     - Before MFA_1 is characterised, the logic check of the sign-off gives each vector
+       6 ns, its default for a cell that the Liberty does not hold, against 0.36 to 0.69 us
+       at tt_025C_0v60 and 27 to 55 us at ss_n40C_0v60 that the Liberty gives PA1_1, PA2_1
+       and APX42_1. At 0.6 V the cell's outputs lag the vectors, and 62 steps of COUT and
+       49 of SUM in 96 differ at tt_025C_0v60. The check also reads
+       ``verilog/detrak__mfa_1.v``, whose generator takes the path delays from the Liberty.
+     - minor
+     - None: the check is judged after ``make lib`` and ``make views``. A run with a
+       Verilog model without delays and a step of 60 us, both written for that run only
+       and not kept, passed every item (45 of 45), MFA_1's COUT and SUM at both corners
+       among them. The DC run of the extracted netlist gives the function table's levels
+       for all 8 vectors.
+     - logic of ``signoff run signoff/detrak.toml``; ``python -m detrak.dclogic
+       detrak__mfa_1``.
