@@ -403,16 +403,15 @@ def side_groups(cases_run):
 
 
 def slowest_side_states(name, cases_run, measures, rows):
-    """The side states that are the slowest of their group in delay or slew at some load of the rows."""
+    """The side states that have the largest delay of their group at some load of the rows."""
     chosen = set()
     for (_, _, output, _), members in side_groups(cases_run).items():
         for row in rows:
             missing = [case for case in members if (name, case, row) not in measures]
             if missing:
                 raise CharacteriseError(f"{name}: {missing[0]} was not screened at row {row}")
-            for kind in ("delays", "slews"):
-                for copy in range(COPIES):
-                    chosen.add(max(members, key=lambda case: getattr(measures[name, case, row], kind)[output][copy]))
+            for copy in range(COPIES):
+                chosen.add(max(members, key=lambda case: measures[name, case, row].delays[output][copy]))
     return [case for case in cases_run if case in chosen]
 
 

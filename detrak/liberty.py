@@ -208,8 +208,8 @@ def write(corner, slews, loads, views, screened=True):
     lines = ["/* written by python -m detrak.characterise from build/extracted; each timing table is the",
              "   entry by entry maximum of the side states named in its group, run at every slew, and"]
     if screened:
-        lines += ["   the other side states were run at the middle and longest slew only, where none was",
-                  "   the slowest at any load; internal power is the mean of the same side states */"]
+        lines += ["   the other side states were run at the middle and longest slew only, where none had",
+                  "   the largest delay at any load; internal power is the mean of the same side states */"]
     else:
         lines += ["   no side state was left out; internal power is the mean of the same side states */"]
     lines += _header(corner, slews, loads)

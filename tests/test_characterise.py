@@ -391,6 +391,18 @@ def test_side_state_slower_only_at_the_long_slew_reaches_the_table():
     assert states["rise"] == ["A=0 B=1", "A=1 B=0"]
 
 
+def test_side_state_with_the_larger_slew_alone_is_left_out():
+    def quick(case):
+        return case.pin == "C" and sides([case], "C")[0] == (1, 0)
+    session = screened_session(AOI21, lambda case, row: 2e-9 if quick(case) else 3e-9, [3, 6])
+    for case in characterise.cases(AOI21):
+        if quick(case):
+            for row in (3, 6):
+                session.measures[AOI21.name, case, row].slews["Y"] = [9e-9] * characterise.COPIES
+    chosen = characterise.slowest_side_states(AOI21.name, characterise.cases(AOI21), session.measures, [3, 6])
+    assert (1, 0) not in sides(chosen, "C")
+
+
 def test_group_with_one_side_state_is_run_in_full():
     # A switches Y only with B=1 and C=0
     session = screened_session(AOI21, lambda case, row: 2e-9, [3, 6])
