@@ -421,6 +421,7 @@ class Session:
     leakage: dict = field(default_factory=dict)     # cell name -> [(when, watts)]
     full: dict = field(default_factory=dict)        # cell name -> cases run at every row
     cells: dict = field(default_factory=dict)       # cell name -> (screening runs, table runs, seconds)
+    elapsed: float = 0.0                            # seconds from the decks to the last cell
 
     @property
     def screening(self):
@@ -475,11 +476,11 @@ def simulate(benches, corner, folder, rows=None, leakage=True, screen=True):
         stale.unlink()
     for bench in benches:
         (folder / f"{bench.tag}.sp").write_text(bench_deck(corner, bench))
-    number = 0
+    number, started = 0, time.monotonic()
     with spice.Pipe(folder, "session") as ngspice:
         ngspice.send(["set wr_singlescale", "set wr_vecnames"])
         for bench in benches:
-            started = time.monotonic()
+            begun = time.monotonic()
             name, index = bench.cell.name, index_of(corner, bench.cell.name)
             every = list(range(len(index.slews)))
             first = list(rows) if rows is not None else screening_rows(index) if screen else every
@@ -500,7 +501,8 @@ def simulate(benches, corner, folder, rows=None, leakage=True, screen=True):
             if leakage:
                 session.leakage |= leakage_of(ngspice.send(leakage_commands(bench, corner.vdd)), [bench])
             ngspice.send(["remcirc"])
-            session.cells[name] = (screening, table, time.monotonic() - started)
+            session.cells[name] = (screening, table, time.monotonic() - begun)
+    session.elapsed = time.monotonic() - started
     return session
 
 
@@ -633,7 +635,7 @@ def main(argv=None):
             path, session = characterise(args.cells, name, args.out, args.work, args.extracted, args.screen)
             shown = path.relative_to(spice.ROOT) if path.is_relative_to(spice.ROOT) else path
             print(f"{name}: {session.screening} screening and {session.table} table runs in "
-                  f"{session.seconds:.1f} s, wrote {shown}")
+                  f"{session.elapsed:.1f} s ({session.seconds:.1f} s in the cells' runs), wrote {shown}")
             for cell_name, (screening, table, seconds) in session.cells.items():
                 print(f"{name} {cell_name}: {screening} screening and {table} table runs, {seconds:.1f} s")
     except (CharacteriseError, spice.SpiceError, liberty.LibertyError, KeyError, ValueError) as error:
