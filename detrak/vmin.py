@@ -9,6 +9,11 @@ passing step above it, and a step that passes again lower down is never reported
 cell that fails at vdd itself has no vmin and the bench exits non-zero without a
 figure. If every step down to 10 mV passes, that lowest step is reported.
 
+ngspice runs the sweep one step at a time and stops it after the first step at which an
+output leaves its band, because the steps below it decide nothing and at ss_n40C_0v60 can
+take most of the run in gmin and source stepping. Each step is still solved from the one
+before it, so the steps that are run give the same levels as the whole sweep.
+
 Under the sign-off the corner comes from SIGNOFF_VDD, SIGNOFF_HEADER and
 SIGNOFF_NETLIST; by hand it comes from --corner with detrak.spice.header() and
 build/extracted/CELL.spice.
@@ -155,6 +160,25 @@ def probes(cell, rows):
     return ["v(vpwr)"] + [f"v(o{i}_{pin.lower()})" for i in range(len(rows)) for pin in cell.outputs]
 
 
+def out_of_band(rows):
+    """Control lines that set failing to the number of outputs out of their band at any step so far."""
+    # the walk stops at the first failing step, so a failure at any step so far is one at the
+    # step just run; a vector of one step is a scalar in ngspice and cannot be indexed
+    lines = ["let failing = 0"]
+    for index, (_, outputs) in enumerate(rows):
+        for pin, expected in outputs.items():
+            test = f"le ({HIGH:g} * v(vpwr))" if expected == 1 else f"ge ({LOW:g} * v(vpwr))"
+            lines.append(f"let failing = failing + vecmax(v(o{index}_{pin.lower()}) {test})")
+    return lines
+
+
+def walk(rows, count):
+    """Control lines that run the sweep step by step and stop it after the first failing step."""
+    if count == 1:
+        return ["run"]
+    return ["step", f"repeat {count - 1}", *out_of_band(rows), "if failing", "break", "end", "step", "end"]
+
+
 def deck(cell, setup, rows, ports, steps=None):
     steps = steps or grid(setup.vdd)
     lines = [f"* vmin of {cell.name} at {setup.corner}", setup.header.rstrip("\n"),
@@ -163,7 +187,8 @@ def deck(cell, setup, rows, ports, steps=None):
         nets = connections(cell, ports, index, vector)
         lines.append(f"x{index} {' '.join(nets)} {cell.name}")
     lines += [f".dc vsupply {steps[0]:g} {steps[-1]:g} {-STEP if len(steps) > 1 else STEP:g}",
-              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
+              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+              *walk(rows, len(steps)),
               f"wrdata {DATA} {' '.join(probes(cell, rows))}", "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -171,7 +196,10 @@ def deck(cell, setup, rows, ports, steps=None):
 # sweep result
 
 def read_sweep(path, cell, rows, vdd):
-    """Steps from the wrdata table: the sweep value, v(vpwr), then every output."""
+    """Steps from the wrdata table: the sweep value, v(vpwr), then every output.
+
+    A table that ends above the last step of the grid must end at a failing step.
+    """
     path = Path(path)
     if not path.is_file():
         raise VminError(f"no sweep data {path}")
@@ -183,7 +211,7 @@ def read_sweep(path, cell, rows, vdd):
     if [h.lower() for h in header[1:]] != names:
         raise VminError(f"{path}: columns {header} are not v-sweep then {names}")
     expected = grid(vdd)
-    if len(lines) - 1 != len(expected):
+    if not 0 < len(lines) - 1 <= len(expected):
         raise VminError(f"{path}: {len(lines) - 1} rows for {len(expected)} supply steps")
     pins = list(cell.outputs)
     steps = []
@@ -200,6 +228,9 @@ def read_sweep(path, cell, rows, vdd):
         measured = [dict(zip(pins, outputs[i * len(pins):(i + 1) * len(pins)])) for i in range(len(rows))]
         step = judge(numbers[1], rows, measured)
         steps.append(Step(supply, step.failures))
+    if len(steps) < len(expected) and steps[-1].passed:
+        raise VminError(f"{path}: the sweep stops at {steps[-1].supply:g} V, where every output holds, "
+                        f"above the last step {expected[-1]:g} V")
     return steps
 
 

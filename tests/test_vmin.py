@@ -114,12 +114,51 @@ def test_sweep_data_is_read_and_decided():
     assert vmin.decide(found) == 0.04
 
 
-@pytest.mark.parametrize("name", ["garbled.dat", "nan.dat", "short.dat", "column.dat",
+def test_sweep_stopped_at_its_first_failure_is_read():
+    cell = cells.get("detrak__inv_1")
+    found = vmin.read_sweep(CASES / "short.dat", cell, inverter_rows(), 0.05)
+    assert [s.passed for s in found] == [True, True, False]
+    assert vmin.decide(found) == 0.04
+
+
+@pytest.mark.parametrize("name", ["garbled.dat", "nan.dat", "cut.dat", "long.dat", "norows.dat", "column.dat",
                                   "header.dat", "offgrid.dat", "empty.dat", "absent.dat"])
 def test_bad_sweep_data_raises(name):
     cell = cells.get("detrak__inv_1")
     with pytest.raises(vmin.VminError):
         vmin.read_sweep(CASES / name, cell, inverter_rows(), 0.05)
+
+
+# deck
+
+def test_walk_tests_every_output_against_its_band():
+    lines = vmin.walk(inverter_rows(), 60)
+    assert lines[:2] == ["step", "repeat 59"] and lines[-2:] == ["step", "end"]
+    tests = [line for line in lines if "vecmax" in line]
+    assert tests == ["let failing = failing + vecmax(v(o0_y) le (0.9 * v(vpwr)))",
+                     "let failing = failing + vecmax(v(o1_y) ge (0.1 * v(vpwr)))"]
+
+
+def test_one_step_runs_without_a_walk():
+    assert vmin.walk(inverter_rows(), 1) == ["run"]
+
+
+def typical_setup(folder):
+    corner = spice.corner(TYPICAL)
+    return vmin.Setup(corner.name, corner.vdd, spice.expanded_header(corner), INVERTER, folder)
+
+
+def test_stopped_sweep_repeats_the_whole_sweep(tmp_path, monkeypatch):
+    stopped = vmin.run("detrak__inv_1", typical_setup(tmp_path / "stopped"))
+    assert all(s.passed for s in stopped[:-1]) and not stopped[-1].passed
+    assert len(stopped) < len(vmin.grid(0.6))
+
+    monkeypatch.setattr(vmin, "walk", lambda rows, count: ["run"])
+    whole = vmin.run("detrak__inv_1", typical_setup(tmp_path / "whole"))
+    assert len(whole) == len(vmin.grid(0.6))
+    assert vmin.decide(stopped) == vmin.decide(whole)
+    lines = (tmp_path / "stopped" / vmin.DATA).read_text().splitlines()
+    assert lines == (tmp_path / "whole" / vmin.DATA).read_text().splitlines()[:len(lines)]
 
 
 # command
