@@ -176,6 +176,9 @@ def walk(rows, count):
     """Control lines that run the sweep step by step and stop it after the first failing step."""
     if count == 1:
         return ["run"]
+
+    # after a step that gmin stepping solved, the pause prints "Too many iterations without
+    # convergence" once in the log; the step converged and its levels are those of the whole sweep
     return ["step", f"repeat {count - 1}", *out_of_band(rows), "if failing", "break", "end", "step", "end"]
 
 
