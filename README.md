@@ -19,6 +19,15 @@ On a fresh machine, from the project's root:
     make solve-report   # prints each cell's width, solve stages with their status and
                         # times, met1 nets across the gate channel and met1 obstructions
 
+`make lib` characterises each corner in one ngspice session. The side states of every arc
+are screened at the middle and the longest slew, and only those with the largest delay at
+some load are run at the other slews. For the cells named,
+
+    make screencheck CELLS="detrak__ha_1 detrak__apx42_1"
+
+runs every side state at every slew and prints, per corner, the largest difference of
+delay and of slew from the screened tables in `build/lib`.
+
 `make views` copies the rebuilt LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`
 (and the generated `block/rowtest.v`) after a change, so that the committed views follow
 the build.
