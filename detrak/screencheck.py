@@ -5,7 +5,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import characterise, liberty, spice
+from . import cells, characterise, liberty, spice
 
 GENERATOR = "python -m detrak.screencheck"
 LIMIT = 0.01
@@ -101,14 +101,20 @@ def main(argv=None):
     parser.add_argument("--work", default="build/screencheck")
     args = parser.parse_args(argv)
     try:
+        logic = [name for name in args.cells if cells.get(name).kind == "logic"]
+        for name in args.cells:
+            if name not in logic:
+                print(f"{name}: no timing arcs to compare (a {cells.get(name).kind} cell)")
+        if not logic:
+            raise ScreenError("no logic cell named")
         for name in args.corner or [corner.name for corner in spice.corners()]:
             screened = spice.ROOT / args.lib / f"detrak__{name}.lib"
             if not screened.is_file():
                 raise ScreenError(f"no screened library {screened}; run make lib first")
-            full, session = characterise.characterise(args.cells, name, f"{args.work}/lib", args.work,
+            full, session = characterise.characterise(logic, name, f"{args.work}/lib", args.work,
                                                       screen=False)
             print(f"{name}: {session.table} runs of every side state in {session.seconds:.1f} s")
-            for cell_name, found in compare(screened, full, args.cells).items():
+            for cell_name, found in compare(screened, full, logic).items():
                 missed = over(found)
                 print(f"{name} {cell_name}: delay {found['delay']}, slew {found['slew']}"
                       + (f"; {' and '.join(missed)} over {LIMIT:.0%}" if missed else ""))

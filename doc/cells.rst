@@ -154,7 +154,7 @@ Approximate full adder PA2, with ports X, Y, CIN, COUT, SUM, VGND, VNB, VPB, VPW
      - 177.3 ns at the library's middle slew and load, 358.5 ns over the table
      - ``lib/detrak__tt_025C_0v60.lib``
    * - pin capacitance, ss_n40C_0v60
-     - X 4.22 fF, Y 4.21 fF, CIN 3.15 fF
+     - X 4.22 fF, Y 4.20 fF, CIN 3.15 fF
      - ``lib/detrak__ss_n40C_0v60.lib``
    * - worst delay, ss_n40C_0v60
      - 14227.1 ns at the library's middle slew and load, 30289.6 ns over the table
@@ -209,13 +209,13 @@ Approximate full adder PA1, with ports X, Y, CIN, COUT, SUM, VGND, VNB, VPB, VPW
      - 1, 4
      - ``build/solve/detrak__pa1_1.json``
    * - pin capacitance, tt_025C_0v60
-     - X 4.55 fF, Y 2.72 fF, CIN 2.47 fF
+     - X 4.43 fF, Y 2.72 fF, CIN 2.47 fF
      - ``lib/detrak__tt_025C_0v60.lib``
    * - worst delay, tt_025C_0v60
      - 97.3 ns at the library's middle slew and load, 284.1 ns over the table
      - ``lib/detrak__tt_025C_0v60.lib``
    * - pin capacitance, ss_n40C_0v60
-     - X 4.31 fF, Y 2.56 fF, CIN 2.30 fF
+     - X 4.27 fF, Y 2.56 fF, CIN 2.30 fF
      - ``lib/detrak__ss_n40C_0v60.lib``
    * - worst delay, ss_n40C_0v60
      - 7262.3 ns at the library's middle slew and load, 23392.4 ns over the table
@@ -323,6 +323,65 @@ It marks an error differently from the equations in the row 110.
 Its difference is not the one that its own sum and carry give in the rows 011 (1 printed, 2 from them), 110 (1 printed, 0 from them).
 A DC run of the extracted netlist at tt_025C_0v60 over all 8 vectors gives the same table.
 
+``detrak__mfa_1``
+-----------------
+
+Exact mirror full adder, with ports X, Y, CIN, COUT, SUM, VGND, VNB, VPB, VPWR.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - source
+   * - output COUT
+     - ``((X&Y)|((X|Y)&CIN))``
+     - function table
+   * - output SUM
+     - ``((X^Y)^CIN)``
+     - function table
+   * - transistors
+     - 28 (Design and Analysis of Low Leakage 1-Bit Adder for Inexact Computing, section II: 24 in the text, 28 in Table II)
+     - ``cells/detrak__mfa_1.spice``
+   * - width
+     - 18 sites (8.28 um), 16 columns, 4 diffusion breaks
+     - ``lef/detrak__mfa_1.lef``
+   * - placement
+     - FEASIBLE, 20.0 deterministic units, objective 20115834089, bound 20114589295
+     - ``build/solve/detrak__mfa_1.json``
+   * - routing, pin access
+     - OPTIMAL, 0.044 deterministic units; the constructive router gave its wiring as the hint after 15 rounds; from the router hint, 0 variables changed and the wire cost stayed at 768, so CP-SAT only confirmed the hinted wiring
+     - ``build/solve/detrak__mfa_1.json``
+   * - routing, shortest wiring
+     - FEASIBLE, 10.0 deterministic units, objective 159106674, bound 2290821; from the pin access hint, 56 variables changed and the wire cost went from 768 to 764
+     - ``build/solve/detrak__mfa_1.json``
+   * - cut columns
+     - none
+     - ``build/solve/detrak__mfa_1.json``
+   * - pin capacitance, tt_025C_0v60
+     - X 8.74 fF, Y 8.86 fF, CIN 6.73 fF
+     - ``lib/detrak__tt_025C_0v60.lib``
+   * - worst delay, tt_025C_0v60
+     - 122.5 ns at the library's middle slew and load, 301.0 ns over the table
+     - ``lib/detrak__tt_025C_0v60.lib``
+   * - pin capacitance, ss_n40C_0v60
+     - X 8.12 fF, Y 8.34 fF, CIN 6.41 fF
+     - ``lib/detrak__ss_n40C_0v60.lib``
+   * - worst delay, ss_n40C_0v60
+     - 8957.2 ns at the library's middle slew and load, 24947.8 ns over the table
+     - ``lib/detrak__ss_n40C_0v60.lib``
+   * - DC levels, tt_025C_0v60
+     - as the function table
+     - ``python -m detrak.dclogic detrak__mfa_1``
+
+Transistors added:
+
+* the paper shows the conventional mirror adder as a figure only, so the counts are not matched device for device; here its carry stage (10) makes COUTB and its sum stage (14) makes SB, the 24 of the text
+* 4 for the inverters that drive COUT from COUTB and SUM from SB, which the 28 of Table II hold, because both stages give complements and COUTB drives the sum stage, so neither can be an output
+
+Adder errors from the function table: none.
+Adder errors of the circuit as drawn (DC run at tt_025C_0v60): none.
+
 ``detrak__stinv_1``
 -------------------
 
@@ -419,13 +478,13 @@ Approximate 4-2 compressor, with ports X1, X2, X3, X4, CARRY, SUM, VGND, VNB, VP
      - none
      - ``build/solve/detrak__apx42_1.json``
    * - pin capacitance, tt_025C_0v60
-     - X1 4.67 fF, X2 4.77 fF, X3 4.34 fF, X4 5.01 fF
+     - X1 4.62 fF, X2 4.73 fF, X3 4.23 fF, X4 4.89 fF
      - ``lib/detrak__tt_025C_0v60.lib``
    * - worst delay, tt_025C_0v60
      - 144.0 ns at the library's middle slew and load, 458.9 ns over the table
      - ``lib/detrak__tt_025C_0v60.lib``
    * - pin capacitance, ss_n40C_0v60
-     - X1 4.38 fF, X2 4.45 fF, X3 4.04 fF, X4 4.68 fF
+     - X1 4.34 fF, X2 4.41 fF, X3 3.98 fF, X4 4.62 fF
      - ``lib/detrak__ss_n40C_0v60.lib``
    * - worst delay, ss_n40C_0v60
      - 10981.8 ns at the library's middle slew and load, 37858.4 ns over the table

@@ -71,3 +71,10 @@ def test_missing_or_garbled_library_fails(tmp_path):
 def test_main_without_a_screened_library_fails(tmp_path, capsys):
     assert screencheck.main(["--corner", "tt_025C_0v60", "--lib", str(tmp_path), "detrak__inv_1"]) == 1
     assert "no screened library" in capsys.readouterr().err
+
+
+def test_cells_without_arcs_only_fails(tmp_path, capsys):
+    assert screencheck.main(["--corner", "tt_025C_0v60", "--lib", str(tmp_path), "detrak__tap_1"]) == 1
+    printed = capsys.readouterr()
+    assert "detrak__tap_1: no timing arcs to compare (a tap cell)" in printed.out
+    assert "no logic cell named" in printed.err
