@@ -1104,3 +1104,65 @@ built. A case that nothing covers yet says so.
        for all 8 vectors.
      - logic of ``signoff run signoff/detrak.toml``; ``python -m detrak.dclogic
        detrak__mfa_1``.
+   * - 118
+     - Screening the side states at the middle slew alone can choose the wrong one at
+       long slews, because a side state's delay moves with its trip voltage times the
+       ramp: 30 mV is about 1.25 ns at a 25 ns ramp and 15 ns at a 300 ns ramp. The
+       sign-off's arcs check looks at one point an arc, never the longest slew (case 22
+       of the fourth review of the plan).
+     - serious
+     - Each side state is screened at the middle and the longest slew, each side state
+       with the largest delay of its group at any load of those two rows is run at the
+       other five, and each table is the entry by entry maximum of those side states.
+       ``make screencheck`` runs every side state at every slew and compares.
+     - ``tests/test_characterise.py`` (a side state slower only at the long slew reaches
+       the table, unequal delays in both orders, a group of one side state);
+       ``make screencheck`` figures in the budget section of the row template.
+   * - 119
+     - The characterisation goal of 12 minutes a corner on two cores cannot be met with
+       MFA_1 in the library: screened APX42_1 alone is 258 runs of about 2.6 s (case 23
+       of the fourth review of the plan).
+     - serious
+     - A budget row a cell, from counted runs and the seconds a run of the ``.ci/run``
+       that lands the screening, and the miss on the pending list as a ``budget:`` row
+       with its figure.
+     - The characterisation budget table of the row template; ``.ci/run`` under
+       ``taskset -c 0,1``.
+   * - 120
+     - The table runs of a cell depend on its screening runs, and a batch deck fixes every
+       run before ngspice starts. Two sessions a corner would read the model section
+       twice and break the rule of one session a corner.
+     - minor
+     - ngspice runs in pipe mode (``ngspice -p``) fed a batch of commands at a time, each
+       batch closed by an ``echo`` of a numbered mark; the characteriser reads the output
+       up to the mark, fails on an error message in it or on the end of the process, and
+       measures the batch's transients before it sends the next. A hang has no limit by
+       seconds; a process that ends closes its output, and that fails the batch.
+     - ``tests/test_pipe.py`` (batches apart, an error mid-batch, a process that ends in a
+       batch or before one); every characterisation test runs through the pipe.
+   * - 121
+     - "Slowest" is read as the largest delay. A side state with the largest transition
+       but not the largest delay is not run in full, so a transition table can fall below
+       the slowest side state's. On APX42_1's screening rows, choosing by delay and
+       transition would run 47 (tt_025C_0v60) and 48 (ss_n40C_0v60) of the 64 side
+       states in full, against 26 and 30 by delay alone; at 281 of 336 points at
+       tt_025C_0v60 the second largest delay of a group is within 1% of the largest.
+     - minor
+     - None: ``make screencheck`` prints the largest difference of transition beside that
+       of delay for every cell, and a cell over 1% goes on the pending list.
+     - ``tests/test_characterise.py`` (a larger transition alone runs no side state in
+       full); ``make screencheck``.
+   * - 122
+     - The sign-off's spec group took 703 s in the ``.ci/run`` of commit 0c584fd, 509 s
+       of 547 s in a later run of the group was ``vmin_apx42_1`` at ss_n40C_0v60, and 412
+       s of that bench's 533 s (run by hand) went to the ten supply steps below its first
+       failing step, nine of them solved only by a transient operating point. Those steps
+       decide nothing.
+     - minor
+     - The supply sweep runs one step at a time and stops after the first step at which
+       an output leaves its band; every step that is run is solved from the one before,
+       as in the whole sweep. Every printed figure of the group stayed the same, and the
+       group took 131 s in the run after the change.
+     - ``tests/test_vmin.py`` (the stopped sweep against the start of the whole sweep on
+       INV_1, a table that stops at a passing step fails); spec of ``signoff run
+       signoff/detrak.toml``.
