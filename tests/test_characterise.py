@@ -426,3 +426,131 @@ def test_screening_run_that_never_crosses_names_cell_pin_and_side_state():
     columns = [[0.0, run.window]] + [[0.0, 0.0] for _ in run.probes]
     with pytest.raises(CharacteriseError, match=r"aoi21_case C rise with A=0 B=1 at slew 1\.8e-07 s.*never crosses"):
         characterise.measure(run, columns, 0.6, index)
+
+
+def pin_a_groups(case):
+    """(input edge, output edge) of a change of A in XOR3."""
+    return case.edge, dict(case.switching)["Y"]
+
+
+@pytest.mark.parametrize("slow", [{(0, 0), (0, 1)}, {(1, 1), (1, 0)}])
+def test_each_output_edge_of_a_non_unate_input_keeps_its_own_slowest_side_state(slow):
+    # the four groups of A lie far apart, so a group that took in another would lose its member
+    base = {(1, 1): 2e-9, (1, 0): 6e-9, (0, 0): 3e-9, (0, 1): 7e-9}
+
+    def delay_of(case, row):
+        if case.pin != "A":
+            return 1e-9
+        return base[pin_a_groups(case)] + (0.5e-9 if side(case) in slow else 0)
+    session = screened_session(XOR3, delay_of, [3, 6])
+    chosen = characterise.slowest_side_states(XOR3.name, characterise.cases(XOR3), session.measures, [3, 6])
+    found = sorted((pin_a_groups(case), side(case)) for case in chosen if case.pin == "A")
+    wanted = sorted((pin_a_groups(case), side(case)) for case in characterise.cases(XOR3)
+                    if case.pin == "A" and side(case) in slow)
+    assert found == wanted
+    assert len(found) == 4
+
+
+@pytest.mark.parametrize("copy", [0, characterise.COPIES - 1])
+def test_side_state_slowest_at_one_load_only_is_run_in_full(copy):
+    # A=0 B=1 is the slowest change of C at one load, A=1 B=0 at every other
+    def delay_of(case, row):
+        if case.pin != "C":
+            return 1e-9
+        return {(0, 0): 1e-9, (0, 1): 2e-9, (1, 0): 3e-9}[sides([case], "C")[0]]
+    session = screened_session(AOI21, delay_of, [3, 6])
+    for case in characterise.cases(AOI21):
+        if case.pin == "C" and sides([case], "C")[0] == (0, 1):
+            for row in (3, 6):
+                session.measures[AOI21.name, case, row].delays["Y"][copy] = 4e-9
+    chosen = characterise.slowest_side_states(AOI21.name, characterise.cases(AOI21), session.measures, [3, 6])
+    assert sides(chosen, "C") == [(0, 1), (0, 1), (1, 0), (1, 0)]
+
+
+def c_falls(cell=AOI21):
+    """The changes of C that make Y rise, in case order."""
+    return [case for case in characterise.cases(cell) if case.pin == "C" and case.edge == 0]
+
+
+@pytest.mark.parametrize("order", [(1, 2, 6), (6, 2, 1)])
+def test_energy_is_the_mean_of_the_side_states_run(order):
+    session = screened_session(AOI21, lambda case, row: 2e-9, [0])
+    for case, femtojoules in zip(c_falls(), order):
+        session.measures[AOI21.name, case, 0].energy = [femtojoules * characterise.FF] * characterise.COPIES
+    _, energy = characterise.arc_tables(AOI21, characterise.cases(AOI21), session, "Y", "C", [0])
+    assert energy["rise_power"][0] == pytest.approx([3 * characterise.FF] * characterise.COPIES, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("order", [(1, 2, 6), (6, 2, 1)])
+def test_pin_capacitance_is_the_mean_of_the_side_states_run(order):
+    session = screened_session(AOI21, lambda case, row: 2e-9, [0])
+    for case, femtocoulombs in zip(c_falls(), order):
+        session.measures[AOI21.name, case, 0].charge = -femtocoulombs * 1e-15
+    _, fall = characterise.pin_capacitance(AOI21, characterise.cases(AOI21), session, "C", 0, 0.6)
+    assert fall == pytest.approx(3e-15 / 0.6, rel=1e-9, abs=0)
+
+
+def test_timing_group_names_only_the_side_states_run_in_full():
+    session = made_up_session(AOI21)
+    kept = [case for case in characterise.cases(AOI21) if case.pin != "C" or sides([case], "C")[0] == (1, 0)]
+    index = characterise.Index((1e-9,), (1e-15,), 1e-6)
+    view = characterise.view(AOI21, kept, session, spice.corner(TYPICAL), index, 1.0)
+    group = next(timing for timing in view.timing if timing.related == "C")
+    assert group.states == {"rise": ["A=1 B=0"], "fall": ["A=1 B=0"]}
+
+
+@pytest.mark.xfail(strict=True, reason="the full tables take the largest slew of every side state, where screening "
+                                       "keeps side states by delay alone, so make screencheck counts as missed a "
+                                       "slew that screening leaves out on purpose")
+def test_screened_transition_matches_the_full_table_when_screening_keeps_the_slowest():
+    # A=1 B=0 has the largest delay of C's changes at every point, A=0 B=1 the largest slew
+    rows = list(range(7))
+
+    def delay_of(case, row):
+        if case.pin != "C":
+            return 1e-9
+        return {(0, 0): 1e-9, (0, 1): 2e-9, (1, 0): 3e-9}[sides([case], "C")[0]]
+    session = screened_session(AOI21, delay_of, rows)
+    for case in characterise.cases(AOI21):
+        if case.pin == "C" and sides([case], "C")[0] == (0, 1):
+            for row in rows:
+                session.measures[AOI21.name, case, row].slews["Y"] = [5e-9] * characterise.COPIES
+    every = characterise.cases(AOI21)
+    chosen = characterise.slowest_side_states(AOI21.name, every, session.measures, [3, 6])
+    screened, _ = characterise.arc_tables(AOI21, chosen, session, "Y", "C", rows)
+    full, _ = characterise.arc_tables(AOI21, every, session, "Y", "C", rows)
+    assert screened["cell_rise"] == full["cell_rise"]
+    assert screened["rise_transition"] == full["rise_transition"]
+
+
+def failing_run(monkeypatch, extra):
+    """run_commands with extra(number) added to the run of C rising with A=0 B=1."""
+    plain = characterise.run_commands
+
+    def patched(run, number, index, vdd):
+        lines = plain(run, number, index, vdd)
+        if run.case.pin == "C" and run.case.edge == 1 and dict(run.case.before)["B"] == 1:
+            lines += extra(number)
+        return lines
+    monkeypatch.setattr(characterise, "run_commands", patched)
+
+
+@pytest.mark.xfail(strict=True, reason="a failed batch or a missing waveform names the batch or the file, "
+                                       "never the cell, pin and side state of the run")
+@pytest.mark.parametrize("extra", [lambda number: ["alter cnone = 1p"],
+                                   lambda number: [f"shell rm tran{number}.txt"]], ids=["error", "no waveform"])
+def test_failed_run_names_cell_pin_and_side_state(tmp_path, monkeypatch, extra):
+    bench = characterise.prepare([AOI21], CASES, only={("C", 1)})
+    failing_run(monkeypatch, extra)
+    with pytest.raises((CharacteriseError, spice.SpiceError), match=r"aoi21_case C rise with A=0 B=1"):
+        characterise.simulate(bench, spice.corner(TYPICAL), tmp_path, rows=[6], leakage=False)
+
+
+def test_leakage_and_pin_capacitance_match_the_hand_deck_in_relative_terms(typical, hand):
+    # pytest.approx adds an absolute 1e-12 to its relative tolerance, more than any leakage
+    # in watts or capacitance in farads here, so the tolerance is given as relative alone
+    benches, session = typical
+    leakage = dict(session.leakage["detrak__inv_1"])
+    assert leakage["!A"] == pytest.approx(hand["leakage_low"], rel=0.02, abs=0)
+    rise, _ = characterise.pin_capacitance(INV, benches["detrak__inv_1"].cases, session, "A", ROW, 0.6)
+    assert rise == pytest.approx(hand["rise_capacitance"], rel=0.03, abs=0)

@@ -211,3 +211,13 @@ def test_template_middle_outside_own_slews_fails():
     timing = library.one("cell", "detrak__inv_1").one("pin", "Y").one("timing")
     with pytest.raises(LibertyError, match="outside the table"):
         liberty.at_template_middle(timing.one("cell_rise"), library)
+
+
+def test_timing_group_names_its_side_states():
+    views = sample_views()
+    views[0].timing[0].states = {"rise": ["B=0 C=1", "B=1 C=0"], "fall": ["B=1 C=0"]}
+    text = liberty.write(CORNER, SLEWS, LOADS, views)
+    assert "/* rise from B=0 C=1, B=1 C=0; fall from B=1 C=0 */" in text
+    liberty.parse(text)
+    views[0].timing[0].states = {"rise": [""], "fall": [""]}
+    assert "/* rise from" not in liberty.write(CORNER, SLEWS, LOADS, views)

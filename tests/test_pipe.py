@@ -1,3 +1,5 @@
+import os
+
 import pytest
 
 from detrak import spice
@@ -43,3 +45,35 @@ def test_batch_after_the_process_ended_fails(folder):
             ngspice.process.stdin.flush()
             ngspice.process.wait()
             ngspice.send(["op"])
+
+
+# ngspice 45 prints this for a source of a missing file, and from then on its prompt
+# stays on the line of the next output, so the batch marker follows a prompt. The real
+# ngspice then waits for more commands, where this stand-in ends so that the test ends.
+FAILED_SOURCE = """#!/bin/sh
+read command
+read marker
+echo "ngspice 10002 -> $command"
+echo "Command 'source' failed:"
+echo "nothere.sp: No such file or directory"
+echo "    Simulation interrupted due to error!"
+echo
+echo "ngspice 1 -> ${marker#echo }"
+"""
+
+
+@pytest.mark.xfail(strict=True, reason="send waits for the marker on a line of its own, which never comes after "
+                                       "a failed source, so the real session waits with no limit")
+def test_failed_source_fails_on_its_own_message(tmp_path, monkeypatch):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    (folder / "ngspice").write_text(FAILED_SOURCE)
+    (folder / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    ngspice = spice.Pipe(tmp_path / "session", "session")
+    try:
+        with pytest.raises(spice.SpiceError, match="nothere.sp"):
+            ngspice.send(["source nothere.sp"])
+    finally:
+        ngspice.process.kill()
+        ngspice.process.wait()

@@ -7,8 +7,8 @@ SLEWS = (1e-9, 2e-9)
 LOADS = (1e-15, 2e-15)
 
 
-def library(path, delays, slews=((50e-12, 60e-12), (70e-12, 80e-12)), senses=("negative_unate",)):
-    tables = {"cell_rise": delays, "cell_fall": delays, "rise_transition": slews, "fall_transition": slews}
+def library(path, delays, slews=((50e-12, 60e-12), (70e-12, 80e-12)), senses=("negative_unate",), rise=None):
+    tables = {"cell_rise": rise or delays, "cell_fall": delays, "rise_transition": slews, "fall_transition": slews}
     view = liberty.View("case_cell", 1.0, ("VGND", "VPWR"), inputs={"A": (1e-15, 1e-15)}, outputs={"Y": "!A"},
                         timing=[liberty.Timing("Y", "A", sense, tables) for sense in senses],
                         leakage=[("A", 1e-15), ("!A", 1e-15)])
@@ -78,3 +78,18 @@ def test_cells_without_arcs_only_fails(tmp_path, capsys):
     printed = capsys.readouterr()
     assert "detrak__tap_1: no timing arcs to compare (a tap cell)" in printed.out
     assert "no logic cell named" in printed.err
+
+
+def test_a_difference_in_the_last_table_of_a_kind_is_found(tmp_path):
+    found = compared(tmp_path, FULL, FULL, rise=((100e-12, 200e-12), (300e-12, 396e-12)))
+    assert found["delay"].share == pytest.approx(0.01)
+    assert "cell_rise of Y from A negative_unate at slew 2, load 0.002" in found["delay"].where
+
+
+@pytest.mark.parametrize("row, column, where", [(0, 1, "slew 1, load 0.002"), (1, 0, "slew 2, load 0.001")])
+def test_difference_off_the_diagonal_names_its_slew_and_load(tmp_path, row, column, where):
+    screened = [list(values) for values in FULL]
+    screened[row][column] *= 0.95
+    found = compared(tmp_path, screened, FULL)
+    assert found["delay"].share == pytest.approx(0.05)
+    assert where in found["delay"].where
