@@ -3,6 +3,7 @@
 import argparse
 import itertools
 import math
+import re
 import sys
 import time
 from dataclasses import dataclass, field
@@ -17,10 +18,12 @@ SLEW = (0.2, 0.8)
 SETTLED = 0.02
 STEPS = 50
 # Leakage at ss and -40 C is about 1 fW a state, and ngspice's default gmin of 1e-12 S
-# across every junction carries thousands of times that. At gmin 1e-19 a tenfold lower
-# gmin moves no state of INV_1 or HA_1 by more than 0.4%, where 1e-17 still moves one by
-# 11%. The current tolerance abstol of 1e-13 gave the same leakage to four digits as
-# 1e-15 and 1e-18. signoff gets both values through [spice] options.
+# across every junction carries thousands of times that. When the value was chosen, a
+# tenfold lower gmin than 1e-19 moved no state of INV_1 or HA_1 by more than 0.4%, where
+# 1e-17 still moved one by 11%; on the routed layouts the leakage test now finds 3.3%
+# (HA_1 with A=1 B=0 at ss, 0.996 to 0.963 fW). The current tolerance abstol of 1e-13
+# gave the same leakage to four digits as 1e-15 and 1e-18. signoff gets both values
+# through [spice] options.
 GMIN = 1e-19
 ABSTOL = 1e-13
 OPTIONS = "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
@@ -403,15 +406,17 @@ def side_groups(cases_run):
 
 
 def slowest_side_states(name, cases_run, measures, rows):
-    """The side states that have the largest delay of their group at some load of the rows."""
+    """The side states that have the largest delay or the largest slew of their group at some
+    load of the rows."""
     chosen = set()
     for (_, _, output, _), members in side_groups(cases_run).items():
         for row in rows:
             missing = [case for case in members if (name, case, row) not in measures]
             if missing:
                 raise CharacteriseError(f"{name}: {missing[0]} was not screened at row {row}")
-            for copy in range(COPIES):
-                chosen.add(max(members, key=lambda case: measures[name, case, row].delays[output][copy]))
+            for kind in ("delays", "slews"):
+                for copy in range(COPIES):
+                    chosen.add(max(members, key=lambda case: getattr(measures[name, case, row], kind)[output][copy]))
     return [case for case in cases_run if case in chosen]
 
 
@@ -448,17 +453,30 @@ def _transients(ngspice, runs, folder, corner, first):
     commands = []
     for number, run in enumerate(runs, first):
         commands += run_commands(run, number, index[run.bench.cell.name], corner.vdd)
-    ngspice.send(commands)
+    try:
+        ngspice.send(commands)
+    except spice.SpiceError as error:
+        # the transients echoed before the first error message tell which run failed
+        printed = error.text[:error.first] if error.text else ""
+        done = len(re.findall(r"-> tran ", printed))
+        if not 0 < done <= len(runs):
+            raise CharacteriseError(str(error)) from None
+        raise CharacteriseError(f"{described(runs[done - 1], index)}: {error}") from None
     found = {}
     for number, run in enumerate(runs, first):
         path = Path(folder) / f"tran{number}.txt"
         try:
             columns = spice.columns(path, len(run.probes) + 1)
         except spice.SpiceError as error:
-            raise CharacteriseError(str(error)) from None
+            raise CharacteriseError(f"{described(run, index)}: {error}") from None
         found[run.bench.cell.name, run.case, run.row] = measure(run, columns, corner.vdd, index[run.bench.cell.name])
         path.unlink()
     return found
+
+
+def described(run, index):
+    slews = index[run.bench.cell.name].slews
+    return f"{run.bench.cell.name} {run.case} at slew {slews[run.row]:.4g} s"
 
 
 def simulate(benches, corner, folder, rows=None, leakage=True, screen=True):

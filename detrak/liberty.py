@@ -209,7 +209,8 @@ def write(corner, slews, loads, views, screened=True):
              "   entry by entry maximum of the side states named in its group, run at every slew, and"]
     if screened:
         lines += ["   the other side states were run at the middle and longest slew only, where none had",
-                  "   the largest delay at any load; internal power is the mean of the same side states */"]
+                  "   the largest delay or slew at any load; internal power is the mean of the same side",
+                  "   states */"]
     else:
         lines += ["   no side state was left out; internal power is the mean of the same side states */"]
     lines += _header(corner, slews, loads)

@@ -16,7 +16,10 @@ SPICEINIT = ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1", "se
 
 
 class SpiceError(Exception):
-    pass
+    def __init__(self, message, text="", first=0):
+        super().__init__(message)
+        self.text = text       # what ngspice printed, when it is known
+        self.first = first     # where the first error message starts in it
 
 
 @dataclass(frozen=True)
@@ -109,7 +112,7 @@ def spiceinit(folder, init=SPICEINIT):
 
 _ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                     r"Timestep too small|no such command|Unable to open|^Undefined parameter|"
-                    r"Too (few|many) parameters", re.M)
+                    r"Too (few|many) parameters|Command '\w+' failed", re.M)
 
 
 def run(deck, folder, name, timeout_runs=None, init=SPICEINIT):
@@ -165,16 +168,22 @@ class Pipe:
             line = self._lines.get()
             if line is None:
                 self.text += printed
+                last = " / ".join(line.strip() for line in printed if line.strip())[-200:]
                 raise SpiceError(f"ngspice of {self.folder / self.name} stopped in batch {self.batches}, "
-                                 f"exit code {self.process.wait()}")
-            if line.strip() == mark:
+                                 f"exit code {self.process.wait()}, after: {last}")
+            # after a failed source ngspice stops echoing commands and leaves its prompts on
+            # the line of the next output
+            if re.fullmatch(rf"(ngspice \d+ -> )*{mark}", line.strip()):
                 break
             printed.append(line)
         self.text += printed
         text = "".join(printed)
-        problems = [m.group(0).strip() for m in _ERROR.finditer(text)]
+        problems = list(_ERROR.finditer(text))
         if problems:
-            raise SpiceError(f"ngspice failed in batch {self.batches} of {self.folder / self.name}: {problems[:3]}")
+            start = text.rfind("\n", 0, problems[0].start()) + 1
+            shown = " / ".join(line.strip() for line in text[start:].splitlines()[:3] if line.strip())
+            raise SpiceError(f"ngspice failed in batch {self.batches} of {self.folder / self.name}: {shown}",
+                             text, problems[0].start())
         return text
 
     def close(self):
@@ -203,6 +212,10 @@ class Pipe:
         self.process.kill()
         self.process.wait()
         self._reader.join()
+        while not self._lines.empty():
+            line = self._lines.get()
+            if line is not None:
+                self.text.append(line)
         (self.folder / f"{self.name}.log").write_text("".join(self.text))
         return False
 

@@ -19,9 +19,14 @@ conflict table and the Python check of its hint (cases 77 to 84), a third review
 had no part in them read the changes, ran the router and the check on the fixture and on
 15 placements of its own, planted seven bugs in a copy against the tests and built the
 access fault's HA_1, but ran neither the sign-off nor the whole suite. Its findings are
-cases 85 to 90 and the expected-failure mark of case 83. Cases 111 to 114 are the survivors
-of a spacing-conflict draw at the fourth review of the plan, whose reasons were found from
-the solver models of the half adder case and a NAND2 and from routing solves on the
+cases 85 to 90 and the expected-failure mark of case 83. For the screened characterisation
+and its pipe session (cases 118 to 122), a fourth reviewer who had no part in them read the
+changes, ran screened and full characterisations of six cells at tt_025C_0v60 and of every
+side state of three cells at both corners, planted 19 bugs in a copy against the tests and
+tried the pipe with ngspice's error paths, but ran neither the sign-off, APX42_1 nor the
+whole suite. Its findings are the change of case 121 and cases 123 to 129. Cases 111 to
+114 are the survivors of a spacing-conflict draw at the fourth review of the plan, whose
+reasons were found from the solver models of the half adder case and a NAND2 and from routing solves on the
 stored placements of the built cells. The other cases were found while the cells were
 built. A case that nothing covers yet says so.
 
@@ -1141,17 +1146,21 @@ built. A case that nothing covers yet says so.
      - ``tests/test_pipe.py`` (batches apart, an error mid-batch, a process that ends in a
        batch or before one); every characterisation test runs through the pipe.
    * - 121
-     - "Slowest" is read as the largest delay. A side state with the largest transition
-       but not the largest delay is not run in full, so a transition table can fall below
-       the slowest side state's. On APX42_1's screening rows, choosing by delay and
-       transition would run 47 (tt_025C_0v60) and 48 (ss_n40C_0v60) of the 64 side
-       states in full, against 26 and 30 by delay alone; at 281 of 336 points at
-       tt_025C_0v60 the second largest delay of a group is within 1% of the largest.
-     - minor
-     - None: ``make screencheck`` prints the largest difference of transition beside that
-       of delay for every cell, and a cell over 1% goes on the pending list.
-     - ``tests/test_characterise.py`` (a larger transition alone runs no side state in
-       full); ``make screencheck``.
+     - The first screening ran in full only the side states with the largest delay of
+       their group. A side state with the largest slew but not the largest delay was then
+       left out, and the transition tables fell below those of every side state: MFA_1's
+       SUM from X at tt_025C_0v60 by 10.4% (1.0 ns at the 180 ns slew and 1 fF), PA2_1's
+       COUT from Y by 2.4%. Found by the review of the screening.
+     - serious
+     - A side state with the largest delay or the largest slew of its group at any load of
+       the screening rows is run in full, so both tables equal those of every side state
+       at the two screening rows. On APX42_1's screening rows this runs 47 (tt_025C_0v60)
+       and 48 (ss_n40C_0v60) of the 64 side states in full, against 26 and 30 by delay
+       alone; at 281 of 336 points at tt_025C_0v60 the second largest delay of a group is
+       within 1% of the largest.
+     - ``tests/test_characterise.py`` (a larger slew alone runs a side state in full, the
+       screened tables equal the full ones when the slowest is kept); ``make
+       screencheck``.
    * - 122
      - The sign-off's spec group took 703 s in the ``.ci/run`` of commit 0c584fd, 509 s
        of 547 s in a later run of the group was ``vmin_apx42_1`` at ss_n40C_0v60, and 412
@@ -1166,3 +1175,80 @@ built. A case that nothing covers yet says so.
      - ``tests/test_vmin.py`` (the stopped sweep against the start of the whole sweep on
        INV_1, a table that stops at a passing step fails); spec of ``signoff run
        signoff/detrak.toml``.
+   * - 123
+     - After a ``source`` of a missing file ngspice 45 stops echoing commands and prints
+       its prompt on the line of the next output, so the batch mark came as ``ngspice 1 ->
+       mark``, never matched, and the pipe session waited without limit. The message
+       ``Command 'source' failed`` was not among the error patterns. Found by the review
+       of the screening.
+     - serious
+     - The mark may follow any number of prompts, the failed command is an error pattern,
+       and an error message quotes the lines where ngspice reported it. A wait for a mark
+       still has no limit of its own; a process that ends closes its output and fails the
+       batch.
+     - ``tests/test_pipe.py`` (a stand-in ngspice that prints a failed source, and a real
+       session with a missing file).
+   * - 124
+     - ``pytest.approx`` adds an absolute 1e-12 to its relative tolerance, more than any
+       capacitance in farads, energy in joules or leakage in watts of the library, so the
+       comparisons of pin capacitance, leakage and shared energy with their hand decks
+       could not fail: a planted factor of 1.5 on the rise capacitance passed. Found by
+       the review of the screening.
+     - serious
+     - Every such comparison gives ``abs=0``, so the relative tolerance alone holds.
+     - ``tests/test_characterise.py``, ``tests/test_screencheck.py``.
+   * - 125
+     - An ngspice error or a missing waveform in a batch named the batch or the file, not
+       the run, and a table batch of APX42_1 holds 100 or more runs. Found by the review
+       of the screening.
+     - minor
+     - The runs echoed before the first error message tell which run failed, and the
+       message names its cell, pin, side state and slew, as for a missing waveform.
+     - ``tests/test_characterise.py`` (an error and a deleted waveform in the run of C
+       rising with A=0 B=1).
+   * - 126
+     - A side state that is the slowest only at the short slews is not screened there.
+       Runs of every side state at every slew found PA2_1's CIN rise with X=0 Y=1 missed by
+       22 ps (0.06%) at the shortest slew at tt_025C_0v60 and by 246 ps (0.01%) at
+       ss_n40C_0v60. Found by the review of the screening.
+     - minor
+     - None: the plan screens the middle and the longest slew, and ``make screencheck``
+       gives each cell's largest difference against every side state.
+     - ``make screencheck``.
+   * - 127
+     - Pin capacitance and internal energy are means over the side states run in full,
+       not over every side state. PA2_1's X differs by about 7.5% (rise 4.13 against 4.46
+       fF), MFA_1's SUM energy from X by a factor of 0.89 to 1.37, PA1_1's COUT fall
+       energy from X by 0.64. Found by the review of the screening.
+     - minor
+     - None: the plan takes energy from the same runs, and both stay within the
+       sign-off's range of side states and its factor of 1.35.
+     - arcs of ``signoff run signoff/detrak.toml``; ``tests/test_characterise.py`` (the
+       mean of the side states run, in both orders).
+   * - 128
+     - ``make screencheck`` compares with the screened Liberty in ``build/lib`` and depends
+       on the extraction, not on ``make lib``, so a netlist changed after ``make lib`` is
+       compared with older tables. Found by the review of the screening.
+     - minor
+     - None yet: ``signoff extract`` rewrites every netlist, so their times tell nothing.
+       The screencheck is run after ``make lib`` of the same build.
+     - Nothing yet.
+   * - 129
+     - Each cell's deck carries the model section, so the session reads it once a cell
+       (0.56 to 0.93 s measured), where the plan says that the session loads the models
+       once. This predates the screening. Found by the review of the screening.
+     - minor
+     - None: the time falls in each cell's budget row.
+     - The characterisation budget table of the row template.
+   * - 130
+     - Once the leakage comparison lost ``pytest.approx``'s absolute tolerance (case 124),
+       it failed at ss_n40C_0v60: the session's operating point gives HA_1 with A=1 B=0
+       0.996 fW, the shifted operating point by hand 0.889 fW with any tolerance from
+       abstol 1e-13 to 1e-18 and reltol 1e-3 to 1e-6. Tightening reltol and abstol in the
+       session gives 782 fW for that state and leaves the others, so the session's
+       operating point of that state is not settled. The sign-off's arcs check holds
+       leakage to a factor of 1.35 and passes.
+     - minor
+     - None yet: the case stays in as an expected failure and on the pending list.
+     - ``tests/test_characterise.py`` (expected failure at ss_n40C_0v60);
+       ``todo:check:leakage_ha_1_ss``.

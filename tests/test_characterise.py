@@ -46,8 +46,8 @@ def hand(tmp_path_factory):
 
 def test_index_point_is_the_hand_deck_point():
     index = characterise.INDEX[TYPICAL]
-    assert index.slews[ROW] == pytest.approx(15e-9)
-    assert index.loads[LOAD] == pytest.approx(8e-15)
+    assert index.slews[ROW] == pytest.approx(15e-9, rel=1e-9, abs=0)
+    assert index.loads[LOAD] == pytest.approx(8e-15, rel=1e-9, abs=0)
 
 
 def test_delay_and_slew_match_hand_deck(typical, hand):
@@ -56,7 +56,7 @@ def test_delay_and_slew_match_hand_deck(typical, hand):
     tables, _ = characterise.arc_tables(INV, bench.cases, session, "Y", "A", [ROW])
     tolerance = 0.02
     for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-        assert tables[name][0][LOAD] == pytest.approx(hand[name], rel=tolerance), name
+        assert tables[name][0][LOAD] == pytest.approx(hand[name], rel=tolerance, abs=0), name
     # rise and fall differ by far more than the tolerance, so a swapped edge fails
     assert hand["cell_rise"] / hand["cell_fall"] > 1 + 4 * tolerance
     assert hand["rise_transition"] / hand["fall_transition"] > 1 + 4 * tolerance
@@ -66,7 +66,7 @@ def test_pin_capacitance_is_charge_over_swing(typical, hand):
     benches, session = typical
     bench = benches["detrak__inv_1"]
     rise, fall = characterise.pin_capacitance(INV, bench.cases, session, "A", ROW, 0.6)
-    assert rise == pytest.approx(hand["rise_capacitance"], rel=0.03)
+    assert rise == pytest.approx(hand["rise_capacitance"], rel=0.03, abs=0)
     assert 1.5e-15 < fall < 3e-15
 
 
@@ -74,7 +74,7 @@ def test_leakage_matches_operating_point(typical, hand):
     _, session = typical
     leakage = dict(session.leakage["detrak__inv_1"])
     assert set(leakage) == {"!A", "A"}
-    assert leakage["!A"] == pytest.approx(hand["leakage_low"], rel=0.02)
+    assert leakage["!A"] == pytest.approx(hand["leakage_low"], rel=0.02, abs=0)
     assert leakage["A"] > 4 * leakage["!A"]
 
 
@@ -95,8 +95,8 @@ def test_two_outputs_share_the_energy(typical):
     whole = session.measures["dual_case", case, ROW].energy[LOAD]
     _, energy_x = characterise.arc_tables(DUAL, bench.cases, session, "X", "A", [ROW])
     _, energy_y = characterise.arc_tables(DUAL, bench.cases, session, "Y", "A", [ROW])
-    assert energy_x["rise_power"][0][LOAD] == pytest.approx(whole / 2)
-    assert energy_y["fall_power"][0][LOAD] == pytest.approx(whole / 2)
+    assert energy_x["rise_power"][0][LOAD] == pytest.approx(whole / 2, rel=1e-9, abs=0)
+    assert energy_y["fall_power"][0][LOAD] == pytest.approx(whole / 2, rel=1e-9, abs=0)
 
 
 def test_slowest_takes_the_larger_entry_in_both_orders():
@@ -299,10 +299,15 @@ def test_tenfold_lower_gmin_moves_no_leakage_state_by_five_percent(corner, tmp_p
         for state, watts in states.items():
             print(f"{name} {state} at {corner}: {watts * 1e15:.4f} fW, {lower[name][state] * 1e15:.4f} fW "
                   "at a tenth of the gmin")
-            assert lower[name][state] == pytest.approx(watts, rel=0.05), (name, state)
+            assert lower[name][state] == pytest.approx(watts, rel=0.05, abs=0), (name, state)
 
 
-@pytest.mark.parametrize("corner", [TYPICAL, SLOW])
+# Until its tolerance was made relative alone, pytest.approx's absolute 1e-12 hid that at
+# ss the session's operating point gives HA_1 with A=1 B=0 0.996 fW where the shifted one
+# gives 0.889 fW under any tolerance tried; tighter tolerances in the session give
+# 782 fW for the same state, so the session's value is not settled either.
+@pytest.mark.parametrize("corner", [TYPICAL, pytest.param(SLOW, marks=pytest.mark.xfail(
+    strict=True, reason="the session's leakage of HA_1 A&!B at ss is 12% above the shifted operating point"))])
 def test_leakage_matches_a_shifted_operating_point(corner, tmp_path):
     one = spice.corner(corner)
     deck = (CASES / "ha_leakage.sp").read_text()
@@ -310,7 +315,7 @@ def test_leakage_matches_a_shifted_operating_point(corner, tmp_path):
     deck = deck.replace("{netlist}", str(EXTRACTED / "detrak__ha_1.spice")).replace("{vdd}", f"{one.vdd:g}")
     by_hand = spice.values(spice.run(deck, tmp_path / "hand", "hand"))["leakage"]
     states = leakage(corner, tmp_path / "session")["detrak__ha_1"]
-    assert states["A&!B"] == pytest.approx(by_hand, rel=0.01)
+    assert states["A&!B"] == pytest.approx(by_hand, rel=0.01, abs=0)
     # the neighbouring state differs by far more than the tolerance, so a swapped state fails
     assert abs(states["!A&B"] / states["A&!B"] - 1) > 0.1
 
@@ -391,7 +396,7 @@ def test_side_state_slower_only_at_the_long_slew_reaches_the_table():
     assert states["rise"] == ["A=0 B=1", "A=1 B=0"]
 
 
-def test_side_state_with_the_larger_slew_alone_is_left_out():
+def test_side_state_with_the_larger_slew_alone_is_run_in_full():
     def quick(case):
         return case.pin == "C" and sides([case], "C")[0] == (1, 0)
     session = screened_session(AOI21, lambda case, row: 2e-9 if quick(case) else 3e-9, [3, 6])
@@ -400,7 +405,7 @@ def test_side_state_with_the_larger_slew_alone_is_left_out():
             for row in (3, 6):
                 session.measures[AOI21.name, case, row].slews["Y"] = [9e-9] * characterise.COPIES
     chosen = characterise.slowest_side_states(AOI21.name, characterise.cases(AOI21), session.measures, [3, 6])
-    assert (1, 0) not in sides(chosen, "C")
+    assert (1, 0) in sides(chosen, "C")
 
 
 def test_group_with_one_side_state_is_run_in_full():
@@ -499,9 +504,6 @@ def test_timing_group_names_only_the_side_states_run_in_full():
     assert group.states == {"rise": ["A=1 B=0"], "fall": ["A=1 B=0"]}
 
 
-@pytest.mark.xfail(strict=True, reason="the full tables take the largest slew of every side state, where screening "
-                                       "keeps side states by delay alone, so make screencheck counts as missed a "
-                                       "slew that screening leaves out on purpose")
 def test_screened_transition_matches_the_full_table_when_screening_keeps_the_slowest():
     # A=1 B=0 has the largest delay of C's changes at every point, A=0 B=1 the largest slew
     rows = list(range(7))
@@ -535,8 +537,6 @@ def failing_run(monkeypatch, extra):
     monkeypatch.setattr(characterise, "run_commands", patched)
 
 
-@pytest.mark.xfail(strict=True, reason="a failed batch or a missing waveform names the batch or the file, "
-                                       "never the cell, pin and side state of the run")
 @pytest.mark.parametrize("extra", [lambda number: ["alter cnone = 1p"],
                                    lambda number: [f"shell rm tran{number}.txt"]], ids=["error", "no waveform"])
 def test_failed_run_names_cell_pin_and_side_state(tmp_path, monkeypatch, extra):
@@ -544,13 +544,3 @@ def test_failed_run_names_cell_pin_and_side_state(tmp_path, monkeypatch, extra):
     failing_run(monkeypatch, extra)
     with pytest.raises((CharacteriseError, spice.SpiceError), match=r"aoi21_case C rise with A=0 B=1"):
         characterise.simulate(bench, spice.corner(TYPICAL), tmp_path, rows=[6], leakage=False)
-
-
-def test_leakage_and_pin_capacitance_match_the_hand_deck_in_relative_terms(typical, hand):
-    # pytest.approx adds an absolute 1e-12 to its relative tolerance, more than any leakage
-    # in watts or capacitance in farads here, so the tolerance is given as relative alone
-    benches, session = typical
-    leakage = dict(session.leakage["detrak__inv_1"])
-    assert leakage["!A"] == pytest.approx(hand["leakage_low"], rel=0.02, abs=0)
-    rise, _ = characterise.pin_capacitance(INV, benches["detrak__inv_1"].cases, session, "A", ROW, 0.6)
-    assert rise == pytest.approx(hand["rise_capacitance"], rel=0.03, abs=0)

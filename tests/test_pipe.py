@@ -62,8 +62,6 @@ echo "ngspice 1 -> ${marker#echo }"
 """
 
 
-@pytest.mark.xfail(strict=True, reason="send waits for the marker on a line of its own, which never comes after "
-                                       "a failed source, so the real session waits with no limit")
 def test_failed_source_fails_on_its_own_message(tmp_path, monkeypatch):
     folder = tmp_path / "bin"
     folder.mkdir()
@@ -77,3 +75,11 @@ def test_failed_source_fails_on_its_own_message(tmp_path, monkeypatch):
     finally:
         ngspice.process.kill()
         ngspice.process.wait()
+
+
+def test_failed_source_in_a_real_session_fails_and_later_batches_end(folder):
+    with spice.Pipe(folder, "session") as ngspice:
+        with pytest.raises(spice.SpiceError, match="nothere.sp"):
+            ngspice.send(["source nothere.sp"])
+        ngspice.send(["source divider.sp"])
+        assert "middle = 4" in ngspice.send(["op", "let middle = v(b)", "print middle"])

@@ -29,7 +29,7 @@ FULL = ((100e-12, 200e-12), (300e-12, 400e-12))
 def test_share_just_past_the_limit(tmp_path, screened, missed):
     found = compared(tmp_path, ((screened, 200e-12), (300e-12, 400e-12)), FULL)
     assert screencheck.over(found) == missed
-    assert found["delay"].seconds == pytest.approx(screened - 100e-12)
+    assert found["delay"].seconds == pytest.approx(screened - 100e-12, rel=1e-6, abs=0)
     assert found["slew"].share == 0
 
 

@@ -20,8 +20,8 @@ On a fresh machine, from the project's root:
                         # times, met1 nets across the gate channel and met1 obstructions
 
 `make lib` characterises each corner in one ngspice session. The side states of every arc
-are screened at the middle and the longest slew, and only those with the largest delay at
-some load are run at the other slews. For the cells named,
+are screened at the middle and the longest slew, and only those with the largest delay or
+slew at some load are run at the other slews. For the cells named,
 
     make screencheck CELLS="detrak__ha_1 detrak__apx42_1"
 
