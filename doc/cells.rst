@@ -148,13 +148,13 @@ Approximate full adder PA2, with ports X, Y, CIN, COUT, SUM, VGND, VNB, VPB, VPW
      - 1, 10
      - ``build/solve/detrak__pa2_1.json``
    * - pin capacitance, tt_025C_0v60
-     - X 4.46 fF, Y 4.36 fF, CIN 3.31 fF
+     - X 4.46 fF, Y 4.33 fF, CIN 3.31 fF
      - ``lib/detrak__tt_025C_0v60.lib``
    * - worst delay, tt_025C_0v60
      - 177.3 ns at the library's middle slew and load, 358.5 ns over the table
      - ``lib/detrak__tt_025C_0v60.lib``
    * - pin capacitance, ss_n40C_0v60
-     - X 4.22 fF, Y 4.20 fF, CIN 3.15 fF
+     - X 4.10 fF, Y 4.17 fF, CIN 3.15 fF
      - ``lib/detrak__ss_n40C_0v60.lib``
    * - worst delay, ss_n40C_0v60
      - 14227.1 ns at the library's middle slew and load, 30289.6 ns over the table
@@ -209,7 +209,7 @@ Approximate full adder PA1, with ports X, Y, CIN, COUT, SUM, VGND, VNB, VPB, VPW
      - 1, 4
      - ``build/solve/detrak__pa1_1.json``
    * - pin capacitance, tt_025C_0v60
-     - X 4.43 fF, Y 2.72 fF, CIN 2.47 fF
+     - X 4.49 fF, Y 2.72 fF, CIN 2.47 fF
      - ``lib/detrak__tt_025C_0v60.lib``
    * - worst delay, tt_025C_0v60
      - 97.3 ns at the library's middle slew and load, 284.1 ns over the table
@@ -359,13 +359,13 @@ Exact mirror full adder, with ports X, Y, CIN, COUT, SUM, VGND, VNB, VPB, VPWR.
      - none
      - ``build/solve/detrak__mfa_1.json``
    * - pin capacitance, tt_025C_0v60
-     - X 8.74 fF, Y 8.86 fF, CIN 6.73 fF
+     - X 8.70 fF, Y 8.89 fF, CIN 6.73 fF
      - ``lib/detrak__tt_025C_0v60.lib``
    * - worst delay, tt_025C_0v60
      - 122.5 ns at the library's middle slew and load, 301.0 ns over the table
      - ``lib/detrak__tt_025C_0v60.lib``
    * - pin capacitance, ss_n40C_0v60
-     - X 8.12 fF, Y 8.34 fF, CIN 6.41 fF
+     - X 8.07 fF, Y 8.34 fF, CIN 6.41 fF
      - ``lib/detrak__ss_n40C_0v60.lib``
    * - worst delay, ss_n40C_0v60
      - 8957.2 ns at the library's middle slew and load, 24947.8 ns over the table
@@ -478,13 +478,13 @@ Approximate 4-2 compressor, with ports X1, X2, X3, X4, CARRY, SUM, VGND, VNB, VP
      - none
      - ``build/solve/detrak__apx42_1.json``
    * - pin capacitance, tt_025C_0v60
-     - X1 4.62 fF, X2 4.73 fF, X3 4.23 fF, X4 4.89 fF
+     - X1 4.67 fF, X2 4.76 fF, X3 4.33 fF, X4 4.99 fF
      - ``lib/detrak__tt_025C_0v60.lib``
    * - worst delay, tt_025C_0v60
      - 144.0 ns at the library's middle slew and load, 458.9 ns over the table
      - ``lib/detrak__tt_025C_0v60.lib``
    * - pin capacitance, ss_n40C_0v60
-     - X1 4.34 fF, X2 4.41 fF, X3 3.98 fF, X4 4.62 fF
+     - X1 4.39 fF, X2 4.46 fF, X3 4.03 fF, X4 4.67 fF
      - ``lib/detrak__ss_n40C_0v60.lib``
    * - worst delay, ss_n40C_0v60
      - 10981.8 ns at the library's middle slew and load, 37858.4 ns over the table
