@@ -23,6 +23,10 @@ STEPS = 50
 # 1e-15 and 1e-18. signoff gets both values through [spice] options.
 GMIN = 1e-19
 ABSTOL = 1e-13
+# Keep trtol and chgtol this tight, because they and not STEPS set the time steps of an
+# edge. On APX42_1 ngspice's default trtol of 7 moved a slew by 62% and an energy by 11%,
+# trtol 0.3 still moved a slew by 0.75%, and the default chgtol of 1e-14 moved one by 7.9%.
+# Trapezoidal integration moved energies tenfold.
 OPTIONS = "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 POWER = ("VPWR", "VPB")
 GROUND = ("VGND", "VNB")
@@ -45,6 +49,8 @@ class Index:
 
 # ss at -40 C is about 85 times slower than tt at 25 C, so the slews scale by that much
 LOADS = tuple(value * FF for value in (1, 2, 4, 8, 16, 32, 64))
+# The settle windows are long for APX42_1, whose supply current and SUM output end slowly.
+# At half the window one of its energies moved by 21%, and at a quarter SUM ended short of its rail.
 INDEX = {
     "tt_025C_0v60": Index(tuple(value * NS for value in (1, 2.5, 6, 15, 35, 80, 180)), LOADS, 1500 * NS),
     "ss_n40C_0v60": Index(tuple(value * NS for value in (80, 200, 500, 1200, 3000, 7000, 15000)), LOADS, 120000 * NS),
