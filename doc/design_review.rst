@@ -1252,3 +1252,21 @@ built. A case that nothing covers yet says so.
      - None yet: the case stays in as an expected failure and on the pending list.
      - ``tests/test_characterise.py`` (expected failure at ss_n40C_0v60);
        ``todo:check:leakage_ha_1_ss``.
+   * - 131
+     - A transient of APX42_1 takes about 2.6 s on two cores, several times as long as one
+       of the small cells. Measured on 16 of its side states at the slews of rows 0, 3 and
+       6 with ngspice's ``rusage`` after each transient: the operating point takes 5% of a
+       run (about 78 iterations, mostly by gmin stepping), the time steps 95% (312 accepted
+       and 103 rejected points at tt_025C_0v60, 334 and 117 at ss_n40C_0v60, 2.6 ms an
+       iteration, two thirds of it in device evaluation), and writing and reading the
+       data about 1% (by instruction count under callgrind). Seventy percent of the points
+       lie where the seven copies' output edges are spread out.
+     - minor
+     - Nothing was changed. Of the settings tried, only those that change no entry save
+       about 1% (writing only the probes). trtol 0.2 saves 6.7% but moves an energy entry by
+       0.66%, 25 steps a window save 1.7% and move one by 0.62% at ss_n40C_0v60, half the
+       settle window moves an energy by 21%, and ngspice's default trtol, chgtol and
+       trapezoidal integration move slews by up to 62% and energies tenfold. The comments
+       above the options and the index ranges give these reasons. The time is cut by
+       running fewer transients instead.
+     - The characterisation budget table of the row template.
