@@ -1125,12 +1125,14 @@ built. A case that nothing covers yet says so.
        ``make screencheck`` figures in the budget section of the row template.
    * - 119
      - The characterisation goal of 12 minutes a corner on two cores cannot be met with
-       MFA_1 in the library: screened APX42_1 alone is 258 runs of about 2.6 s (case 23
-       of the fourth review of the plan).
+       MFA_1 in the library (case 23 of the fourth review of the plan). In the ``.ci/run``
+       of commit 7cf317d screened APX42_1 alone ran 363 and 368 runs of about 2.5 s, and
+       the corners took 1,342 s and 1,353 s.
      - serious
-     - A budget row a cell, from counted runs and the seconds a run of the ``.ci/run``
-       that lands the screening, and the miss on the pending list as a ``budget:`` row
-       with its figure.
+     - A budget row a cell, from counted runs and the seconds a run of that ``.ci/run``,
+       and the miss on the pending list as ``budget:characterisation`` with its figure.
+       The whole run took 2,787 s, over its goal of 45 minutes, which is
+       ``budget:ci_run``.
      - The characterisation budget table of the row template; ``.ci/run`` under
        ``taskset -c 0,1``.
    * - 120

@@ -553,3 +553,209 @@ first run):
 The session's time beyond the sum of its cells is the leakage runs and the reading of the
 deck. The whole ``.ci/run`` took 2,467 s, with pytest 560 s beside the own checks and
 ``signoff run`` (faults 214 s).
+
+MFA_1 joins the library with commit 7cf317d. Its row comes from ``make solve-report`` of
+the build in the whole ``.ci/run`` of that commit on a clean clone under ``taskset -c
+0,1`` (two cell jobs at a time, one core each):
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - sites
+     - placement
+     - pin access
+     - shortest wiring
+     - whole build
+     - nets across the channel in met1
+     - met1 obstructions
+   * - ``detrak__mfa_1``
+     - 18
+     - FEASIBLE, 20 units (82.2 s), paired gates in the schematic order
+     - OPTIMAL, 0.044 units (router, 15 rounds, 0.8 s)
+     - FEASIBLE, 10 units (42.1 s), wire cost 768 to 764
+     - 147.9 s
+     - 3
+     - 45
+
+MFA_1 misses the 2-minute goal by 28 s (design review, case 116), and APX42_1 took
+163.6 s in the same build.
+
+From commit e742c05 the side states of every arc are screened at the middle and the
+longest slew, and only those with the largest delay or slew of their group at some load
+are run at the other five slews (design review, cases 118 and 121). ``make screencheck``
+of commit f3d6830 ran every side state of the seven logic cells at every slew, 896 runs a
+corner in 2,035 s (tt_025C_0v60) and 2,140 s (ss_n40C_0v60) on the shared eight-core
+machine. Its tables, compared entry by entry with the screened Liberty of commit 7cf317d
+by the screencheck's own comparison, differ at most as below, so no cell is over 1%. The
+netlists of the two commits come from layouts that are the same byte for byte, and the
+full tables do not depend on the screening. The first screening, by delay alone, left the
+slews of MFA_1 10.42% and of APX42_1 27.25% low at tt_025C_0v60 in the same comparison.
+
+.. list-table:: Screened against every side state (largest difference of any entry)
+   :header-rows: 1
+
+   * - cell
+     - delay, tt_025C_0v60
+     - slew, tt_025C_0v60
+     - delay, ss_n40C_0v60
+     - slew, ss_n40C_0v60
+   * - ``detrak__inv_1``
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``detrak__ha_1``
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``detrak__pa2_1``
+     - 0
+     - 0.002% (1.7 ps)
+     - 0
+     - 0.002% (40 ps)
+   * - ``detrak__pa1_1``
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``detrak__mfa_1``
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``detrak__stinv_1``
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``detrak__apx42_1``
+     - 0
+     - 0.06% (13.7 ps)
+     - 0
+     - 0
+
+The characterisation budget has a row a cell, from the ``.ci/run`` of commit 7cf317d on a
+clean clone under ``taskset -c 0,1``, where the two corners run side by side, each in one
+ngspice session. The characteriser prints each cell's screening and table runs and the
+seconds from sourcing its circuit to its last leakage point, so a cell's time holds the
+reading of its deck and its leakage runs. The figures before screening come from the
+``.ci/run`` of commit 0c584fd (the same characteriser without screening and without
+MFA_1); in that of commit 9299f01, before PA1_1, each corner ran 616 transients, in
+1,400 s (tt_025C_0v60) and 1,506 s (ss_n40C_0v60).
+
+.. list-table:: Characterisation a corner, before and after screening
+   :header-rows: 1
+
+   * - cell
+     - runs before (0c584fd)
+     - seconds before, tt / ss
+     - screening and table runs, tt / ss
+     - seconds a run, tt / ss
+     - seconds a corner, tt / ss
+   * - ``detrak__inv_1``
+     - 14
+     - 0.9 / 0.9
+     - 4 + 10 / 4 + 10
+     - 0.18 / 0.11
+     - 2.5 / 1.5
+   * - ``detrak__ha_1``
+     - 56
+     - 26.2 / 29.0
+     - 16 + 40 / 16 + 40
+     - 1.36 / 0.75
+     - 76.4 / 42.0
+   * - ``detrak__pa2_1``
+     - 84
+     - 72.4 / 82.8
+     - 24 + 55 / 24 + 50
+     - 1.11 / 1.22
+     - 87.5 / 90.2
+   * - ``detrak__pa1_1``
+     - 112
+     - 55.7 / 60.7
+     - 32 + 75 / 32 + 75
+     - 0.68 / 0.80
+     - 73.0 / 85.5
+   * - ``detrak__mfa_1``
+     - not built
+     - 
+     - 48 + 90 / 48 + 90
+     - 1.49 / 1.45
+     - 205.1 / 200.2
+   * - ``detrak__stinv_1``
+     - 14
+     - 5.1 / 4.6
+     - 4 + 10 / 4 + 10
+     - 0.33 / 0.35
+     - 4.6 / 4.9
+   * - ``detrak__apx42_1``
+     - 448
+     - 1,176.0 / 1,236.9
+     - 128 + 235 / 128 + 240
+     - 2.46 / 2.52
+     - 893.3 / 928.9
+   * - corner
+     - 728
+     - 1,334.1 / 1,413.2
+     - 256 + 515 / 256 + 515
+     - 
+     - 1,342.4 / 1,353.3
+
+The rows add up to the session's time at each corner within 0.1 s. HA_1 took 76 s at
+tt_025C_0v60 where it takes about 40 s alone, because the template structures were still
+being solved on the same two cores when its runs began. Screening cuts APX42_1 from 448
+runs a corner to 363 and 368, because 47 and 48 of its 64 side states are the slowest in
+delay or slew somewhere on the two screening rows. MFA_1 adds 138 runs, so the corners take
+as long as before. The goal of 12 minutes a corner is missed by 622 s and 633 s, and the
+miss stands on the pending list as ``budget:characterisation``. The small cells' seconds a run vary with
+what else the two cores run.
+
+The sign-off's spec group runs the project's benches, one ngspice session a bench and
+corner for each vmin bench (a DC sweep of the supply from 0.6 V in 10 mV steps that stops
+after its first failing step, design review case 122) and five to seven short runs for
+the Schmitt-trigger bench. The rows come from ``signoff run signoff/detrak.toml --only
+spec -v -j 2`` of commit 218d1eb on the shared eight-core machine without ``taskset``,
+each bench timed from its run folder, before MFA_1 was added:
+
+.. list-table:: The spec group in the run of commit 218d1eb
+   :header-rows: 1
+
+   * - bench
+     - supply steps run, tt / ss
+     - seconds, tt / ss
+   * - ``vmin_inv_1``
+     - 46 / 54
+     - 0.5 / 0.6
+   * - ``vmin_ha_1``
+     - 45 / 53
+     - 1.9 / 3.4
+   * - ``vmin_pa2_1``
+     - 45 / 53
+     - 6.7 / 11.3
+   * - ``vmin_pa1_1``
+     - 46 / 53
+     - 2.3 / 5.8
+   * - ``vmin_stinv_1``
+     - 47 / 56
+     - 0.9 / 1.0
+   * - ``vmin_apx42_1``
+     - 40 / 50
+     - 24.6 / 112.1
+   * - ``stinv`` (5 and 7 runs)
+     - 
+     - 4.6 / 5.3
+
+The group took 131 s with two benches at a time, against 547 s for the code of commit
+0c584fd in the same kind of run, where ``vmin_apx42_1`` alone took 510 s at
+ss_n40C_0v60, most of it in supply steps below its first failing step. Every printed
+figure of the group stayed the same. At ss_n40C_0v60 ``vmin_apx42_1`` still spends most of
+its time in gmin stepping (33 of its 50 steps) and 29 s on its failing step. In the
+``.ci/run`` of commit 7cf317d, with MFA_1 in and pytest beside it on the same two cores,
+the group took 320 s, against 703 s in that of commit 0c584fd.
+
+The whole ``.ci/run`` of commit 7cf317d took 2,787 s: characterisation 1,342 s and
+1,353 s side by side, pytest 732 s beside the own checks and ``signoff run`` (faults 313
+s, arcs 376 s). That is 87 s over the goal of 45 minutes, and the miss stands on the
+pending list as ``budget:ci_run``.
