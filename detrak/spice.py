@@ -192,6 +192,12 @@ class Pipe:
             self.process.stdin.close()
         except BrokenPipeError:
             pass
+        code = self._finish()
+        if code != 0:
+            raise SpiceError(f"ngspice of {self.folder / self.name} ended with exit code {code}")
+
+    def _finish(self):
+        """Wait for the process, keep the rest of its output and write the log; returns the exit code."""
         code = self.process.wait()
         self._reader.join()
         while not self._lines.empty():
@@ -199,8 +205,7 @@ class Pipe:
             if line is not None:
                 self.text.append(line)
         (self.folder / f"{self.name}.log").write_text("".join(self.text))
-        if code != 0:
-            raise SpiceError(f"ngspice of {self.folder / self.name} ended with exit code {code}")
+        return code
 
     def __enter__(self):
         return self
@@ -210,13 +215,7 @@ class Pipe:
             self.close()
             return False
         self.process.kill()
-        self.process.wait()
-        self._reader.join()
-        while not self._lines.empty():
-            line = self._lines.get()
-            if line is not None:
-                self.text.append(line)
-        (self.folder / f"{self.name}.log").write_text("".join(self.text))
+        self._finish()
         return False
 
 
