@@ -757,5 +757,8 @@ the group took 320 s, against 703 s in that of commit 0c584fd.
 
 The whole ``.ci/run`` of commit 7cf317d took 2,787 s: characterisation 1,342 s and
 1,353 s side by side, pytest 732 s beside the own checks and ``signoff run`` (faults 313
-s, arcs 376 s). That is 87 s over the goal of 45 minutes, and the miss stands on the
-pending list as ``budget:ci_run``.
+s, arcs 376 s). That is 87 s over the goal of 45 minutes. The ``.ci/run`` of commit 2e470a1, which
+changes only how the pipe session ends, took 2,641 s: characterisation 1,246 s and 1,336 s
+(APX42_1 865 s and 947 s, MFA_1 173 s and 167 s) and pytest 608 s. The goal is met by 59 s
+there, less than the spread between the two runs, so the row ``budget:ci_run`` stays on
+the pending list with both figures.
