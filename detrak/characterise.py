@@ -45,9 +45,20 @@ class Index:
     slews: tuple      # seconds, 20-80% time of the input ramp
     loads: tuple      # farads, one copy of the cell each
     settle: float     # seconds after the ramp given to the slowest output
+    step: float = math.inf     # longest time step of any run
 
     def ramp(self, row):
         return self.slews[row] / (SLEW[1] - SLEW[0])
+
+    @property
+    def start(self):
+        return self.settle / 100
+
+    def window(self, row):
+        return self.start + self.ramp(row) + self.settle
+
+    def longest_step(self, row):
+        return min(self.window(row) / STEPS, self.step)
 
 
 # ss at -40 C is about 85 times slower than tt at 25 C, so the slews scale by that much
@@ -87,7 +98,11 @@ def index_of(corner, cell_name=None):
     slews = SLOW_EDGES[cell_name].get(corner.name)
     if slews is None:
         raise CharacteriseError(f"no slow-edge slews of {cell_name} for corner {corner.name}")
-    return Index(tuple(value * NS for value in slews), index.loads, index.settle)
+    # A ramp longer than the library's lengthens the window but keeps the longest step of
+    # the library's slowest ramp, because STINV_1 nears its switching point slowly: in steps
+    # of a fiftieth of its 3.45 ms window at ss (69 us) its output edges come out 7% long.
+    step = index.longest_step(len(index.slews) - 1)
+    return Index(tuple(value * NS for value in slews), index.loads, index.settle, step)
 
 
 # cases
@@ -276,7 +291,6 @@ class Transient:
 
 
 def schedule(bench, index, rows, chosen=None):
-    start = index.settle / 100
     found = []
     for row in rows:
         for case in (bench.cases if chosen is None else chosen):
@@ -285,7 +299,7 @@ def schedule(bench, index, rows, chosen=None):
                 probes += [("output", copy, output) for output, _ in case.switching]
                 probes.append(("supply", copy, None))
             probes.append(("input", 0, case.pin))
-            found.append(Transient(bench, case, row, start, start + index.ramp(row) + index.settle, probes))
+            found.append(Transient(bench, case, row, index.start, index.window(row), probes))
     return found
 
 
@@ -326,7 +340,7 @@ def run_commands(run, number, index, vdd):
             after = run.case.edge * vdd
             points = [(0, before), (run.start, before), (run.start + index.ramp(run.row), after), (1, after)]
         lines.append(f"alter @{bench.source(pin)}[pwl] = {pwl(points)}")
-    longest = run.window / STEPS
+    longest = index.longest_step(run.row)
     probes = " ".join(bench.probe(what, copy, pin) for what, copy, pin in run.probes)
     return lines + [f"tran {longest / 10:.6g} {run.window:.9g} 0 {longest:.6g}",
                     f"wrdata tran{number}.txt {probes}", "destroy all"]

@@ -418,13 +418,13 @@ Schmitt-trigger inverter, with ports A, Y, VGND, VNB, VPB, VPWR.
      - A 4.79 fF
      - ``lib/detrak__tt_025C_0v60.lib``
    * - worst delay, tt_025C_0v60
-     - 94.4 ns at the library's middle slew and load, 10308.3 ns over the table
+     - 94.4 ns at the library's middle slew and load, 10327.6 ns over the table
      - ``lib/detrak__tt_025C_0v60.lib``
    * - pin capacitance, ss_n40C_0v60
      - A 4.39 fF
      - ``lib/detrak__ss_n40C_0v60.lib``
    * - worst delay, ss_n40C_0v60
-     - 7409.0 ns at the library's middle slew and load, 925303.0 ns over the table
+     - 7409.0 ns at the library's middle slew and load, 935654.0 ns over the table
      - ``lib/detrak__ss_n40C_0v60.lib``
    * - DC levels, tt_025C_0v60
      - as the function table

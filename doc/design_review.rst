@@ -1688,3 +1688,9 @@ built. A case that nothing covers yet says so.
      - minor
      - None: the tables judge logic only, and the fixture is kept as printed.
      - Nothing yet.
+   * - 174
+     - STINV_1's output edges at ss_n40C_0v60 and its longest slews were up to 6.8% long,
+       because the longest step grew with the ramp (69 us at 2 ms).
+     - major
+     - No ramp's longest step exceeds the library's slowest ramp's.
+     - ``tests/test_stinv_slow_edges.py``.

@@ -337,6 +337,39 @@ def test_the_schmitt_inverter_has_its_own_slow_slews():
     assert characterise.index_of(spice.corner("tt_025C_0v60"), "detrak__ha_1") is characterise.INDEX["tt_025C_0v60"]
 
 
+def test_a_ramp_beyond_the_library_s_keeps_the_step_of_its_slowest_ramp():
+    # ss: (1.2 us + 15 us / 0.6 + 120 us) / 50
+    assert characterise.index_of(spice.corner(SLOW), "detrak__stinv_1").step == pytest.approx(2.924e-6, rel=1e-9)
+    for name in (TYPICAL, SLOW):
+        library = characterise.index_of(spice.corner(name))
+        last = len(library.slews) - 1
+        step = library.window(last) / characterise.STEPS
+        just = characterise.Index((library.slews[last], library.slews[last] * 1.001), library.loads,
+                                  library.settle, step)
+        assert just.longest_step(0) == pytest.approx(step, rel=1e-12)
+        assert just.window(1) / characterise.STEPS > step
+        assert just.longest_step(1) == step
+        own = characterise.index_of(spice.corner(name), "detrak__stinv_1")
+        for row, slew in enumerate(own.slews):
+            within = own.window(row) / characterise.STEPS
+            assert own.longest_step(row) == (within if slew <= library.slews[last] else step)
+        for row in range(len(library.slews)):
+            assert library.longest_step(row) == library.window(row) / characterise.STEPS
+
+
+def test_the_transient_takes_the_longest_step_of_its_row():
+    corner = spice.corner(SLOW)
+    bench = characterise.Bench(cells.get("detrak__stinv_1"), "c0", EXTRACTED / "detrak__stinv_1.spice",
+                               ("A", "Y", "VGND", "VNB", "VPB", "VPWR"), characterise.cases(cells.get("detrak__stinv_1")))
+    index = characterise.index_of(corner, "detrak__stinv_1")
+    for row in (0, len(index.slews) - 1):
+        run = characterise.schedule(bench, index, [row])[0]
+        assert run.window == index.window(row)
+        tran = [line for line in characterise.run_commands(run, 0, index, 0.6) if line.startswith("tran ")]
+        assert float(tran[0].split()[-1]) == pytest.approx(index.longest_step(row), rel=1e-5)
+    assert index.longest_step(0) < index.step < index.window(len(index.slews) - 1) / characterise.STEPS
+
+
 def test_drives_of_four_and_two_have_loads_four_and_two_times_the_library_s():
     for name in ("tt_025C_0v60", "ss_n40C_0v60"):
         corner = spice.corner(name)
