@@ -874,3 +874,12 @@ characterisation 1,305 s and 1,344 s side by side (the same runs as in the run o
 clone under ``taskset -c 0,1`` took 72 s, where the block with 704 row-test instances took
 4 min 35 s with the code of commit 628146d on the shared machine, and the error tables of
 the multipliers and the block took 2 s.
+
+In the ``.ci/run`` of commit 03e3168 on a clean clone under ``taskset -c 0,1`` the
+corners took 537.5 s (tt_025C_0v60) and 552.7 s (ss_n40C_0v60) side by side, with the
+same 272 screening and 555 table runs a corner (APX42_1 331.4 s and 338.8 s, MFA_1 77.3 s
+and 80.0 s, STINV_1 3.7 s and 3.9 s). That meets the goal of 12 minutes a corner, so
+``budget:characterisation`` left the pending list. APX42_1 runs the same transients as in
+the run of commit 3cbdaa9, where it took 1,000 s and 1,046 s, so the gain is the machine's,
+and a slower machine can miss the goal again. The whole run took 1,112 s, with pytest
+342 s beside the own checks and ``signoff run``.
