@@ -77,7 +77,8 @@ block: lib
 	    > build/block/sta.$$corner.txt || exit 1; \
 	done
 
-# the cell reference, from the committed views and a DC run of the extracted netlists
+# the cell reference, from the committed views, a DC run of the extracted netlists and
+# the vmin figures of the last signoff run signoff/detrak.toml
 LOGIC = $(shell $(PY) -m detrak.library logic)
 UNBUILT =
 

@@ -1,15 +1,20 @@
 """The cell reference: python -m detrak.celldoc [--out doc/cells.rst] CELL ..."""
 
 import argparse
+import csv
 import json
+import math
 import sys
 from pathlib import Path
 
-from . import cells, characterise, dclogic, lef, liberty, netlist, spice, stinv
+from . import cells, characterise, dclogic, lef, liberty, netlist, spice, stinv, vmin
 
 GENERATOR = "python -m detrak.celldoc"
 TYPICAL = dclogic.TYPICAL
 CORNERS = (TYPICAL, "ss_n40C_0v60")
+SIGNOFF = "signoff run signoff/detrak.toml"
+VALUES = "build/signoff/detrak/spec/values.csv"
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 
 LEAKAGE_PAPER = "Design and Analysis of Low Leakage 1-Bit Adder for Inexact Computing"
 
@@ -164,7 +169,49 @@ def worst_delays(lib, name, cell):
     return middle, largest
 
 
-def section(name, build, dc):
+def supply_floors(path, names):
+    """{cell: {corner: volts}} of the vmin rows, on the layout, in a sign-off run's spec/values.csv."""
+    try:
+        text = Path(path).read_text()
+    except OSError as err:
+        raise DocError(f"{path}: {err.strerror}; the minimum supplies come from {SIGNOFF}") from None
+    rows = list(csv.reader(text.splitlines()))
+    if not rows or rows[0] != VALUES_HEADER:
+        raise DocError(f"{path}: the header is not {','.join(VALUES_HEADER)}")
+    found = {}
+    for number, row in enumerate(rows[1:], start=2):
+        if len(row) != len(VALUES_HEADER):
+            raise DocError(f"{path}: row {number} has {len(row)} fields: {','.join(row)!r}")
+        bench, where, value, unit, netlist_kind = row
+        if not bench.startswith("vmin_"):
+            continue
+        try:
+            volts = float(value)
+        except ValueError:
+            volts = math.nan
+        if not math.isfinite(volts) or volts <= 0 or unit != "V" or netlist_kind != "layout":
+            raise DocError(f"{path}: row {number} is not a supply in V on the layout: {','.join(row)!r}")
+        key = ("detrak__" + bench[len("vmin_"):], where)
+        if key in found:
+            raise DocError(f"{path}: row {number} repeats {bench} at {where}")
+        found[key] = volts
+    missing = [f"{name} at {corner}" for name in names for corner in CORNERS if (name, corner) not in found]
+    if missing:
+        raise DocError(f"{path}: no vmin figure for {', '.join(missing)}")
+    return {name: {corner: found[name, corner] for corner in CORNERS} for name in names}
+
+
+def supply_text(floors):
+    words = []
+    for corner, volts in floors.items():
+        text = f"{1000 * volts:.0f} mV at {corner}"
+        if volts <= vmin.STEP:
+            text += " (the lowest step of the sweep)"
+        words.append(text)
+    return ", ".join(words)
+
+
+def section(name, build, dc, floors):
     cell = cells.get(name)
     schematic = netlist.read(spice.ROOT / "cells" / f"{name}.spice", cell.ports)
     report = solve_report(name, build)
@@ -224,6 +271,8 @@ def section(name, build, dc):
         rows.append((f"worst delay, {corner}",
                      f"{middle:.1f} ns at the library's middle slew and {load}, {largest:.1f} ns over the table",
                      source))
+    rows.append(("minimum functional supply", supply_text(floors[name]),
+                 f"``{SIGNOFF}``, bench ``vmin_{name[len('detrak__'):]}``"))
     if dc is not None:
         bad = dclogic.mismatches(dc[name])
         rows.append((f"DC levels, {TYPICAL}",
@@ -233,7 +282,7 @@ def section(name, build, dc):
     if name == stinv.CELL:
         for corner in CORNERS:
             result = stinv.measure(stinv.by_hand(corner))
-            rows.append((f"switching points, {corner}",
+            rows.append((f"switching points (DC sweeps), {corner}",
                          f"VT+ {1000 * result.vt_plus:.1f} mV, VT- {1000 * result.vt_minus:.1f} mV, "
                          f"hysteresis {1000 * result.hysteresis:.1f} mV",
                          f"``python -m detrak.stinv --corner {corner}``"))
@@ -258,7 +307,9 @@ def section(name, build, dc):
                   f"{tops} (20 to 80%)."]
         if name == stinv.CELL:
             lines[-1] += (" The transfer curves up and down at both corners are drawn by ``make pictures`` "
-                          f"into ``build/pictures/{name}_transfer.svg``.")
+                          f"into ``build/pictures/{name}_transfer.svg``. On faster input ramps at "
+                          "ss_n40C_0v60 the switching points lie further apart, and the Liberty tables "
+                          "give the timing of such edges.")
         lines.append("")
     reasons = ADDED.get(name, [])
     if reasons:
@@ -438,7 +489,8 @@ def unbuilt(name, folder):
     return lines
 
 
-def write(names, out, build="build", dc_run=True, schematic_only=()):
+def write(names, out, build="build", dc_run=True, schematic_only=(), values=None):
+    floors = supply_floors(values or spice.ROOT / VALUES, names)
     dc = None
     if dc_run:
         dc = {name: dclogic.run(name, TYPICAL) for name in names}
@@ -446,9 +498,12 @@ def write(names, out, build="build", dc_run=True, schematic_only=()):
             "Figures come from the build of the commit this file was written with: the solve "
             "reports in ``build/solve``, the LEF views in ``lef/``, the Liberty files in "
             "``lib/`` and a DC run of the extracted netlists at the typical corner "
-            "(``python -m detrak.dclogic``).", ""]
+            "(``python -m detrak.dclogic``). The minimum functional supply comes from the vmin bench "
+            f"of ``{SIGNOFF}`` on the extracted netlist (read from ``{VALUES}``). It is the lowest "
+            "step of a 10 mV grid, walking down from 0.6 V, at which every input vector still holds "
+            "every output within 10% of its rail.", ""]
     for name in names:
-        text += section(name, build, dc)
+        text += section(name, build, dc, floors)
     for name in schematic_only:
         text += unbuilt(name, Path(build) / "dclogic")
     Path(out).write_text("\n".join(text).rstrip("\n") + "\n")
@@ -460,9 +515,10 @@ def main(argv=None):
     parser.add_argument("--out", default="doc/cells.rst")
     parser.add_argument("--schematic-only", nargs="*", default=[],
                         help="cells whose layout is not built yet")
+    parser.add_argument("--values", help=f"spec/values.csv of {SIGNOFF}; default {VALUES}")
     args = parser.parse_args(argv)
     try:
-        write(args.cells, args.out, schematic_only=args.schematic_only)
+        write(args.cells, args.out, schematic_only=args.schematic_only, values=args.values)
     except (DocError, dclogic.LogicError, liberty.LibertyError, netlist.NetlistError, stinv.StinvError) as err:
         print(f"celldoc: {err}", file=sys.stderr)
         return 1

@@ -3,7 +3,7 @@
 Cells
 =====
 
-Figures come from the build of the commit this file was written with: the solve reports in ``build/solve``, the LEF views in ``lef/``, the Liberty files in ``lib/`` and a DC run of the extracted netlists at the typical corner (``python -m detrak.dclogic``).
+Figures come from the build of the commit this file was written with: the solve reports in ``build/solve``, the LEF views in ``lef/``, the Liberty files in ``lib/`` and a DC run of the extracted netlists at the typical corner (``python -m detrak.dclogic``). The minimum functional supply comes from the vmin bench of ``signoff run signoff/detrak.toml`` on the extracted netlist (read from ``build/signoff/detrak/spec/values.csv``). It is the lowest step of a 10 mV grid, walking down from 0.6 V, at which every input vector still holds every output within 10% of its rail.
 
 ``detrak__inv_1``
 -----------------
@@ -49,6 +49,9 @@ Inverter, with ports A, Y, VGND, VNB, VPB, VPWR.
    * - worst delay, ss_n40C_0v60
      - 2047.0 ns at the library's middle slew and load, 18270.4 ns over the table
      - ``lib/detrak__ss_n40C_0v60.lib``
+   * - minimum functional supply
+     - 160 mV at tt_025C_0v60, 80 mV at ss_n40C_0v60
+     - ``signoff run signoff/detrak.toml``, bench ``vmin_inv_1``
    * - DC levels, tt_025C_0v60
      - as the function table
      - ``python -m detrak.dclogic detrak__inv_1``
@@ -100,6 +103,9 @@ Half adder with a transmission-gate XOR, with ports A, B, COUT, SUM, VGND, VNB, 
    * - worst delay, ss_n40C_0v60
      - 6332.7 ns at the library's middle slew and load, 22442.8 ns over the table
      - ``lib/detrak__ss_n40C_0v60.lib``
+   * - minimum functional supply
+     - 170 mV at tt_025C_0v60, 90 mV at ss_n40C_0v60
+     - ``signoff run signoff/detrak.toml``, bench ``vmin_ha_1``
    * - DC levels, tt_025C_0v60
      - as the function table
      - ``python -m detrak.dclogic detrak__ha_1``
@@ -159,6 +165,9 @@ Approximate full adder PA2, with ports X, Y, CIN, COUT, SUM, VGND, VNB, VPB, VPW
    * - worst delay, ss_n40C_0v60
      - 14227.1 ns at the library's middle slew and load, 30289.6 ns over the table
      - ``lib/detrak__ss_n40C_0v60.lib``
+   * - minimum functional supply
+     - 170 mV at tt_025C_0v60, 90 mV at ss_n40C_0v60
+     - ``signoff run signoff/detrak.toml``, bench ``vmin_pa2_1``
    * - DC levels, tt_025C_0v60
      - as the function table
      - ``python -m detrak.dclogic detrak__pa2_1``
@@ -220,6 +229,9 @@ Approximate full adder PA1, with ports X, Y, CIN, COUT, SUM, VGND, VNB, VPB, VPW
    * - worst delay, ss_n40C_0v60
      - 7262.3 ns at the library's middle slew and load, 23392.4 ns over the table
      - ``lib/detrak__ss_n40C_0v60.lib``
+   * - minimum functional supply
+     - 160 mV at tt_025C_0v60, 90 mV at ss_n40C_0v60
+     - ``signoff run signoff/detrak.toml``, bench ``vmin_pa1_1``
    * - DC levels, tt_025C_0v60
      - as the function table
      - ``python -m detrak.dclogic detrak__pa1_1``
@@ -370,6 +382,9 @@ Exact mirror full adder, with ports X, Y, CIN, COUT, SUM, VGND, VNB, VPB, VPWR.
    * - worst delay, ss_n40C_0v60
      - 8957.2 ns at the library's middle slew and load, 24947.8 ns over the table
      - ``lib/detrak__ss_n40C_0v60.lib``
+   * - minimum functional supply
+     - 200 mV at tt_025C_0v60, 110 mV at ss_n40C_0v60
+     - ``signoff run signoff/detrak.toml``, bench ``vmin_mfa_1``
    * - DC levels, tt_025C_0v60
      - as the function table
      - ``python -m detrak.dclogic detrak__mfa_1``
@@ -426,17 +441,20 @@ Schmitt-trigger inverter, with ports A, Y, VGND, VNB, VPB, VPWR.
    * - worst delay, ss_n40C_0v60
      - 7409.0 ns at the library's middle slew and load, 935654.0 ns over the table
      - ``lib/detrak__ss_n40C_0v60.lib``
+   * - minimum functional supply
+     - 150 mV at tt_025C_0v60, 60 mV at ss_n40C_0v60
+     - ``signoff run signoff/detrak.toml``, bench ``vmin_stinv_1``
    * - DC levels, tt_025C_0v60
      - as the function table
      - ``python -m detrak.dclogic detrak__stinv_1``
-   * - switching points, tt_025C_0v60
+   * - switching points (DC sweeps), tt_025C_0v60
      - VT+ 401.8 mV, VT- 261.8 mV, hysteresis 140.0 mV
      - ``python -m detrak.stinv --corner tt_025C_0v60``
-   * - switching points, ss_n40C_0v60
+   * - switching points (DC sweeps), ss_n40C_0v60
      - VT+ 384.7 mV, VT- 228.2 mV, hysteresis 156.5 mV
      - ``python -m detrak.stinv --corner ss_n40C_0v60``
 
-The cell conditions slow edges, so its Liberty tables have slews of their own, up to 25 us at tt_025C_0v60, 2000 us at ss_n40C_0v60 (20 to 80%). The transfer curves up and down at both corners are drawn by ``make pictures`` into ``build/pictures/detrak__stinv_1_transfer.svg``.
+The cell conditions slow edges, so its Liberty tables have slews of their own, up to 25 us at tt_025C_0v60, 2000 us at ss_n40C_0v60 (20 to 80%). The transfer curves up and down at both corners are drawn by ``make pictures`` into ``build/pictures/detrak__stinv_1_transfer.svg``. On faster input ramps at ss_n40C_0v60 the switching points lie further apart, and the Liberty tables give the timing of such edges.
 
 Transistors added:
 
@@ -489,6 +507,9 @@ Approximate 4-2 compressor, with ports X1, X2, X3, X4, CARRY, SUM, VGND, VNB, VP
    * - worst delay, ss_n40C_0v60
      - 10981.8 ns at the library's middle slew and load, 37858.4 ns over the table
      - ``lib/detrak__ss_n40C_0v60.lib``
+   * - minimum functional supply
+     - 220 mV at tt_025C_0v60, 120 mV at ss_n40C_0v60
+     - ``signoff run signoff/detrak.toml``, bench ``vmin_apx42_1``
    * - DC levels, tt_025C_0v60
      - as the function table
      - ``python -m detrak.dclogic detrak__apx42_1``
@@ -708,6 +729,9 @@ AND2, NAND2 and an inverter, with ports A, B, X, VGND, VNB, VPB, VPWR.
    * - worst delay, ss_n40C_0v60
      - 2465.9 ns at the library's middle slew and load, 18082.0 ns over the table
      - ``lib/detrak__ss_n40C_0v60.lib``
+   * - minimum functional supply
+     - 150 mV at tt_025C_0v60, 70 mV at ss_n40C_0v60
+     - ``signoff run signoff/detrak.toml``, bench ``vmin_and2_1``
    * - DC levels, tt_025C_0v60
      - as the function table
      - ``python -m detrak.dclogic detrak__and2_1``
@@ -756,6 +780,9 @@ Inverter of drive 4, with ports A, Y, VGND, VNB, VPB, VPWR.
    * - worst delay, ss_n40C_0v60
      - 1993.9 ns at the library's middle slew and the cell's own middle load, 18218.8 ns over the table
      - ``lib/detrak__ss_n40C_0v60.lib``
+   * - minimum functional supply
+     - 160 mV at tt_025C_0v60, 70 mV at ss_n40C_0v60
+     - ``signoff run signoff/detrak.toml``, bench ``vmin_inv_4``
    * - DC levels, tt_025C_0v60
      - as the function table
      - ``python -m detrak.dclogic detrak__inv_4``
@@ -806,6 +833,9 @@ Buffer of drive 2, with ports A, X, VGND, VNB, VPB, VPWR.
    * - worst delay, ss_n40C_0v60
      - 2881.4 ns at the library's middle slew and the cell's own middle load, 18681.4 ns over the table
      - ``lib/detrak__ss_n40C_0v60.lib``
+   * - minimum functional supply
+     - 160 mV at tt_025C_0v60, 80 mV at ss_n40C_0v60
+     - ``signoff run signoff/detrak.toml``, bench ``vmin_buf_2``
    * - DC levels, tt_025C_0v60
      - as the function table
      - ``python -m detrak.dclogic detrak__buf_2``
@@ -853,6 +883,9 @@ Tie cell, with ports HI, LO, VGND, VNB, VPB, VPWR.
    * - leakage, ss_n40C_0v60
      - 0 fW
      - ``lib/detrak__ss_n40C_0v60.lib``
+   * - minimum functional supply
+     - 10 mV at tt_025C_0v60 (the lowest step of the sweep), 10 mV at ss_n40C_0v60 (the lowest step of the sweep)
+     - ``signoff run signoff/detrak.toml``, bench ``vmin_tie_1``
    * - DC levels, tt_025C_0v60
      - as the function table
      - ``python -m detrak.dclogic detrak__tie_1``

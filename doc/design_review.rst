@@ -1694,3 +1694,9 @@ built. A case that nothing covers yet says so.
      - major
      - No ramp's longest step exceeds the library's slowest ramp's.
      - ``tests/test_stinv_slow_edges.py``.
+   * - 175
+     - The cell reference gave no minimum supply and STINV_1's switching points without
+       their condition; README omitted a table entry's starting state.
+     - minor
+     - vmin rows from the sign-off run; the points named as DC sweeps; a README sentence.
+     - ``tests/test_celldoc.py``.

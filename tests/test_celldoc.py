@@ -1,4 +1,6 @@
-"""The cell reference: worst delays picked from a Liberty, in both orders."""
+"""The cell reference: worst delays picked from a Liberty in both orders, and minimum supplies."""
+
+from pathlib import Path
 
 import pytest
 
@@ -84,3 +86,60 @@ def test_leakage_in_femtowatts_from_the_library_s_unit():
 def test_an_unknown_leakage_unit_fails():
     with pytest.raises(celldoc.DocError, match="leakage_power_unit"):
         celldoc.leakage_text(liberty.parse(LEAKAGE % {"unit": "1fW"}), "detrak__tie_1")
+
+
+# minimum functional supply from the sign-off run's spec/values.csv
+
+VALUES = Path(__file__).parent / "cases" / "celldoc" / "values.csv"
+FLOOR_CELLS = ["detrak__inv_1", "detrak__tie_1"]
+
+
+def garbled(tmp_path, old, new):
+    path = tmp_path / "values.csv"
+    text = VALUES.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_supply_floors_at_both_corners():
+    floors = celldoc.supply_floors(VALUES, FLOOR_CELLS)
+    assert floors == {"detrak__inv_1": {"tt_025C_0v60": 0.16, "ss_n40C_0v60": 0.08},
+                      "detrak__tie_1": {"tt_025C_0v60": 0.01, "ss_n40C_0v60": 0.01}}
+    assert celldoc.supply_text(floors["detrak__inv_1"]) == "160 mV at tt_025C_0v60, 80 mV at ss_n40C_0v60"
+    assert celldoc.supply_text(floors["detrak__tie_1"]) == (
+        "10 mV at tt_025C_0v60 (the lowest step of the sweep), "
+        "10 mV at ss_n40C_0v60 (the lowest step of the sweep)")
+
+
+def test_a_supply_just_above_the_lowest_step_is_not_marked():
+    assert celldoc.supply_text({"tt_025C_0v60": 0.02}) == "20 mV at tt_025C_0v60"
+
+
+def test_a_missing_values_file_fails(tmp_path):
+    with pytest.raises(celldoc.DocError, match="signoff run signoff/detrak.toml"):
+        celldoc.supply_floors(tmp_path / "values.csv", FLOOR_CELLS)
+
+
+def test_a_cell_or_corner_without_a_row_fails(tmp_path):
+    with pytest.raises(celldoc.DocError, match="detrak__ha_1 at tt_025C_0v60"):
+        celldoc.supply_floors(VALUES, FLOOR_CELLS + ["detrak__ha_1"])
+    path = garbled(tmp_path, "vmin_inv_1,ss_n40C_0v60,0.08,V,layout\n", "")
+    with pytest.raises(celldoc.DocError, match="detrak__inv_1 at ss_n40C_0v60"):
+        celldoc.supply_floors(path, FLOOR_CELLS)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("row,where,value,unit,netlist", "row,where,value,unit"),
+    ("ss_n40C_0v60,0.08,V,layout", "ss_n40C_0v60,0.08,V"),
+    ("ss_n40C_0v60,0.08,", "ss_n40C_0v60,,"),
+    ("ss_n40C_0v60,0.08,", "ss_n40C_0v60,nan,"),
+    ("ss_n40C_0v60,0.08,", "ss_n40C_0v60,0.08 V,"),
+    ("ss_n40C_0v60,0.08,", "ss_n40C_0v60,-0.08,"),
+    ("ss_n40C_0v60,0.08,V", "ss_n40C_0v60,0.08,mV"),
+    ("ss_n40C_0v60,0.08,V,layout", "ss_n40C_0v60,0.08,V,schematic"),
+    ("vmin_tie_1,tt_025C_0v60,0.01,V,layout", "vmin_tie_1,ss_n40C_0v60,0.01,V,layout"),
+])
+def test_a_garbled_values_file_fails(tmp_path, old, new):
+    with pytest.raises(celldoc.DocError):
+        celldoc.supply_floors(garbled(tmp_path, old, new), FLOOR_CELLS)

@@ -19,9 +19,12 @@ On a fresh machine, from the project's root:
     make solve-report   # prints each cell's width, solve stages with their status and
                         # times, met1 nets across the gate channel and met1 obstructions
 
-`make lib` characterises each corner in one ngspice session. The side states of every arc
-are screened at the middle and the longest slew, and only those with the largest delay or
-slew at some load are run at the other slews. For the cells named,
+`make lib` characterises each corner in one ngspice session. Each entry is taken from a
+transient that starts at the DC operating point of the input vector before the edge. At
+ss_n40C_0v60 the internal nodes settle slowly, so an edge that closely follows another
+one can be faster than the table. The side states of every arc are screened at the middle
+and the longest slew, and only those with the largest delay or slew at some load are run
+at the other slews. For the cells named,
 
     make screencheck CELLS="detrak__ha_1 detrak__apx42_1"
 
