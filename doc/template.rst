@@ -876,10 +876,12 @@ clone under ``taskset -c 0,1`` took 72 s, where the block with 704 row-test inst
 the multipliers and the block took 2 s.
 
 In the ``.ci/run`` of commit 03e3168 on a clean clone under ``taskset -c 0,1`` the
-corners took 537.5 s (tt_025C_0v60) and 552.7 s (ss_n40C_0v60) side by side, with the
-same 272 screening and 555 table runs a corner (APX42_1 331.4 s and 338.8 s, MFA_1 77.3 s
-and 80.0 s, STINV_1 3.7 s and 3.9 s). That meets the goal of 12 minutes a corner, so
-``budget:characterisation`` left the pending list. APX42_1 runs the same transients as in
-the run of commit 3cbdaa9, where it took 1,000 s and 1,046 s, so the gain is the machine's,
-and a slower machine can miss the goal again. The whole run took 1,112 s, with pytest
-342 s beside the own checks and ``signoff run``.
+corners took 537.5 s (tt_025C_0v60) and 552.7 s (ss_n40C_0v60) side by side, and in that
+of commit ddfd6cb 638.3 s and 783.6 s, with the same 272 screening and 555 table runs a
+corner (APX42_1 331.4 s and 338.8 s, then 421.9 s and 427.3 s, and STINV_1 3.7 s and
+3.9 s, then 3.8 s and 4.0 s). The first run meets the goal of 12 minutes a corner and the
+second misses it by 64 s at ss_n40C_0v60, so ``budget:characterisation`` stays on the
+pending list with both figures. APX42_1 ran the same transients in the run of commit
+3cbdaa9 and took 1,000 s and 1,046 s there, so the spread is the machine's. The whole runs
+took 1,112 s and 1,567 s, with pytest 342 s and 507 s beside the own checks and
+``signoff run``.
