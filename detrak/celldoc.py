@@ -205,7 +205,7 @@ def supply_text(floors):
     words = []
     for corner, volts in floors.items():
         text = f"{1000 * volts:.0f} mV at {corner}"
-        if volts <= vmin.STEP:
+        if volts <= vmin.grid(spice.corner(corner).vdd)[-1]:
             text += " (the lowest step of the sweep)"
         words.append(text)
     return ", ".join(words)

@@ -69,6 +69,7 @@ def test_the_committed_slow_corner_entries_re_simulate_within_five_percent(runs,
     assert slews[row] * scale == pytest.approx(slew, rel=1e-6)
     for copy, load in enumerate(LOADS):
         column = loads.index(min(loads, key=lambda value: abs(value * 1e-12 - load)))
+        assert loads[column] * 1e-12 == pytest.approx(load, rel=1e-6)
         table = rows[row][column] * scale
         simulated = runs[slew, 1][kind, copy]
         assert abs(table - simulated) <= max(LIMIT * simulated, 2e-12), \
