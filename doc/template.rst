@@ -875,13 +875,30 @@ clone under ``taskset -c 0,1`` took 72 s, where the block with 704 row-test inst
 4 min 35 s with the code of commit 628146d on the shared machine, and the error tables of
 the multipliers and the block took 2 s.
 
-In the ``.ci/run`` of commit 03e3168 on a clean clone under ``taskset -c 0,1`` the
-corners took 537.5 s (tt_025C_0v60) and 552.7 s (ss_n40C_0v60) side by side, and in that
-of commit ddfd6cb 638.3 s and 783.6 s, with the same 272 screening and 555 table runs a
-corner (APX42_1 331.4 s and 338.8 s, then 421.9 s and 427.3 s, and STINV_1 3.7 s and
-3.9 s, then 3.8 s and 4.0 s). The first run meets the goal of 12 minutes a corner and the
-second misses it by 64 s at ss_n40C_0v60, so ``budget:characterisation`` stays on the
-pending list with both figures. APX42_1 ran the same transients in the run of commit
-3cbdaa9 and took 1,000 s and 1,046 s there, so the spread is the machine's. The whole runs
-took 1,112 s and 1,567 s, with pytest 342 s and 507 s beside the own checks and
-``signoff run``.
+In the ``.ci/run`` of three commits on a clean clone under ``taskset -c 0,1`` the corners
+ran side by side with the same 272 screening and 555 table runs each:
+
+.. list-table:: Characterisation a corner, tt_025C_0v60 / ss_n40C_0v60
+   :header-rows: 1
+
+   * - commit
+     - corner, s
+     - APX42_1, s
+     - whole ``.ci/run``, s
+   * - 03e3168
+     - 537.5 / 552.7
+     - 331.4 / 338.8
+     - 1,112
+   * - ddfd6cb
+     - 638.3 / 783.6
+     - 421.9 / 427.3
+     - 1,567
+   * - 7429a49
+     - 632.3 / 661.3
+     - 347.4 / 378.3
+     - 1,358
+
+The run of ddfd6cb misses the goal of 12 minutes a corner by 64 s at ss_n40C_0v60, so
+``budget:characterisation`` stays on the pending list with the three runs' figures.
+APX42_1 ran the same transients in the run of commit 3cbdaa9 and took 1,000 s and
+1,046 s there, so the spread is the machine's.
